@@ -1,0 +1,22 @@
+# ----------------------------------------------------------------------
+# __init__.py  Layouts drawn with klayout.db
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tcam_cell
+from .tech import technology
+
+
+def write(sizes, folder, kit="ihp-sg13g2"):
+    tech = technology(kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    cell, *_ = tcam_cell.build(layout, tech, sizes)
+    path = folder / "tcam_cell.gds"
+    layout.write(str(path))
+    return [path]
