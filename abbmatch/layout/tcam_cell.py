@@ -73,8 +73,15 @@ def build(layout, tech, sizes, name="tcam_cell"):
     half = pitch // 2
     well_edge = rule("NW.c")
     c1 = well_edge + region // 2
-    m2_pitch = rule("Mn.a") + rule("Mn.b")
-    mlp_x = up(c1 + 2 * pitch + half + m2_pitch, grid)
+    # The inner bit lines jog toward the rail column, as far as the VSS
+    # stub allows, and the search lines keep twice the minimum Metal2 space
+    # from them. Both cut the search-line coupling to the static bit lines.
+    via_half = rule("V1.a") // 2 + rule("V1.c1")
+    jog = pitch - m1_half - m1_space - max(pad // 2, via_half)
+    jog -= jog % grid
+    m2_line = rule("Mn.a")
+    search_space = 2 * rule("Mn.b")
+    mlp_x = up(c1 + 2 * pitch - jog + m2_line + search_space + half, grid)
     mirror_c3 = 2 * mlp_x - (c1 + 2 * pitch)
     mirror_c1 = mirror_c3 + 2 * pitch
     width = mirror_c1 + region // 2 + well_edge
@@ -156,14 +163,17 @@ def build(layout, tech, sizes, name="tcam_cell"):
                  compare_top + rule("Gat.c"))
 
         # access legs down to the bit-line contacts
-        for node, line in ((column["q"], f"BL{bit}"), (column["qb"], f"BL{bit}B")):
+        for node, line, shift in ((column["q"], f"BL{bit}", 0), (column["qb"], f"BL{bit}B", -sign * jog)):
             draw.box("Activ.drawing", node - w["access"] // 2, bitline_y, node + w["access"] // 2, nmos_bottom)
             draw.centred("Activ.drawing", node, bitline_y, region, region)
             draw.contact(node, bitline_y)
-            draw.stack_pad(node, bitline_y, metal2=False)
-            draw.box("Metal2.drawing", node - rule("Mn.a") // 2, 0, node + rule("Mn.a") // 2, top)
-            draw.label("Metal2", line, node, (bitline_y + top) // 2,
-                       db.Box(node - rule("Mn.a") // 2, 0, node + rule("Mn.a") // 2, top))
+            x = node + shift
+            draw.via1(x, bitline_y)
+            left = min(x - max(pad // 2, via_half), node - m1_half)
+            right = max(x + max(pad // 2, via_half), node + m1_half)
+            draw.box("Metal1.drawing", left, bitline_y - pad // 2, right, bitline_y + pad // 2)
+            wire = draw.box("Metal2.drawing", x - m2_line // 2, 0, x + m2_line // 2, top)
+            draw.label("Metal2", line, x, (bitline_y + top) // 2, wire)
 
         # node lines between the strips
         for node, net in ((column["q"], q), (column["qb"], qb)):

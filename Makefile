@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------
+# Makefile  Builds, tests and signs off the TCAM block
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := build/venv
+SIZES   := design/sizes.toml
+SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlists layouts signoff test release clean
+
+all: netlists layouts
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------
+# Views built from source
+# ----------------------------------------------------------------------
+
+netlists: $(VENV)/.installed build/spice/tcam_cell.spice
+layouts: $(VENV)/.installed build/gds/tcam_cell.gds
+
+build/spice/tcam_cell.spice: $(SOURCES) | $(VENV)/.installed
+	$(VENV)/bin/abbmatch --sizes $(SIZES) netlist --out build/spice
+
+build/gds/tcam_cell.gds: $(SOURCES) | $(VENV)/.installed
+	$(VENV)/bin/abbmatch --sizes $(SIZES) layout --out build/gds
+
+# ----------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------
+
+signoff: all
+	signoff run signoff/tcam.toml
+
+test: $(VENV)/.installed
+	$(VENV)/bin/python -m pytest -q
+
+release: all
+	@if grep -qv '^\s*\(#\|$$\)' signoff/pending; then \
+	    echo "release refused: signoff/pending still holds rows"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit 1; fi
+	signoff run signoff/tcam.toml --release
+
+clean:
+	rm -rf build/spice build/gds build/signoff
