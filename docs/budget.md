@@ -1,0 +1,125 @@
+# ngspice cost budget
+
+The cost of a transistor-level search on the 16-word by 16-bit NOR ternary CAM was measured on throwaway schematic netlists written by `benches/budget/throwaway.py`. These netlists are not the design. They contain the 16T cell of `abbmatch/netlist/templates/tcam_cell.sp.j2` with the sizes of `design/sizes.toml`, and per word a 0.5 um precharge PMOS on ML, a 1 um NMOS that holds MLP near ground, a 0.5 um ML reset NMOS and a small sense inverter on ML. Every search line (SL and SLB of each column) is driven by a pair of CMOS inverters from its own PULSE source. Bit lines and word lines are tied to VSS, and the storage nodes are set by `.ic`.
+
+All runs were made on 2026-12-21 with ngspice-45 (built with KLU) and the IHP SG13G2 PSP models of `cornerMOSlv.lib mos_tt`, at 1.2 V and 27 C, in one ngspice process with `OMP_NUM_THREADS=1` and `num_threads=1`. No two runs overlapped. The machine had 8 cores and other work, with a one-minute load average between 0.3 and 2.0 at the start of each run. Run folders, decks, logs and `result.json` files are under `build/budget/<run>/` and are not committed.
+
+## 1 Search cost
+
+### 1.1 Search cycle
+
+One search is simulated over 5 ns with 50 ps edges. The search key is 0xA5C3. The lines of the previous key (its complement) fall during reset while ML is held low, and the lines of the new key rise at the search edge, so each of the 32 lines switches once and no discharge path is open during precharge.
+
+The events of the cycle are listed below.
+
+| Event                              | Time (ns) |
+| ---------------------------------- | --------- |
+| Previous key released              | 0.1       |
+| ML reset released                  | 0.6       |
+| Precharge on                       | 0.7       |
+| Precharge off                      | 2.0       |
+| Search edge                        | 2.2       |
+| End of sense                       | 5.0       |
+
+The stored patterns are given in the next table. Word 0 misses by one bit in column 0 in both netlists.
+
+| Netlist          | Words | Stored pattern                                                   |
+| ---------------- | ----- | ---------------------------------------------------------------- |
+| word             | 1     | key with bit 0 inverted                                          |
+| 16 x 16 array    | 16    | words 0 to 14 key with bit w inverted, word 15 the key (match)   |
+
+### 1.2 Settings
+
+The four settings compared are given below. Each run is a separate ngspice process in its own run folder.
+
+| Settings  | Options                                          | Analysis              |
+| --------- | ------------------------------------------------ | --------------------- |
+| default   | none                                             | `.tran 10p 5n`        |
+| fast      | `.options reltol=1e-3 method=gear`               | `.tran 10p 5n 0 10p`  |
+| fast+KLU  | as fast, plus `.options klu`                     | `.tran 10p 5n 0 10p`  |
+| ref1p     | none                                             | `.tran 1p 5n 0 1p`    |
+
+Note that reltol=1e-3 is the ngspice default, and that ngspice limits the step of `.tran 10p 5n` to the 10 ps print step by itself. Every 10 ps run accepted 538 time points and rejected none, so fast differs from default only in the integration method (gear instead of trapezoidal).
+
+### 1.3 Cost table
+
+The cost of every run is listed in the table below. Devices counts the sg13_lv_nmos and sg13_lv_pmos instances (PSP devices). Wall s is taken by `time.perf_counter` around the ngspice process, analysis s is ngspice's own `Total analysis time` from `rusage all`, and CPU s is the user plus system time of the process. This ngspice build prints no CPU time line of its own in `rusage`. Every run was started by `python3 benches/budget/throwaway.py` with the arguments given in the last column.
+
+| Run             | Netlist        | Devices | Settings | Simulated ns | Wall s           | Analysis s | CPU s  | Wall s per ns | Arguments                       |
+| --------------- | -------------- | ------- | -------- | ------------ | ---------------- | ---------- | ------ | ------------- | ------------------------------- |
+| words01-default | word           | 389     | default  | 5            | 6.85             | 5.75       | 6.81   | 1.37          | `--words 1 --settings default`  |
+| words01-fast    | word           | 389     | fast     | 5            | 7.62             | 6.39       | 7.57   | 1.52          | `--words 1 --settings fast`     |
+| words01-klu     | word           | 389     | fast+KLU | 5            | 6.56             | 5.12       | 6.54   | 1.31          | `--words 1 --settings klu`      |
+| words01-ref1p   | word           | 389     | ref1p    | 5            | 44.31            | 43.00      | 44.14  | 8.86          | `--words 1 --settings ref1p`    |
+| words16-default | 16 x 16 array  | 4304    | default  | 5            | 112.45           | 98.79      | 111.77 | 22.49         | `--words 16 --settings default` |
+| words16-fast    | 16 x 16 array  | 4304    | fast     | 5            | 106.59           | 93.43      | 106.36 | 21.32         | `--words 16 --settings fast`    |
+| words16-klu     | 16 x 16 array  | 4304    | fast+KLU | 5            | 86.73            | 75.22      | 86.47  | 17.35         | `--words 16 --settings klu`     |
+
+Netlist expansion and parsing take 18 to 21 s of every array run and 1.1 to 2.0 s of every word run, as ngspice reports them in the runs of sections 1.3 and 1.4. This is a fixed cost per process, independent of the simulated time.
+
+### 1.4 Repeatability
+
+Every run of section 1.3 was repeated once, with `--run-name <run>-r2` added to the same arguments. The repeat runs are listed below.
+
+| Run                  | Wall s | Analysis s | CPU s  | Wall s per ns |
+| -------------------- | ------ | ---------- | ------ | ------------- |
+| words01-default-r2   | 5.21   | 3.94       | 5.20   | 1.04          |
+| words01-fast-r2      | 6.09   | 4.85       | 6.09   | 1.22          |
+| words01-klu-r2       | 5.79   | 4.54       | 5.78   | 1.16          |
+| words01-ref1p-r2     | 36.34  | 35.50      | 36.27  | 7.27          |
+| words16-default-r2   | 107.91 | 95.49      | 107.68 | 21.58         |
+| words16-fast-r2      | 104.06 | 92.06      | 103.89 | 20.81         |
+| words16-klu-r2       | 89.66  | 76.70      | 89.27  | 17.93         |
+
+The array runs agree within 5 % between the two passes, while the word runs differ by up to 31 % (words01-default against words01-default-r2). The differences between default, fast and fast+KLU on the word lie within that spread. Every repeat run printed the same measured figures as its first run.
+
+### 1.5 Extracted cell
+
+The runs below were made on signoff's extraction of tcam_cell (build/signoff/tcam/netlists/tcam_cell.spice, 16 devices and 9.7 fF of wiring) by `python3 benches/budget/extracted_cell.py BENCH --settings S`, in the folders build/budget/cell-BENCH-S/. The SNM bench is the committed deck benches/snm.sp at 1.08 V, four DC sweeps of 217 points each. The write transient writes a 1 into storage cell 1 and a 0 into storage cell 0 over 3 ns at 1.2 V.
+
+| Run | Bench | Settings | Simulated ns | Wall s | Analysis s | Wall s per ns | Figure |
+|---|---|---|---|---|---|---|---|
+| cell-snm-bench | SNM | bench (5 mV step) | DC | 0.41 | 0.19 | | hold_snm_mv = 448.92 |
+| cell-snm-reference | SNM | 1 mV step, reltol=1e-6 | DC | 1.44 | 1.20 | | hold_snm_mv = 448.99 |
+| cell-write-default | write | default | 3 | 0.33 | 0.10 | 0.11 | twrite0 = 43.00 ps |
+| cell-write-fast | write | fast | 3 | 0.34 | 0.11 | 0.11 | twrite0 = 42.44 ps |
+| cell-write-klu | write | fast+KLU | 3 | 0.34 | 0.12 | 0.11 | twrite0 = 42.44 ps |
+| cell-write-ref1p | write | ref1p | 3 | 1.09 | 0.84 | 0.36 | twrite0 = 43.17 ps |
+
+The SNM bench costs under half a second per corner, so its seven corners are negligible in the budget. The extracted cell alone is too small to show the per-device cost of extraction, which the slice will measure.
+
+## 2 Accuracy against the 1 ps reference
+
+Every bench must keep its figures within 2 % of a 1 ps reference run. The figure checked here is tdis_ml0, the time from the 50 % point of the rising search line of column 0 to the 50 % fall of ML on word 0, a one-bit miss. The deviations of the word runs from words01-ref1p are given below.
+
+| Run               | Settings  | tdis_ml0 (ps) | Deviation from ref1p |
+| ----------------- | --------- | ------------- | -------------------- |
+| words01-ref1p     | ref1p     | 170.90        | reference            |
+| words01-default   | default   | 171.38        | +0.28 %              |
+| words01-fast      | fast      | 172.37        | +0.86 %              |
+| words01-klu       | fast+KLU  | 172.37        | +0.86 %              |
+
+The SNM bench is a DC bench, so its reference is a sweep at a 1 mV step with reltol=1e-6 instead of a 1 ps step (cell-snm-reference). It lies 0.07 mV, or 0.02 %, from the bench setting. On the extracted cell's write transient, twrite0 (word line at 50 % to Q0 at 50 %) of the fast run lies 1.7 % below cell-write-ref1p and that of the default run 0.4 % below, and twrite1 lies within 0.4 % in every setting.
+
+The same figure on the array is 179.02 ps in words16-default and 179.82 ps in words16-fast and words16-klu, so fast lies 0.45 % from default there. No 1 ps reference was run on the array.
+
+KLU converged in both netlists and agreed with the sparse solver of the fast runs to every printed digit of every figure: tdis_ml0, the ML level 50 ps before the search edge (1.2329 V), the ML level of word 0 at 5 ns, and on the array the ML level of the matching word 15 at 5 ns (1.1982 V). The caution in the PDK's `.spiceinit`, that KLU does not work for every simulation, did not apply to these netlists.
+
+## 3 CI budget
+
+CI must end within 60 minutes on a machine that may have only 2 cores. Signoff's own work must therefore stay under about 100 core-minutes, with its longest single job well under 60 minutes, and every figure in the budget keeps at least 20 % margin. This leaves 80 core-minutes (4,800 s) for all signoff runs and 48 minutes for the longest one.
+
+At the slowest measured cost of one 5 ns array search with fast+KLU (89.66 s, words16-klu-r2), 4,800 s hold about 53 such searches. With the sparse solver the slowest fast run (106.59 s, words16-fast) allows about 45, and the slowest default run (112.45 s, words16-default) about 42. A single array transient at 17.93 s per ns (words16-klu-r2) reaches 48 minutes after about 160 ns of simulated time, and at 21.32 s per ns (words16-fast) after about 134 ns.
+
+The 40 mismatch samples of a single corner cost about 60 core-minutes as 5 ns array searches with fast+KLU (89.66 s each, words16-klu-r2), which is three quarters of the allowance. The same 40 samples on the word cost about 4.4 core-minutes at 6.56 s per search (words01-klu).
+
+The plan's estimate of about 100 s per 5 ns with default settings and 75 s with fast settings, for 4,200 PSP devices, was compared with these runs. The default array runs (4,304 devices) took 108 to 112 s, 8 to 12 % above that estimate. The fast runs took 104 to 107 s and do not reach 75 s, because fast changes only the integration method here. Only fast+KLU comes near it, at 87 to 90 s, which is 16 to 20 % above 75 s.
+
+## 4 Runs done and not done
+
+The fourteen runs of sections 1.3 and 1.4 were done, all on the throwaway schematic netlists at the tt corner, 1.2 V and 27 C, and the six runs of section 1.5 on the extracted cell at tt. None of them failed. The following were not done:
+
+- A 1 ps reference run of the 16 x 16 array.
+- Runs at any other corner, supply or temperature, and mismatch runs.
+- Runs on a machine with 2 cores. The figures above come from this 8-core machine with other work on it.
+- Runs of the design netlist, which contains the design's sense and latch stage and, after extraction, parasitics, and can cost more than these.
