@@ -13,10 +13,14 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from abbmatch import sizes  # noqa: E402
+from abbmatch.netlist import render_cell  # noqa: E402
+
 BUILD = ROOT / "build" / "budget"
 
 # ----------------------------------------------------------------------
@@ -81,12 +85,6 @@ def pulse(name, node, start, delay_ns):
             f"{EDGE_PS}p {EDGE_PS}p 100n 200n)")
 
 
-def load_cell_sizes():
-    with open(ROOT / "design" / "sizes.toml", "rb") as handle:
-        cell = tomllib.load(handle)["cell"]
-    return {role: (size["w"], size["l"]) for role, size in cell.items()}
-
-
 def stored_words(words):
     patterns = []
     for word in range(words):
@@ -104,31 +102,9 @@ def key_bit(column):
 # ----------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------
-def cell_subcircuit(sizes):
-    lines = [
-        ".subckt tcam_cell BL1 BL1B BL0 BL0B WL SL SLB ML MLP VDD VSS",
-        "* storage cell 1",
-        pmos("pu1", "Q1", "Q1B", "VDD", sizes["pull_up"]),
-        pmos("pu1b", "Q1B", "Q1", "VDD", sizes["pull_up"]),
-        nmos("pd1", "Q1", "Q1B", "VSS", sizes["pull_down"]),
-        nmos("pd1b", "Q1B", "Q1", "VSS", sizes["pull_down"]),
-        nmos("ax1", "BL1", "WL", "Q1", sizes["access"]),
-        nmos("ax1b", "BL1B", "WL", "Q1B", sizes["access"]),
-        "* storage cell 0",
-        pmos("pu0", "Q0", "Q0B", "VDD", sizes["pull_up"]),
-        pmos("pu0b", "Q0B", "Q0", "VDD", sizes["pull_up"]),
-        nmos("pd0", "Q0", "Q0B", "VSS", sizes["pull_down"]),
-        nmos("pd0b", "Q0B", "Q0", "VSS", sizes["pull_down"]),
-        nmos("ax0", "BL0", "WL", "Q0", sizes["access"]),
-        nmos("ax0b", "BL0B", "WL", "Q0B", sizes["access"]),
-        "* comparison stacks",
-        nmos("cd1", "ML", "Q1", "n1", sizes["compare_data"]),
-        nmos("cs1", "n1", "SLB", "MLP", sizes["compare_search"]),
-        nmos("cd0", "ML", "Q0", "n0", sizes["compare_data"]),
-        nmos("cs0", "n0", "SL", "MLP", sizes["compare_search"]),
-        ".ends tcam_cell",
-    ]
-    return lines
+def cell_subcircuit():
+    """The design's own cell template, rendered from design/sizes.toml."""
+    return render_cell(sizes.read(ROOT / "design" / "sizes.toml")).splitlines()
 
 
 def search_drivers():
@@ -157,8 +133,9 @@ def word_lines(word):
     ml, mlp = f"ml{word}", f"mlp{word}"
     lines = [f"* word {word}"]
     for column in range(BITS):
-        lines.append(f"Xw{word}c{column} VSS VSS VSS VSS VSS sl{column} slb{column} "
-                     f"{ml} {mlp} VDD VSS tcam_cell")
+        cell = f"w{word}c{column}"
+        lines.append(f"Xw{word}c{column} VDD VSS VSS VSS VSS VSS VSS sl{column} slb{column} {ml} {mlp} "
+                     f"q1_{cell} q1b_{cell} q0_{cell} q0b_{cell} tcam_cell")
     lines += [
         pmos(f"pc{word}", ml, "pcb", "VDD", PERIPHERY["precharge"]),
         nmos(f"hold{word}", mlp, "VDD", "VSS", PERIPHERY["mlp_hold"]),
@@ -175,9 +152,9 @@ def initial_conditions(patterns):
         for column in range(BITS):
             bit = (pattern >> column) & 1
             one, zero = (VDD, 0.0) if bit else (0.0, VDD)
-            prefix = f"xw{word}c{column}"
-            lines.append(f".ic v({prefix}.q1)={one:g} v({prefix}.q1b)={zero:g} "
-                         f"v({prefix}.q0)={zero:g} v({prefix}.q0b)={one:g}")
+            cell = f"w{word}c{column}"
+            lines.append(f".ic v(q1_{cell})={one:g} v(q1b_{cell})={zero:g} "
+                         f"v(q0_{cell})={zero:g} v(q0b_{cell})={one:g}")
     return lines
 
 
@@ -195,7 +172,7 @@ def measurements(words):
     return lines
 
 
-def deck(words, setting, sizes):
+def deck(words, setting):
     patterns = stored_words(words)
     devices = words * (BITS * 16 + 5) + BITS * 2 * 4
     chosen = SETTINGS[setting]
@@ -209,7 +186,7 @@ def deck(words, setting, sizes):
         f".temp {TEMP}",
         "",
     ]
-    lines += cell_subcircuit(sizes)
+    lines += cell_subcircuit()
     lines += [
         "",
         "* supplies and controls",
@@ -315,7 +292,7 @@ def main():
     folder = BUILD / run_name
     folder.mkdir(parents=True, exist_ok=True)
 
-    text, devices, patterns = deck(arguments.words, arguments.settings, load_cell_sizes())
+    text, devices, patterns = deck(arguments.words, arguments.settings)
     (folder / "deck.sp").write_text(text)
     if arguments.generate_only:
         print(f"{run_name}: {devices} devices, deck in {folder.relative_to(ROOT)}")

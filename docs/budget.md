@@ -73,6 +73,20 @@ Every run of section 1.3 was repeated once, with `--run-name <run>-r2` added to 
 
 The array runs agree within 5 % between the two passes, while the word runs differ by up to 31 % (words01-default against words01-default-r2). The differences between default, fast and fast+KLU on the word lie within that spread. Every repeat run printed the same measured figures as its first run.
 
+After the first two passes the generator was changed to render the design's own cell template (abbmatch/netlist/templates/tcam_cell.sp.j2) in place of its inline copy of the same 16 devices. Every run was then repeated once more with `--run-name <run>-r3` (the 1 ps reference of the array excepted, which was never run), as listed below.
+
+| Run                  | Wall s | Analysis s | Wall s per ns | tdis_ml0 (ps) |
+| -------------------- | ------ | ---------- | ------------- | ------------- |
+| words01-default-r3   | 5.89   | 4.50       | 1.18          | 171.38        |
+| words01-fast-r3      | 6.49   | 5.26       | 1.30          | 172.37        |
+| words01-klu-r3       | 6.63   | 5.22       | 1.33          | 172.37        |
+| words01-ref1p-r3     | 39.25  | 37.88      | 7.85          | 170.90        |
+| words16-default-r3   | 100.17 | 88.48      | 20.03         | 179.02        |
+| words16-fast-r3      | 102.59 | 89.10      | 20.52         | 179.82        |
+| words16-klu-r3       | 82.67  | 70.16      | 16.53         | 179.82        |
+
+The third pass printed the same tdis_ml0 as the first to every digit, so the netlists are equal in effect, and its costs lie within the spread of the first two passes.
+
 ### 1.5 Extracted cell
 
 The runs below were made on signoff's extraction of tcam_cell (build/signoff/tcam/netlists/tcam_cell.spice, 16 devices and 9.7 fF of wiring) by `python3 benches/budget/extracted_cell.py BENCH --settings S`, in the folders build/budget/cell-BENCH-S/. The SNM bench is the committed deck benches/snm.sp at 1.08 V, four DC sweeps of 217 points each. The write transient writes a 1 into storage cell 1 and a 0 into storage cell 0 over 3 ns at 1.2 V.
