@@ -7,7 +7,38 @@ import sys
 
 from . import layout, netlist, sizes
 from .layout.tech import TechError
+from .model.corners import TableError
+from .model.fit import FitError
+from .model.spice import SpiceError
 from .sizes import SizesError
+
+
+def views(arguments):
+    table = sizes.read(arguments.sizes)
+    if arguments.command == "netlist":
+        return netlist.write(table, arguments.out)
+    return layout.write(table, arguments.out, arguments.kit)
+
+
+def model_command(arguments):
+    from . import model
+    from .model import corners, held, store
+
+    table = corners.read_table(arguments.table)
+    if arguments.action == "fit":
+        fitted, _ = model.fit_model(table, runs=arguments.runs, jobs=arguments.jobs)
+        store.write(fitted, arguments.fit)
+        return [arguments.fit]
+    committed = store.read(arguments.fit)
+    if arguments.action == "check":
+        chosen = [corners.corner(table, name) for name in arguments.corners.split(",")]
+        found = held.spot_check(committed, chosen, arguments.runs, jobs=arguments.jobs)
+        if not held.report(found):
+            raise FitError("the committed fit misses a held-out bound")
+        return []
+    from .model import report
+
+    return report.write(committed, table, arguments, sizes.read(arguments.sizes))
 
 
 def main(argv=None):
@@ -18,15 +49,23 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("--out", default=f"build/{'spice' if name == 'netlist' else 'gds'}")
         command.add_argument("--kit", default="ihp-sg13g2")
+
+    model = commands.add_parser("model", help="hand model of the search path")
+    model.add_argument("action", choices=("fit", "report", "check"))
+    model.add_argument("--table", default="signoff/tcam.limits.toml")
+    model.add_argument("--fit", default="design/model.toml")
+    model.add_argument("--runs", default="build/model/runs")
+    model.add_argument("--jobs", type=int, default=2)
+    model.add_argument("--corners", default="tt,ss_cold", help="corners of the spot check")
+    model.add_argument("--doc", default="docs/model.md", help="where report writes its document")
     arguments = parser.parse_args(argv)
 
     try:
-        table = sizes.read(arguments.sizes)
-        if arguments.command == "netlist":
-            written = netlist.write(table, arguments.out)
+        if arguments.command == "model":
+            written = model_command(arguments)
         else:
-            written = layout.write(table, arguments.out, arguments.kit)
-    except (SizesError, TechError) as problem:
+            written = views(arguments)
+    except (SizesError, TechError, TableError, FitError, SpiceError) as problem:
         print(f"abbmatch: {problem}", file=sys.stderr)
         return 1
     for path in written:

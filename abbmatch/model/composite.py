@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------
+# composite.py  Search-path quantities from the fitted devices
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from scipy.integrate import quad
+from scipy.optimize import brentq
+
+from .fit import FitError
+
+# Threshold criterion of the MLp ceiling, per square of the search device
+CEILING_CURRENT_PER_SQUARE = 1e-7
+STEPS = 200
+
+
+@dataclass(frozen=True)
+class Search:
+    """The sizes (um) that set the search path, and the word width in bits."""
+
+    data_w: float
+    data_l: float
+    search_w: float
+    search_l: float
+    precharge_w: float = 0.5
+    precharge_l: float = 0.13
+    bits: int = 16
+
+    @classmethod
+    def from_sizes(cls, sizes, **others):
+        cell = sizes["cell"]
+        return cls(cell["compare_data"]["w"], cell["compare_data"]["l"],
+                   cell["compare_search"]["w"], cell["compare_search"]["l"], **others)
+
+
+class Corner:
+    """The composite quantities of one corner of a fitted model."""
+
+    def __init__(self, model, corner, vdd=None):
+        self.name = corner
+        self.nmos = model.device(corner, "nmos")
+        self.pmos = model.device(corner, "pmos")
+        self.vdd = vdd if vdd is not None else self.nmos.vdd
+        self.model = model
+
+    # ------------------------------------------------------------------
+    # Stack current
+    # ------------------------------------------------------------------
+    def stack_current(self, search, v_ml, v_mlp=0.0, gate=None):
+        """Current (A) of one conducting comparison stack from ML to MLp, both gates at the supply."""
+        gate = self.vdd if gate is None else gate
+        if v_ml <= v_mlp:
+            return 0.0
+        n = self.nmos
+
+        def top(node):
+            return n.id(gate - node, v_ml - node, node, search.data_w, search.data_l)
+
+        def bottom(node):
+            return n.id(gate - v_mlp, node - v_mlp, v_mlp, search.search_w, search.search_l)
+
+        difference = lambda node: top(node) - bottom(node)
+        low, high = v_mlp, v_ml
+        if difference(low) <= 0:
+            return float(top(low))
+        if difference(high) >= 0:
+            return float(bottom(high))
+        node = brentq(difference, low, high, xtol=1e-7)
+        return float(bottom(node))
+
+    # ------------------------------------------------------------------
+    # Capacitances
+    # ------------------------------------------------------------------
+    def ml_capacitance(self, search, extra=0.0):
+        """ML capacitance (F) of a word with a stored 0 or 1 in every column, search lines low.
+
+        Each cell puts one data drain that is on and one that is off on ML, and its wiring.
+        """
+        n = self.nmos
+        per_cell = (n.drain_cap(search.data_w, search.data_l, on=False)
+                    + n.drain_cap(search.data_w, search.data_l, on=True) + self.model.wire("ML"))
+        return search.bits * per_cell + extra
+
+    def mlp_capacitance(self, search, extra=0.0):
+        """MLp capacitance (F): each cell's two search-device sources, one gate high, and its wiring."""
+        n = self.nmos
+        per_cell = (n.drain_cap(search.search_w, search.search_l, on=False)
+                    + n.drain_cap(search.search_w, search.search_l, on=True) + self.model.wire("MLP"))
+        return search.bits * per_cell + extra
+
+    def search_line_load(self, search, words=16, extra=0.0):
+        """Capacitance (F) of one search line over a column of words."""
+        per_cell = self.nmos.gate_cap(search.search_w, search.search_l) + self.model.wire("SL")
+        return words * per_cell + extra
+
+    # ------------------------------------------------------------------
+    # MLp ceiling and rise
+    # ------------------------------------------------------------------
+    def mlp_ceiling(self, search):
+        """The MLp level (V) at which one stack from a full ML carries only the threshold current."""
+        target = CEILING_CURRENT_PER_SQUARE * search.search_w / search.search_l
+        excess = lambda level: self.stack_current(search, self.vdd, level) - target
+        if excess(0.0) <= 0:
+            raise FitError(f"{self.name}: one stack carries no more than the threshold current at MLp = 0")
+        return float(brentq(excess, 0.0, self.vdd - 1e-6, xtol=1e-5))
+
+    def mlp_rise(self, search, level, stacks=1, extra=0.0):
+        """Time (s) for MLp to rise from 0 to level with ML held at the supply and no load but its own."""
+        if level >= self.mlp_ceiling(search):
+            raise FitError(f"{self.name}: MLp never reaches {level:.3f} V, above its ceiling")
+        capacitance = self.mlp_capacitance(search, extra)
+        rate = lambda v: capacitance / (stacks * self.stack_current(search, self.vdd, v))
+        time, _ = quad(rate, 0.0, level, limit=STEPS)
+        return float(time)
+
+    # ------------------------------------------------------------------
+    # Precharge and rail
+    # ------------------------------------------------------------------
+    def precharge_current(self, width, length, v_ml):
+        """Current (A) of the precharge PMOS, gate at 0, into ML at v_ml."""
+        return float(self.pmos.id(self.vdd, self.vdd - v_ml, 0.0, width, length))
+
+    def precharge_time(self, search, capacitance, fraction=0.5):
+        """Time (s) for the precharge PMOS alone to charge the given ML capacitance to a fraction of VDD."""
+        rate = lambda v: capacitance / self.precharge_current(search.precharge_w, search.precharge_l, v)
+        time, _ = quad(rate, 0.0, fraction * self.vdd, limit=STEPS)
+        return float(time)
+
+    def rail_charge(self, pmos_width, wire=0.0):
+        """Charge (C) to bring a virtual rail from 0 to VDD, with this total PMOS width on it, off."""
+        per_width = self.pmos.drain_off["width"]
+        return float(self.vdd * (pmos_width * per_width + self.pmos.drain_off["fixed"] + wire))
+
+
+def worst(values, larger_is_worse=True):
+    """The worst (corner, value) of a {corner: value} map."""
+    if not values:
+        raise FitError("no value to pick the worst of")
+    pick = max if larger_is_worse else min
+    corner = pick(values, key=lambda name: values[name])
+    return corner, values[corner]
+
