@@ -9,7 +9,7 @@ SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layouts signoff test release clean
+.PHONY: all netlists layouts signoff test model-check model-fit model-report release clean
 
 all: netlists layouts
 
@@ -41,6 +41,19 @@ signoff: all
 
 test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q
+
+# ----------------------------------------------------------------------
+# Hand model
+# ----------------------------------------------------------------------
+
+model-check: $(VENV)/.installed
+	$(VENV)/bin/abbmatch model check --corners tt,ss_cold
+
+model-fit: $(VENV)/.installed
+	$(VENV)/bin/abbmatch model fit
+
+model-report: $(VENV)/.installed
+	$(VENV)/bin/abbmatch model report
 
 release: all
 	@if grep -qv '^\s*\(#\|$$\)' signoff/pending; then \

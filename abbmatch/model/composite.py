@@ -2,6 +2,7 @@
 # composite.py  Search-path quantities from the fitted devices
 # ----------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 from scipy.integrate import quad
@@ -71,21 +72,36 @@ class Corner:
     # ------------------------------------------------------------------
     # Capacitances
     # ------------------------------------------------------------------
+    def follower_level(self, width, length):
+        """The level (V) that a node reaches through an NMOS whose gate and drain sit at the supply."""
+        excess = lambda level: self.vdd - self.nmos.vt(level, width, length) - level
+        return float(brentq(excess, 0.0, self.vdd, xtol=1e-5))
+
     def ml_capacitance(self, search, extra=0.0):
         """ML capacitance (F) of a word with a stored 0 or 1 in every column, search lines low.
 
-        Each cell puts one data drain that is on and one that is off on ML, and its wiring.
+        Each cell puts one data drain that is on and one that is off on ML, and its wiring. The on
+        data device also charges the stack's inner node, which follows ML only up to a threshold
+        below the supply, so that node counts for the share of the swing it follows.
         """
         n = self.nmos
+        inner = n.drain_cap(search.data_w, search.data_l, on=False) + n.drain_cap(search.search_w, search.search_l, on=False)
+        share = self.follower_level(search.data_w, search.data_l) / self.vdd
         per_cell = (n.drain_cap(search.data_w, search.data_l, on=False)
-                    + n.drain_cap(search.data_w, search.data_l, on=True) + self.model.wire("ML"))
+                    + n.drain_cap(search.data_w, search.data_l, on=True) + inner * share + self.model.wire("ML"))
         return search.bits * per_cell + extra
 
     def mlp_capacitance(self, search, extra=0.0):
-        """MLp capacitance (F): each cell's two search-device sources, one gate high, and its wiring."""
+        """MLp capacitance (F): each cell's two search-device sources, one gate high, and its wiring.
+
+        The on search device charges the stack's inner node as well, for the share of the swing
+        that node follows.
+        """
         n = self.nmos
+        inner = n.drain_cap(search.data_w, search.data_l, on=False) + n.drain_cap(search.search_w, search.search_l, on=False)
+        share = self.follower_level(search.search_w, search.search_l) / self.vdd
         per_cell = (n.drain_cap(search.search_w, search.search_l, on=False)
-                    + n.drain_cap(search.search_w, search.search_l, on=True) + self.model.wire("MLP"))
+                    + n.drain_cap(search.search_w, search.search_l, on=True) + inner * share + self.model.wire("MLP"))
         return search.bits * per_cell + extra
 
     def search_line_load(self, search, words=16, extra=0.0):
@@ -136,6 +152,9 @@ def worst(values, larger_is_worse=True):
     """The worst (corner, value) of a {corner: value} map."""
     if not values:
         raise FitError("no value to pick the worst of")
+    broken = [name for name, value in values.items() if not math.isfinite(value)]
+    if broken:
+        raise FitError(f"no worst can be picked: the value at {', '.join(broken)} is not a number")
     pick = max if larger_is_worse else min
     corner = pick(values, key=lambda name: values[name])
     return corner, values[corner]

@@ -13,6 +13,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 PHI = 0.85
 FLOOR_PER_SQUARE = 1e-8
 EVALUATIONS = 4000
+STRONG_WEIGHT = 3.0
 
 # name, start, lower, upper
 CURRENT_PARAMETERS = (
@@ -24,7 +25,7 @@ CURRENT_PARAMETERS = (
     ("lam",   0.05,  0.0,   1.0),
     ("kv",    0.80,  0.05,  3.0),
     ("m",     2.00,  0.8,   6.0),
-    ("dl",    0.0,  -0.1,   0.1),
+    ("dl",    0.0,  -0.3,   0.1),
     ("dw",    0.0,  -0.1,   0.1),
     ("vtl",   0.0,  -0.05,  0.05),
     ("vtw",   0.0,  -0.05,  0.05),
@@ -113,6 +114,12 @@ class DeviceFit:
 
     @classmethod
     def from_table(cls, device, corner, table):
+        missing = [name for name, *_ in CURRENT_PARAMETERS if name not in table.get("current", {})]
+        missing += [f"gate.{name}" for name in ("area", "edge") if name not in table.get("gate", {})]
+        for state in ("drain_off", "drain_on"):
+            missing += [f"{state}.{name}" for name in ("width", "area", "fixed") if name not in table.get(state, {})]
+        if missing:
+            raise FitError(f"the fit of {device} at {corner} lacks {', '.join(missing)}")
         try:
             geometry = table["geometry"]
             return cls(device, corner, float(table["temp"]), float(table["vdd"]),
@@ -174,7 +181,11 @@ def fit_current(data, temp, vdd):
 
 
 def fit_geometries(fitted, data):
-    """Per fitted geometry, the threshold shift and current scale that best match its own data."""
+    """Per fitted geometry, the threshold shift and current scale that best match its own data.
+
+    Only points within the corner's supply count, and strong inversion counts three times, so
+    that the table serves the stack and precharge currents first.
+    """
     widths = sorted({w for w, _ in FIT_GEOMETRIES})
     lengths = sorted({l for _, l in FIT_GEOMETRIES})
     shift = np.zeros((len(widths), len(lengths)))
@@ -186,10 +197,13 @@ def fit_geometries(fitted, data):
             _, _, vgs, vds, vsb = grid(index)
             measured = data.current[index]
             floor = FLOOR_PER_SQUARE * w / l
+            within = (vgs <= fitted.vdd + 1e-9) & (vds <= fitted.vdd + 1e-9)
+            weight = np.where(vgs - fitted.vt(vsb, w, l) > 0.1, STRONG_WEIGHT, 1.0)
 
             def residuals(values):
                 fitted.current = dict(base, vt0=base["vt0"] + values[0])
-                return ((values[1] * fitted.compact(vgs, vds, vsb, w, l) - measured) / (measured + floor)).ravel()
+                error = (values[1] * fitted.compact(vgs, vds, vsb, w, l) - measured) / (measured + floor)
+                return (error * weight)[within]
 
             result = least_squares(residuals, [0.0, 1.0], bounds=([-0.2, 0.3], [0.2, 3.0]), max_nfev=200)
             shift[i, j], scale[i, j] = result.x

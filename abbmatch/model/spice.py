@@ -77,9 +77,10 @@ def read_table(path, columns):
     """Rows of a wrdata file written with wr_singlescale and wr_vecnames; every field must parse."""
     path = Path(path)
     try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        text = path.read_text()
     except OSError as problem:
         raise SpiceError(f"{path}: cannot be read ({problem})") from problem
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise SpiceError(f"{path}: file is empty")
     header, rows = lines[0], lines[1:]
@@ -93,6 +94,9 @@ def read_table(path, columns):
             values.append([float(field) for field in fields])
         except ValueError as problem:
             raise SpiceError(f"{path}:{number}: a field does not parse ({problem})") from problem
+    # ngspice ends every row with a newline, so a file without one was cut inside its last number
+    if not text.endswith("\n"):
+        raise SpiceError(f"{path}: the last row has no line end, so the file was cut")
     table = np.array(values)
     if not np.all(np.isfinite(table)):
         raise SpiceError(f"{path}: holds a value that is not finite")

@@ -2,6 +2,7 @@
 # store.py  The generated fit file, design/model.toml
 # ----------------------------------------------------------------------
 
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -57,6 +58,8 @@ def cell_wiring(path=EXTRACTED_CELL):
             value = float(fields[3])
         except ValueError:
             raise FitError(f"{path}: cannot read the value of '{line}'") from None
+        if not math.isfinite(value):
+            raise FitError(f"{path}: the value of '{line}' is not a number")
         for net in fields[1:3]:
             if net in totals:
                 totals[net] += value
@@ -129,4 +132,9 @@ def read(path=FIT_FILE):
             devices[(corner, device)] = DeviceFit.from_table(device, corner, entry[device])
     if not devices:
         raise FitError(f"{path} holds no corner")
-    return Model(devices, {key: float(value) for key, value in wiring.items()}, source)
+    values = {}
+    for key, value in wiring.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{path}: wiring of {key} = {value!r} is not a number")
+        values[key] = float(value)
+    return Model(devices, values, source)

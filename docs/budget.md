@@ -102,6 +102,12 @@ The runs below were made on signoff's extraction of tcam_cell (build/signoff/tca
 
 The SNM bench costs under half a second per corner, so its seven corners are negligible in the budget. The extracted cell alone is too small to show the per-device cost of extraction, which the slice will measure.
 
+### 1.6 Hand model
+
+`abbmatch model fit --jobs 2` simulates 28 characterisation decks (two devices at seven corners, a current deck and a drain-capacitance deck each, 19 geometries per deck) on two ngspice processes and fits 14 device expressions. On 2026-12-21 it took 2 min 12 s of wall time and 723 s of CPU time on this 8-core machine, most of it in the fits, whose linear algebra runs on every core that numpy finds. The fit runs only when the models or the grid change, never in CI.
+
+CI runs `abbmatch model check --corners tt,ss_cold` (make model-check), which repeats the eight decks of those two corners and compares the held-out geometries with the committed fit. It took 6 s of wall time on 2026-12-21.
+
 ## 2 Accuracy against the 1 ps reference
 
 Every bench must keep its figures within 2 % of a 1 ps reference run. The figure checked here is tdis_ml0, the time from the 50 % point of the rising search line of column 0 to the 50 % fall of ML on word 0, a one-bit miss. The deviations of the word runs from words01-ref1p are given below.

@@ -7,7 +7,7 @@ Each finding of the design review of the architecture (R1 to R13) is listed belo
 | Finding | Subject | Status | Covered by |
 |---|---|---|---|
 | R1 | ss_cold missing from the corners | covered for the cell | The locked table holds ss_cold, and `signoff run signoff/tcam.toml` of 2026-12-21 ran hold_snm there (486.96 mV) and listed it under the spec check's corners item. The sizer, which must take its corners from the table, is open (unbuilt:sizer). |
-| R2 | threshold-type controller fails at ss_cold | open | The cell's stacks end at MLP, as LVS of tcam_cell shows (16 devices and 15 ports match). The current-sensing controller and the delay and energy splits come with the word periphery and the sizer (unbuilt:word_periphery, unbuilt:sizer). |
+| R2 | threshold-type controller fails at ss_cold | open | The cell's stacks end at MLP, as LVS of tcam_cell shows (16 devices and 15 ports match). The hand model computes the MLp ceiling as the level where one stack from a full ML carries only the threshold current, and matches a DC sweep within 2.1 % at tt (0.650 V against 0.660 V) and ss_cold (0.448 V against 0.457 V), as the hand model document records. The current-sensing controller and the delay and energy splits come with the word periphery and the sizer (unbuilt:word_periphery, unbuilt:sizer). |
 | R3 | delay rows timed the strobe | open | The latch cleared by the word's own detection and the fault long_pulldown with its own command check (unbuilt:word_periphery, unbuilt:fault:long_pulldown). |
 | R4 | planted layout faults voided their runs | covered for the cell | Every net that a bench probes or sets in tcam_cell (storage nodes, bit lines, SL, SLB, ML, MLP) is a port labelled on metal in the top cell, tested by tests/test_layout.py (test_every_port_is_labelled_on_metal_in_the_top_cell). The slice, the array and the faults with their builds are open (unbuilt:tcam_slice4, unbuilt:tcam_array, unbuilt:fault:*). |
 | R5 | margin judged against another amplifier | open | The second analysis against each word's own amplifier in search_mc (unbuilt:bench:search_mc). |
