@@ -9,7 +9,7 @@ SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layouts signoff test model-check model-fit model-report release clean
+.PHONY: all netlists layouts signoff test model-check model-fit model-report word-check release clean
 
 all: netlists layouts
 
@@ -26,7 +26,7 @@ $(VENV)/.installed: pyproject.toml
 netlists: $(VENV)/.installed build/spice/tcam_cell.spice
 layouts: $(VENV)/.installed build/gds/tcam_cell.gds
 
-build/spice/tcam_cell.spice: $(SOURCES) | $(VENV)/.installed
+build/spice/tcam_cell.spice: $(SOURCES) design/timing.toml | $(VENV)/.installed
 	$(VENV)/bin/abbmatch --sizes $(SIZES) netlist --out build/spice
 
 build/gds/tcam_cell.gds: $(SOURCES) | $(VENV)/.installed
@@ -54,6 +54,9 @@ model-fit: $(VENV)/.installed
 
 model-report: $(VENV)/.installed
 	$(VENV)/bin/abbmatch model report
+
+word-check: $(VENV)/.installed
+	$(VENV)/bin/abbmatch word --corners all
 
 release: all
 	@if grep -qv '^\s*\(#\|$$\)' signoff/pending; then \

@@ -41,6 +41,21 @@ def model_command(arguments):
     return report.write(committed, table, arguments, sizes.read(arguments.sizes))
 
 
+def word_command(arguments):
+    from .model import corners, store
+    from .sizer import word
+
+    table = corners.read_table(arguments.table)
+    names = [corner.name for corner in corners.corners(table)] if arguments.corners == "all" else arguments.corners.split(",")
+    results = word.run(sizes.read(arguments.sizes), table, names, store.read(arguments.fit).wiring,
+                       folder=arguments.runs, jobs=arguments.jobs)
+    print(word.table(results))
+    missed = word.misses(results, table)
+    if missed:
+        raise FitError("the word bench misses: " + "; ".join(missed))
+    return []
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abbmatch")
     parser.add_argument("--sizes", default="design/sizes.toml")
@@ -58,11 +73,19 @@ def main(argv=None):
     model.add_argument("--jobs", type=int, default=2)
     model.add_argument("--corners", default="tt,ss_cold", help="corners of the spot check")
     model.add_argument("--doc", default="docs/model.md", help="where report writes its document")
+    bench = commands.add_parser("word", help="schematic word bench over corners")
+    bench.add_argument("--table", default="signoff/tcam.limits.toml")
+    bench.add_argument("--fit", default="design/model.toml", help="the fit whose wiring the bench adds")
+    bench.add_argument("--runs", default="build/sizer/word")
+    bench.add_argument("--jobs", type=int, default=2)
+    bench.add_argument("--corners", default="all")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "model":
             written = model_command(arguments)
+        elif arguments.command == "word":
+            written = word_command(arguments)
         else:
             written = views(arguments)
     except (SizesError, TechError, TableError, FitError, SpiceError) as problem:

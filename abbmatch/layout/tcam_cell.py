@@ -121,9 +121,12 @@ def build(layout, tech, sizes, name="tcam_cell"):
     pmos_top = pmos_y + pmos_h // 2
     rail_h = cont + 2 * endcap
     vdd_y = pmos_top - rule("Cnt.c") + endcap + m1_space + rail_h // 2
-    mlp_y = vdd_y + rail_h + m1_space
+    # The MLp rail is a thin wire three spaces from the supply rail, because
+    # its capacitance sets how fast a mismatched stack lifts MLp.
+    mlp_h = rule("M1.a")
+    mlp_y = up(vdd_y + rail_h // 2 + 3 * m1_space + mlp_h // 2, grid)
     compare_h = max(w["compare_data"], w["compare_search"], region)
-    compare_y = mlp_y + rail_h // 2 + m1_space + endcap - rule("Cnt.c") + compare_h // 2
+    compare_y = mlp_y + mlp_h // 2 + m1_space + endcap - rule("Cnt.c") + compare_h // 2
     well_top = pmos_top + rule("NW.c")
     compare_y = max(compare_y, well_top + rule("NW.d") + compare_h // 2)
     psd_top = pmos_y + max(pmos_h // 2 + rule("pSD.c"), w["pull_up"] // 2 + rule("pSD.i"))
@@ -240,7 +243,7 @@ def build(layout, tech, sizes, name="tcam_cell"):
         draw.label("Metal2", net, x, (bitline_y + top) // 2, line)
 
     draw.box("Metal1.drawing", mlp_x - m1_half, mlp_y, mlp_x + m1_half, compare_y)
-    mlp = draw.box("Metal1.drawing", 0, mlp_y - rail_h // 2, width, mlp_y + rail_h // 2)
+    mlp = draw.box("Metal1.drawing", 0, mlp_y - mlp_h // 2, width, mlp_y + mlp_h // 2)
     draw.label("Metal1", "MLP", width // 2, mlp_y, mlp)
     for x in (ml_left, ml_right):
         draw.box("Metal1.drawing", x - m1_half, compare_y, x + m1_half, ml_y)

@@ -108,6 +108,10 @@ The SNM bench costs under half a second per corner, so its seven corners are neg
 
 CI runs `abbmatch model check --corners tt,ss_cold` (make model-check), which repeats the eight decks of those two corners and compares the held-out geometries with the committed fit. It took 6 s of wall time on 2026-12-21.
 
+### 1.7 Word bench
+
+`abbmatch word --corners all` (make word-check) runs 21 word benches (one miss, a match and a wildcard match at seven corners) on two ngspice processes. Each is a transient of 2.1 ns on a word of 16 schematic cells with its periphery, followed by a DC sweep of the sense amplifier. On 2026-12-21 it took 66 s of wall time and 128 s of CPU time on this machine, and it runs in CI.
+
 ## 2 Accuracy against the 1 ps reference
 
 Every bench must keep its figures within 2 % of a 1 ps reference run. The figure checked here is tdis_ml0, the time from the 50 % point of the rising search line of column 0 to the 50 % fall of ML on word 0, a one-bit miss. The deviations of the word runs from words01-ref1p are given below.

@@ -35,13 +35,13 @@ The quantities below are computed from the fit for the sizes of design/sizes.tom
 
 | Corner | Stack current (uA) | ML (fF) | MLp (fF) | MLp ceiling (V) | Search line, 16 words (fF) | Precharge at ML = 0 (uA) | Precharge to VDD/2 (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 57.7 | 30.12 | 40.79 | 0.649 | 33.44 | 100.5 | 190.8 |
-| ss_hot | 30.9 | 30.08 | 40.75 | 0.539 | 32.92 | 57.5 | 297.6 |
-| ss_cold | 30.7 | 29.19 | 39.86 | 0.447 | 32.96 | 58.6 | 284.3 |
-| ff_cold | 95.4 | 30.40 | 41.07 | 0.782 | 34.02 | 173.6 | 123.5 |
-| ff_hot | 48.3 | 30.80 | 41.47 | 0.664 | 33.65 | 95.8 | 184.6 |
-| sf_hot | 34.9 | 30.30 | 40.97 | 0.571 | 33.09 | 83.9 | 207.0 |
-| fs_hot | 43.6 | 30.64 | 41.31 | 0.634 | 33.45 | 65.1 | 268.4 |
+| tt | 57.7 | 30.12 | 28.21 | 0.649 | 34.43 | 100.5 | 190.8 |
+| ss_hot | 30.9 | 30.08 | 28.17 | 0.539 | 33.90 | 57.5 | 297.6 |
+| ss_cold | 30.7 | 29.19 | 27.27 | 0.447 | 33.95 | 58.6 | 284.3 |
+| ff_cold | 95.4 | 30.40 | 28.49 | 0.782 | 35.00 | 173.6 | 123.5 |
+| ff_hot | 48.3 | 30.80 | 28.89 | 0.664 | 34.64 | 95.8 | 184.6 |
+| sf_hot | 34.9 | 30.30 | 28.39 | 0.571 | 34.07 | 83.9 | 207.0 |
+| fs_hot | 43.6 | 30.64 | 28.73 | 0.634 | 34.44 | 65.1 | 268.4 |
 
 ## 4 Comparison with independent simulations
 
@@ -50,22 +50,22 @@ Each composite quantity was compared once with an ngspice run of the experiment 
 | Quantity | Corner | Model | Simulation | Unit | Model / simulation | Verdict |
 |---|---|---|---|---|---|---|
 | ml_capacitance | tt | 30.12 | 29.76 | fF | 1.012 | pass |
-| mlp_capacitance | tt | 40.79 | 38.75 | fF | 1.053 | pass |
-| search_line_load | tt | 33.44 | 31.59 | fF | 1.059 | pass |
+| mlp_capacitance | tt | 28.21 | 26.16 | fF | 1.078 | pass |
+| search_line_load | tt | 34.43 | 32.57 | fF | 1.057 | pass |
 | stack_current (ML = VDD) | tt | 57.65 | 60.87 | uA | 0.947 | pass |
 | stack_current (ML = VDD/2) | tt | 51.43 | 54.55 | uA | 0.943 | pass |
 | mlp_ceiling | tt | 0.6495 | 0.6597 | V | 0.985 | pass |
-| mlp_rise (to 0.3 V) | tt | 386.6 | 402.1 | ps | 0.961 | pass |
+| mlp_rise (to 0.3 V) | tt | 267.4 | 284.4 | ps | 0.940 | pass |
 | precharge_current (ML = 0) | tt | 100.5 | 106.1 | uA | 0.948 | pass |
 | precharge_current (ML = VDD/2) | tt | 86.43 | 87.81 | uA | 0.984 | pass |
 | rail_charge (20 um) | tt | 17.61 | 17.79 | fC | 0.990 | pass |
 | ml_capacitance | ss_cold | 29.19 | 28.78 | fF | 1.014 | pass |
-| mlp_capacitance | ss_cold | 39.86 | 37.68 | fF | 1.058 | pass |
-| search_line_load | ss_cold | 32.96 | 31.25 | fF | 1.055 | pass |
+| mlp_capacitance | ss_cold | 27.27 | 25.09 | fF | 1.087 | pass |
+| search_line_load | ss_cold | 33.95 | 32.23 | fF | 1.053 | pass |
 | stack_current (ML = VDD) | ss_cold | 30.66 | 32.79 | uA | 0.935 | pass |
 | stack_current (ML = VDD/2) | ss_cold | 27.97 | 29.71 | uA | 0.941 | pass |
 | mlp_ceiling | ss_cold | 0.4475 | 0.4569 | V | 0.979 | pass |
-| mlp_rise (to 0.3 V) | ss_cold | 1090 | 1211 | ps | 0.900 | pass |
+| mlp_rise (to 0.3 V) | ss_cold | 745.6 | 856.2 | ps | 0.871 | pass |
 | precharge_current (ML = 0) | ss_cold | 58.64 | 61.81 | uA | 0.949 | pass |
 | precharge_current (ML = VDD/2) | ss_cold | 51.31 | 52.06 | uA | 0.986 | pass |
 | rail_charge (20 um) | ss_cold | 16.24 | 16.43 | fC | 0.989 | pass |

@@ -7,8 +7,8 @@ Each finding of the design review of the architecture (R1 to R13) is listed belo
 | Finding | Subject | Status | Covered by |
 |---|---|---|---|
 | R1 | ss_cold missing from the corners | covered for the cell | The locked table holds ss_cold, and `signoff run signoff/tcam.toml` of 2026-12-21 ran hold_snm there (486.96 mV) and listed it under the spec check's corners item. The sizer, which must take its corners from the table, is open (unbuilt:sizer). |
-| R2 | threshold-type controller fails at ss_cold | open | The cell's stacks end at MLP, as LVS of tcam_cell shows (16 devices and 15 ports match). The hand model computes the MLp ceiling as the level where one stack from a full ML carries only the threshold current, and matches a DC sweep within 2.1 % at tt (0.650 V against 0.660 V) and ss_cold (0.448 V against 0.457 V), as the hand model document records. The current-sensing controller and the delay and energy splits come with the word periphery and the sizer (unbuilt:word_periphery, unbuilt:sizer). |
-| R3 | delay rows timed the strobe | open | The latch cleared by the word's own detection and the fault long_pulldown with its own command check (unbuilt:word_periphery, unbuilt:fault:long_pulldown). |
+| R2 | threshold-type controller fails at ss_cold | started | The hand model puts the MLp ceiling of one stack at 0.448 V at ss_cold (a DC sweep gives 0.457 V), below the sensing threshold. The word periphery holds MLp near ground with a biased sink and compares it with a reference, and the word bench (`abbmatch word`, run in CI) trips on a one-bit miss at every corner, 802 ps after the search edge at ss_cold. The delay split and energy split of the sizer are open (unbuilt:sizer), and the energy misses its row (unmet:word_bench:energy_estimate). |
+| R3 | delay rows timed the strobe | started | In the word periphery the trip clears the output latch inside the window and the strobe only closes it, and the word bench measures the clear from the search-line edge (1083 ps at ss_hot, the slowest corner). The fault long_pulldown with its own command check needs the array (unbuilt:tcam_array, unbuilt:fault:long_pulldown). |
 | R4 | planted layout faults voided their runs | covered for the cell | Every net that a bench probes or sets in tcam_cell (storage nodes, bit lines, SL, SLB, ML, MLP) is a port labelled on metal in the top cell, tested by tests/test_layout.py (test_every_port_is_labelled_on_metal_in_the_top_cell). The slice, the array and the faults with their builds are open (unbuilt:tcam_slice4, unbuilt:tcam_array, unbuilt:fault:*). |
 | R5 | margin judged against another amplifier | open | The second analysis against each word's own amplifier in search_mc (unbuilt:bench:search_mc). |
 | R6 | mismatch only at tt, no margin at corners | open | The rows are in the lock. The search_mc bench will run them (unbuilt:bench:search_mc). |
