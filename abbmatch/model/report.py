@@ -55,7 +55,9 @@ def document(model, table, search, held_found, comparisons, today):
         "",
         f"The fit uses {len(characterise.FIT_GEOMETRIES)} geometries (W of 0.15 to 1.2 um, L of 0.13 to 0.40 um) "
         f"and holds out {len(characterise.HELD_GEOMETRIES)} more "
-        f"({', '.join(f'{w}/{l}' for w, l in characterise.HELD_GEOMETRIES)} um), which it never sees. Each geometry is "
+        f"({', '.join(f'{w}/{l}' for w, l in characterise.HELD_GEOMETRIES)} um), which the least-squares fit never "
+        "sees. Their errors were looked at while the form of the expressions was chosen, so they are not a blind "
+        "test of that choice. Each geometry is "
         f"simulated over {len(characterise.VGS)} gate, {len(characterise.VDS)} drain and {len(characterise.VSB)} "
         "source-bias points.",
         "",
