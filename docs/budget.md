@@ -137,7 +137,7 @@ At the slowest measured cost of one 5 ns array search with fast+KLU (89.66 s, wo
 
 The 40 mismatch samples of a single corner cost about 60 core-minutes as 5 ns array searches with fast+KLU (89.66 s each, words16-klu-r2), which is three quarters of the allowance. The same 40 samples on the word cost about 4.4 core-minutes at 6.56 s per search (words01-klu).
 
-The plan's estimate of about 100 s per 5 ns with default settings and 75 s with fast settings, for 4,200 PSP devices, was compared with these runs. The default array runs (4,304 devices) took 108 to 112 s, 8 to 12 % above that estimate. The fast runs took 104 to 107 s and do not reach 75 s, because fast changes only the integration method here. Only fast+KLU comes near it, at 87 to 90 s, which is 16 to 20 % above 75 s.
+The estimate of "abbmatch-sizer architecture", section 12, of about 100 s per 5 ns with default settings and 75 s with fast settings, for 4,200 PSP devices, was compared with these runs. The default array runs (4,304 devices) took 108 to 112 s, 8 to 12 % above that estimate. The fast runs took 104 to 107 s and do not reach 75 s, because fast changes only the integration method here. Only fast+KLU comes near it, at 87 to 90 s, which is 16 to 20 % above 75 s.
 
 ## 4 Runs done and not done
 

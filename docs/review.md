@@ -2,7 +2,7 @@
 
 ## 1 Findings of the design review
 
-Each finding of the design review of the architecture (R1 to R13) is listed below with the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it and its row in signoff/pending.
+Each finding of "Design review of the architecture" (R1 to R13) is listed below with the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it and its row in signoff/pending.
 
 | Finding | Subject | Status | Covered by |
 |---|---|---|---|
@@ -22,7 +22,7 @@ Each finding of the design review of the architecture (R1 to R13) is listed belo
 
 ## 2 Cases of the second review
 
-The five cases below were found by a second reading of the plan. None could be shown by a simulation yet, because each concerns a part that is not built. Each holds for the plan as written, so its rule is given here for the part that will carry it, and the case stands in signoff/pending until its run exists.
+The five cases below were found by a second reading of "abbmatch-sizer architecture". None could be shown by a simulation yet, because each concerns a part that is not built. Each holds for the architecture as written, so its rule is given here for the part that will carry it, and the case stands in signoff/pending until its run exists.
 
 | Case | Subject | Rule for the part | Pending row |
 |---|---|---|---|
