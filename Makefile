@@ -26,7 +26,7 @@ $(VENV)/.installed: pyproject.toml
 netlists: $(VENV)/.installed build/spice/tcam_cell.spice
 layouts: $(VENV)/.installed build/gds/tcam_cell.gds
 
-build/spice/tcam_cell.spice: $(SOURCES) design/timing.toml | $(VENV)/.installed
+build/spice/tcam_cell.spice: $(SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/abbmatch --sizes $(SIZES) netlist --out build/spice
 
 build/gds/tcam_cell.gds: $(SOURCES) | $(VENV)/.installed

@@ -52,7 +52,7 @@ def word_command(arguments):
     print(word.table(results))
     missed = word.misses(results, table)
     if missed:
-        raise FitError("the word bench misses: " + "; ".join(missed))
+        raise SpiceError("the word bench misses: " + "; ".join(missed))
     return []
 
 

@@ -33,12 +33,6 @@ class Strip:
     terminals: list = field(default_factory=list)
     box: db.Box = None
 
-    def gate(self, index):
-        return self.gates[index]
-
-    def terminal(self, index):
-        return self.terminals[index]
-
 
 class Drawer:
     """Draws rectangles on the kit's layers into one cell, in nm."""
@@ -180,7 +174,6 @@ class Drawer:
         # gates and their channels
         for index in range(1, len(items), 2):
             gate = items[index]
-            left, right = items[index - 1], items[index + 1]
             x = xs[index]
             if gate.l < tech.nm("Gat.a") or gate.w < tech.nm("Act.a"):
                 raise TechError(f"gate {gate.net} is below the minimum size")

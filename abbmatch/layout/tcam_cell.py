@@ -48,8 +48,6 @@ def build(layout, tech, sizes, name="tcam_cell"):
     rule = tech.nm
     grid = tech.grid
     sized = sizes["cell"]
-    pull_down, pull_up, access = (sized[key] for key in ("pull_down", "pull_up", "access"))
-    data, search = sized["compare_data"], sized["compare_search"]
     w = {key: nm(sized[key]["w"], tech) for key in sized}
     l = {key: nm(sized[key]["l"], tech) for key in sized}
     if not (l["pull_down"] == l["pull_up"] == l["compare_data"]):

@@ -84,12 +84,7 @@ class Corner:
         data device also charges the stack's inner node, which follows ML only up to a threshold
         below the supply, so that node counts for the share of the swing it follows.
         """
-        n = self.nmos
-        inner = n.drain_cap(search.data_w, search.data_l, on=False) + n.drain_cap(search.search_w, search.search_l, on=False)
-        share = self.follower_level(search.data_w, search.data_l) / self.vdd
-        per_cell = (n.drain_cap(search.data_w, search.data_l, on=False)
-                    + n.drain_cap(search.data_w, search.data_l, on=True) + inner * share + self.model.wire("ML"))
-        return search.bits * per_cell + extra
+        return search.bits * self.rail_per_cell(search, search.data_w, search.data_l, "ML") + extra
 
     def mlp_capacitance(self, search, extra=0.0):
         """MLp capacitance (F): each cell's two search-device sources, one gate high, and its wiring.
@@ -97,12 +92,16 @@ class Corner:
         The on search device charges the stack's inner node as well, for the share of the swing
         that node follows.
         """
+        return search.bits * self.rail_per_cell(search, search.search_w, search.search_l, "MLP") + extra
+
+    def rail_per_cell(self, search, width, length, net):
+        """One cell's share of a rail: the off and the on terminal of its devices on the rail, the
+        inner node for the share of the swing it follows through the on device, and the wiring."""
         n = self.nmos
         inner = n.drain_cap(search.data_w, search.data_l, on=False) + n.drain_cap(search.search_w, search.search_l, on=False)
-        share = self.follower_level(search.search_w, search.search_l) / self.vdd
-        per_cell = (n.drain_cap(search.search_w, search.search_l, on=False)
-                    + n.drain_cap(search.search_w, search.search_l, on=True) + inner * share + self.model.wire("MLP"))
-        return search.bits * per_cell + extra
+        share = self.follower_level(width, length) / self.vdd
+        return (n.drain_cap(width, length, on=False) + n.drain_cap(width, length, on=True) + inner * share
+                + self.model.wire(net))
 
     def search_line_load(self, search, words=16, extra=0.0):
         """Capacitance (F) of one search line over a column of words."""

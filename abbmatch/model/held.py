@@ -4,13 +4,12 @@
 
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from . import characterise
 from .fit import FitError, capacitance_errors, current_errors
-from .spice import Run, run_all
+from .spice import run_all
 
 # Bounds of the spot check on held-out geometries, as fractions
 MEDIAN_BOUND = 0.08
@@ -47,15 +46,7 @@ def errors_of(model, data, corner):
 
 def spot_check(model, corners, folder, jobs=2, progress=True):
     """Simulate the characterisation decks at the given corners and compare the held-out geometries with the fit."""
-    runs = []
-    for corner in corners:
-        for device in characterise.DEVICES:
-            base = Path(folder) / corner.name / device
-            runs.append(Run(f"{corner.name} {device} current", base / "current",
-                            characterise.current_deck(corner, device, characterise.GEOMETRIES)))
-            runs.append(Run(f"{corner.name} {device} drain", base / "drain",
-                            characterise.drain_deck(corner, device, characterise.GEOMETRIES)))
-    run_all(runs, jobs=jobs, progress=progress)
+    run_all(characterise.runs_for(corners, characterise.DEVICES, folder), jobs=jobs, progress=progress)
     found = []
     for corner in corners:
         data = {(corner.name, device): characterise.collect(corner, device, folder) for device in characterise.DEVICES}

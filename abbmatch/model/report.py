@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import characterise, check, composite, corners, held
 from .fit import FitError
+from .spice import SpiceError
 
 
 def held_rows(model, table, runs):
@@ -16,7 +17,7 @@ def held_rows(model, table, runs):
         try:
             data = {(corner.name, device): characterise.collect(corner, device, runs)
                     for device in characterise.DEVICES}
-        except Exception as problem:
+        except (SpiceError, OSError) as problem:
             raise FitError(f"the characterisation runs of {corner.name} cannot be read from {runs} ({problem}); "
                            "run `abbmatch model fit` first") from problem
         rows += held.errors_of(model, data, corner)

@@ -34,8 +34,12 @@ def models_folder(kit="ihp-sg13g2"):
     return kit_folder(kit).parents[1] / "ngspice"
 
 
+def library_path(kit="ihp-sg13g2"):
+    return models_folder(kit) / "models" / "cornerMOSlv.lib"
+
+
 def library_line(section, kit="ihp-sg13g2"):
-    return f".lib {models_folder(kit) / 'models' / 'cornerMOSlv.lib'} {section}"
+    return f".lib {library_path(kit)} {section}"
 
 
 def run_one(run, kit="ihp-sg13g2"):

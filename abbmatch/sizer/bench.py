@@ -10,7 +10,7 @@ from pathlib import Path
 import jinja2
 
 from .. import netlist
-from ..model.spice import Run, SpiceError, library_line
+from ..model.spice import Run, SpiceError, library_path
 
 TEMPLATES = Path(__file__).with_name("templates")
 TIMING = Path("design/timing.toml")
@@ -71,7 +71,7 @@ def cells(sizes):
 def deck(corner, case, sizes, timing, wiring):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
     return environment.get_template("word_bench.sp.j2").render(
-        corner=corner, case=case.name, library=library_line(corner.section).split(" ", 1)[1].rsplit(" ", 1)[0],
+        corner=corner, case=case.name, library=library_path(),
         timing=timing, wiring=wiring, bits=BITS, stored=case.stored, key=case.key, old=case.old, miss=bool(case.misses))
 
 
