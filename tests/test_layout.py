@@ -2,15 +2,21 @@
 # test_layout.py  Technology table, primitives and the cell layout
 # ----------------------------------------------------------------------
 
+import dataclasses
+import os
 import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from abbmatch import netlist, sizes
 from abbmatch.layout import tcam_cell
-from abbmatch.layout.primitives import Drawer, Gate, Terminal, mos
-from abbmatch.layout.tech import TechError, technology
+from abbmatch.layout.primitives import METAL2_ENDCAP, Drawer, Gate, Terminal, mos
+from abbmatch.layout.tech import DEVICES, TechError, kit_folder, read_devices, technology
 
 
 @pytest.fixture(scope="module")
@@ -53,10 +59,44 @@ def test_missing_pdk_root_fails(monkeypatch):
 
 
 def test_unknown_rule_and_layer_fail(tech):
-    with pytest.raises(TechError):
-        tech.rule("Xyz.q")
-    with pytest.raises(TechError):
+    with pytest.raises(TechError, match=r"rule M2\.c1 is not in the ihp-sg13g2 rule table"):
+        tech.rule("M2.c1")
+    with pytest.raises(TechError, match=r"layer Nothing\.drawing"):
         tech.layer("Nothing.drawing")
+
+
+def test_device_range_agrees_with_the_models(tech):
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_moslv_mod.lib")
+    text = models.read_text()
+    for device in DEVICES:
+        found = re.search(rf"^\.subckt {device} .*\n\+.*\bwmin=([-+0-9.eE]+)", text, re.M)
+        assert found, device
+        assert tech.devices[device]["w"][0] == pytest.approx(float(found.group(1)) * 1e6)
+    assert tech.size_range("w") == (0.15, 10.0)
+    assert tech.size_range("l") == (0.13, 10.0)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["narrow_pmos", "narrow_nmos"])
+def test_tighter_device_range_wins(tech, order):
+    ranges = ({"w": (0.15, 10.0), "l": (0.13, 9.0)}, {"w": (0.2, 8.0), "l": (0.14, 10.0)})
+    changed = dataclasses.replace(tech, devices=dict(zip(DEVICES, ranges[::order])))
+    assert changed.size_range("w") == (0.2, 8.0)
+    assert changed.size_range("l") == (0.14, 9.0)
+
+
+@pytest.mark.parametrize("content", ["", '{"techParams": 3', '{"techParams": 3}',
+                                     '{"techParams": {"nmos_minW": "0.15u"}}',
+                                     '{"techParams": {"nmos_minW": "0.15", "nmos_maxW": "10u"}}'])
+def test_garbled_device_parameters_fail(tmp_path, content):
+    path = tmp_path / "tech.json"
+    path.write_text(content)
+    with pytest.raises(TechError, match="tech.json"):
+        read_devices(path)
+
+
+def test_missing_device_table_fails(tech):
+    with pytest.raises(TechError, match="device table"):
+        dataclasses.replace(tech, devices={}).size_range("w")
 
 
 # ----------------------------------------------------------------------
@@ -92,6 +132,76 @@ def test_contactless_node_between_gates_of_unequal_width_fails(tech):
     items = [Terminal("D"), Gate("A", 300, 130), Terminal("N", contact=False), Gate("B", 400, 130), Terminal("S")]
     with pytest.raises(TechError, match="one width"):
         draw.strip("nmos", 0, items, [0, 285, 440, 595, 880])
+
+
+def shapes(layout, cell, tech, name):
+    region = db.Region(cell.shapes(layout.layer(*tech.layer(name))))
+    assert region.count() == 1, name
+    return region.bbox()
+
+
+def test_metal2_stack_pad_encloses_via1_by_the_kit_rules(tech):
+    layout = fresh(tech)
+    cell = layout.create_cell("pad")
+    Drawer(layout, cell, tech).stack_pad(1000, 2000, metal2=True)
+    via = shapes(layout, cell, tech, "Via1.drawing")
+    assert via.width() == via.height() == tech.nm("V1.a")
+    endcap = round(METAL2_ENDCAP / tech.dbu)
+    for metal, enclosure, cap, area in (("Metal1", "V1.c", tech.nm("V1.c1"), "M1.d"),
+                                        ("Metal2", "Mn.c", endcap, "Mn.d")):
+        box = shapes(layout, cell, tech, f"{metal}.drawing")
+        sides = (via.left - box.left, box.right - via.right, via.bottom - box.bottom, box.top - via.top)
+        assert min(sides) >= tech.nm(enclosure), metal
+        assert min(sides[:2]) >= cap or min(sides[2:]) >= cap, metal
+        assert box.area() >= tech.rule(area) / tech.dbu ** 2, metal
+
+
+def test_metal2_stack_pad_passes_the_kit_deck(tech, tmp_path):
+    layout = fresh(tech)
+    cell = layout.create_cell("pads")
+    draw = Drawer(layout, cell, tech)
+    draw.poly_pad(0, 0)
+    draw.stack_pad(0, 0, metal2=True)
+
+    # control: Metal2 of Via1 and two endcaps alone is short of the area rule
+    draw.poly_pad(5000, 0)
+    draw.metal1_pad(5000, 0)
+    draw.via1(5000, 0)
+    side = tech.nm("V1.a") + 2 * round(METAL2_ENDCAP / tech.dbu)
+    draw.centred("Metal2.drawing", 5000, 0, side, side)
+    layout.write(str(tmp_path / "pads.gds"))
+
+    # density rules judge a whole chip, so they are left out on a test cell
+    deck = kit_folder("ihp-sg13g2") / "drc" / "run_drc.py"
+    command = [sys.executable, str(deck), f"--path={tmp_path / 'pads.gds'}", "--topcell=pads", "--no_density",
+               f"--run_dir={tmp_path / 'drc'}"]
+    run = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    reports = list((tmp_path / "drc").glob("*_full.lyrdb"))
+    assert len(reports) == 1, run.stdout[-2000:] + run.stderr[-2000:]
+    items = ElementTree.parse(reports[0]).getroot().find("items")
+    found = [(item.find("category").text.strip("'"), item.find("values")[0].text) for item in items]
+    assert len(found) == 1
+    rule, place = found[0]
+    assert rule == "M2.d"
+    assert all(4.8 <= float(x) <= 5.2 for x in re.findall(r"([-0-9.]+),[-0-9.]+", place))
+
+
+def test_smallest_square_of_an_area_rule(tech):
+    draw = Drawer(fresh(tech), None, tech)
+    area = tech.rule("Mn.d") / tech.dbu ** 2
+    side = draw.area_square("Mn.d")
+    assert side * side >= area > (side - 2 * tech.grid) ** 2
+    assert side % (2 * tech.grid) == 0
+
+
+def test_stack_pad_without_its_rule_fails(tech):
+    rules = {key: value for key, value in tech.rules.items() if key != "Mn_c"}
+    changed = dataclasses.replace(tech, rules=rules)
+    layout = fresh(changed)
+    draw = Drawer(layout, layout.create_cell("pad"), changed)
+    draw.stack_pad(0, 0, metal2=False)
+    with pytest.raises(TechError, match=r"rule Mn\.c is not in"):
+        draw.stack_pad(0, 0, metal2=True)
 
 
 def test_off_grid_shape_fails(tech):

@@ -8,6 +8,11 @@ import klayout.db as db
 
 from .tech import TechError
 
+# Metal2 endcap enclosure of Via1 (um). The kit's deck checks it as M2.c1
+# with a literal 0.05 um on two opposite sides, and its rule table has no
+# entry for it. The table's Mn.c (0.005 um) covers the other two sides.
+METAL2_ENDCAP = 0.05
+
 
 @dataclass
 class Gate:
@@ -122,19 +127,30 @@ class Drawer:
         side = self.min_square("M1.d")
         return self.centred("Metal1.drawing", x, y, width or side, height or side)
 
-    def min_square(self, area_rule):
-        area = self.tech.rule(area_rule)
-        side = round((area ** 0.5) / self.tech.dbu)
+    def area_square(self, area_rule):
+        """Side of the smallest square that meets an area rule, in whole grid steps either side of its centre."""
+        area = round(self.tech.rule(area_rule) / self.tech.dbu ** 2)
+        side = round(area ** 0.5)
         side += -side % (2 * self.grid)
-        return max(side, self.tech.nm("Cnt.a") + 2 * self.tech.nm("M1.c1"))
+        while side * side < area:
+            side += 2 * self.grid
+        return side
+
+    def min_square(self, area_rule):
+        return max(self.area_square(area_rule), self.tech.nm("Cnt.a") + 2 * self.tech.nm("M1.c1"))
 
     def stack_pad(self, x, y, metal2=True):
         """Metal1 and Via1 over a contact; the Metal2 landing is left out where a Metal2 line passes."""
-        pad = self.metal1_pad(x, y)
+        tech = self.tech
+        via = tech.nm("V1.a")
+        side = max(self.min_square("M1.d"), via + 2 * tech.nm("V1.c1"))
+        pad = self.metal1_pad(x, y, side, side)
         self.via1(x, y)
         if metal2:
-            size = self.tech.nm("V1.a") + 2 * self.tech.nm("M2.c1")
-            self.centred("Metal2.drawing", x, y, size, size)
+            enclosure = max(tech.nm("Mn.c"), round(METAL2_ENDCAP / tech.dbu))
+            side = max(self.area_square("Mn.d"), via + 2 * enclosure)
+            side += -side % (2 * self.grid)
+            self.centred("Metal2.drawing", x, y, side, side)
         return pad
 
     # ------------------------------------------------------------------

@@ -11,6 +11,14 @@ from pathlib import Path
 
 KITS = {"ihp-sg13g2": "sg13g2"}
 
+# PCell names of the 1.2 V devices and of the high-ohmic poly resistor
+DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+RESISTORS = {"rhigh": "rhigh"}
+
+# A size in the PCell parameters (0.15u, 1m)
+SIZE = re.compile(r"\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([um])\s*")
+SCALE = {"u": 1.0, "m": 1e3}
+
 
 class TechError(Exception):
     pass
@@ -22,6 +30,7 @@ class Technology:
     dbu: float
     layers: dict = field(default_factory=dict)
     rules: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
 
     def layer(self, name):
         if name not in self.layers:
@@ -41,6 +50,13 @@ class Technology:
     @property
     def grid(self):
         return round(self.rule("grid") / self.dbu)
+
+    def size_range(self, key, devices=tuple(DEVICES)):
+        """Lowest and highest W or L (um) that every one of the devices accepts."""
+        if not all(device in self.devices for device in devices):
+            raise TechError(f"the {self.kit} device table lacks {' or '.join(devices)}")
+        limits = [self.devices[device][key] for device in devices]
+        return max(low for low, _ in limits), min(high for _, high in limits)
 
 
 def kit_folder(kit):
@@ -75,10 +91,33 @@ def read_rules(path):
     return {key: float(value) for key, value in table.items() if isinstance(value, (int, float))}
 
 
+def read_devices(path):
+    """W and L ranges (um) of the 1.2 V devices and the resistor, as the kit's PCells state them."""
+    try:
+        parameters = json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError) as problem:
+        raise TechError(f"the device parameters {path} cannot be read: {problem}") from problem
+    if not isinstance(parameters, dict):
+        raise TechError(f"the device parameters {path} hold no table of techParams")
+    devices = {}
+    for device, pcell in {**DEVICES, **RESISTORS}.items():
+        devices[device] = {}
+        for key in ("W", "L"):
+            bounds = []
+            for name in (f"{pcell}_min{key}", f"{pcell}_max{key}"):
+                found = SIZE.fullmatch(str(parameters.get(name, "")))
+                if not found:
+                    raise TechError(f"{path} has no size in um for {name}")
+                bounds.append(float(found.group(1)) * SCALE[found.group(2)])
+            devices[device][key.lower()] = tuple(bounds)
+    return devices
+
+
 @lru_cache(maxsize=None)
 def technology(kit="ihp-sg13g2"):
     folder = kit_folder(kit)
     short = KITS[kit]
     layers = read_layers(folder / f"{short}.lyp")
     rules = read_rules(folder / "drc" / "rule_decks" / f"{short}_tech_default.json")
-    return Technology(kit=kit, dbu=0.001, layers=layers, rules=rules)
+    devices = read_devices(folder.parent / "python" / f"{short}_pycell_lib" / f"{short}_tech.json")
+    return Technology(kit=kit, dbu=0.001, layers=layers, rules=rules, devices=devices)
