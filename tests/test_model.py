@@ -768,6 +768,53 @@ def test_mlp_ceiling_is_least_at_ss_cold(ceilings):
 
 
 # ----------------------------------------------------------------------
+# Sizes record and series precharge
+# ----------------------------------------------------------------------
+
+def record_with(changes):
+    record = tomllib.loads(SIZES.read_text())
+    for (group, name), value in changes.items():
+        if value is None:
+            del record[group][name]
+        else:
+            record[group][name] = value
+    return record
+
+
+def test_search_takes_the_precharge_and_the_bits_from_the_record():
+    record = record_with({("word", "precharge"): {"w": 0.8, "l": 0.18}, ("array", "bits"): 12})
+    search = composite.Search.from_sizes(record)
+
+    assert (search.precharge_w, search.precharge_l) == (0.8, 0.18)
+    assert search.bits == 12
+    assert record["array"]["words"] == 16
+
+
+@pytest.mark.parametrize("group, name", [("word", "precharge"), ("array", "bits")])
+def test_search_without_a_size_of_the_record_fails(group, name):
+    with pytest.raises(sizes.SizesError, match=re.escape(f"[{group}].{name}")):
+        composite.Search.from_sizes(record_with({(group, name): None}))
+
+
+# Two equal devices in series carry about half of one. Over the corners the kit's own pair of
+# 1.0/0.13 um carries 0.45 to 0.51 of one such device, and at tt, ss_hot, ss_cold and fs_hot less
+# than one device of twice the length, because the trip device works on a source bias. The bound is
+# therefore set against one device, a third either way, which a factor of 2 in the pair leaves.
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("fraction", [0.0, 0.5], ids=["ML at 0", "ML at VDD/2"])
+def test_series_precharge_carries_near_half_of_one_device(committed, search, corner, fraction):
+    quantities = composite.Corner(committed, corner)
+    vdd = quantities.vdd
+    level = fraction * vdd
+
+    series = quantities.precharge_current(search, level)
+    one = quantities.pmos.id(vdd, vdd - level, 0.0, search.precharge_w, search.precharge_l)
+
+    assert one / 3 < series < 2 * one / 3
+    assert quantities.precharge_current(search, vdd) == 0.0
+
+
+# ----------------------------------------------------------------------
 # Writing and reading the fit
 # ----------------------------------------------------------------------
 

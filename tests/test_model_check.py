@@ -3,11 +3,14 @@
 # ----------------------------------------------------------------------
 
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from abbmatch.model import check
+from abbmatch import netlist
+from abbmatch.model import check, composite
 from abbmatch.model.corners import Corner
 from abbmatch.model.spice import SpiceError
 
@@ -20,6 +23,7 @@ FAILED_LINES = (
 )
 
 TT = Corner("tt", "tt", 1.2, 27.0)
+SIZES = Path(__file__).resolve().parents[1] / "design" / "sizes.toml"
 
 
 def write_run(folder, measures, log=FINISHED):
@@ -275,6 +279,30 @@ def test_charge_deck_echoes_every_measurement_and_ends_its_control_block(tmp_pat
         assert any(line.startswith(f"meas tran {name} ") for line in lines)
         assert any(line.startswith(f'echo "{name} $&{name}"') for line in lines)
     assert lines[lines.index("echo MODEL RUN FINISHED") - 1] == f'echo "{check.END}" >> {check.MEASURES}'
+
+
+def instances(lines, names):
+    """Terminals, model, W and L of the named instances."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] in names:
+            found[fields[0]] = fields[1:8]
+    return found
+
+
+def test_precharge_deck_draws_the_periphery_pair():
+    record = tomllib.loads(SIZES.read_text())
+    record["word"]["precharge"] = {"w": 0.8, "l": 0.18}
+    drawn = instances(netlist.render("ep_periphery.sp.j2", record).splitlines(), ("Xpen", "Xptr"))
+    nets = {"ENB": "0", "trip": "0", "VDD": "vdd", "ML": "ml", "pch": "pch"}
+    expected = {name: [nets[net] for net in fields[:4]] + fields[4:] for name, fields in drawn.items()}
+
+    simulated = instances(check.precharge_lines(composite.Search.from_sizes(record), "ml"), ("Xpen", "Xptr"))
+
+    assert sorted(drawn) == ["Xpen", "Xptr"]
+    assert drawn["Xptr"][4:] == ["sg13_lv_pmos", "w=0.800u", "l=0.180u"]
+    assert simulated == expected
 
 
 def test_missing_extraction_raises_before_any_run(tmp_path):

@@ -34,6 +34,11 @@ RISE_STOP     = 5e-9
 RISE_STEP     = 2e-12
 START_BOUND   = 0.01
 
+# ML precharge
+PRECHARGE_FRACTION = 0.5
+PRECHARGE_STOP     = 2e-9
+PRECHARGE_STEP     = 1e-12
+
 # Sweeps and loads
 CEILING_STEP = 1e-3
 RAIL_DEVICES = 10
@@ -84,6 +89,8 @@ def read_measures(folder, names):
     log = folder / "ngspice.log"
     try:
         text = log.read_text(errors="replace")
+        if (folder / "ngspice.err").exists():
+            text += (folder / "ngspice.err").read_text(errors="replace")
     except OSError as problem:
         raise CheckError(f"{log}: cannot be read ({problem})") from problem
     failed = FAILED.search(text)
@@ -267,7 +274,7 @@ class Bench:
 # Capacitances
 # ----------------------------------------------------------------------
 def ml_capacitance(bench):
-    """ML of a word of 16 extracted cells, each storing 1 (Q1 high, Q0 low), with SL, SLB, MLP,
+    """ML of a word of extracted cells, one per bit, each storing 1 (Q1 high, Q0 low), with SL, SLB, MLP,
     WL and the bit lines at 0, so no stack conducts. C is the charge of a ramp from 0 to VDD over VDD."""
     cells = [(f"c{column}", 1) for column in range(bench.search.bits)]
     search_lines = {name: ("0", "0") for name, _ in cells}
@@ -280,7 +287,7 @@ def ml_capacitance(bench):
 
 
 def mlp_capacitance(bench):
-    """MLP of a word of 16 extracted cells, each storing 1, with ML at 0 and the key 1 in every column
+    """MLP of a word of extracted cells, one per bit, each storing 1, with ML at 0 and the key 1 in every column
     (SL high, SLB low). One search gate of each cell is high and no stack conducts, because the SL stack
     has Q0 low and the SLB stack has SLB low."""
     cells = [(f"c{column}", 1) for column in range(bench.search.bits)]
@@ -358,8 +365,8 @@ def rise_level(quantities, search):
 
 
 def mlp_rise(bench):
-    """Transient of a word of 16 extracted cells, each storing 1, with ML held at VDD by a source.
-    Columns 1 to 15 search for 1 (SL high, SLB low) and match, and column 0 searches for 0 (SLB high),
+    """Transient of a word of extracted cells, one per bit, each storing 1, with ML held at VDD by a source.
+    Every column but column 0 searches for 1 (SL high, SLB low) and match, and column 0 searches for 0 (SLB high),
     so exactly its SLB stack conducts. MLP starts at 0 by .ic and carries nothing but the cells."""
     vdd = bench.vdd
     quantities = bench.quantities
@@ -390,14 +397,19 @@ def mlp_rise(bench):
 # ----------------------------------------------------------------------
 # Precharge and rail
 # ----------------------------------------------------------------------
+def precharge_lines(search, ml):
+    """The enable and trip PMOS in series as the word periphery draws them, both gates at 0."""
+    return [device("pen", "sg13_lv_pmos", "pch", "0", "vdd", "vdd", search.precharge_w, search.precharge_l),
+            device("ptr", "sg13_lv_pmos", ml, "0", "pch", "vdd", search.precharge_w, search.precharge_l)]
+
+
 def precharge_current(bench):
-    """DC current of the precharge PMOS with its gate at 0, source and n-well at VDD, and its drain
-    at 0 and at VDD/2. Gives two comparisons."""
+    """DC current of the series precharge (schematic instances), gates at 0, n-wells at VDD, with the
+    drain of the trip device at 0 and at VDD/2 and the inner node left to settle. Gives two comparisons."""
     vdd = bench.vdd
     search = bench.search
     lines = header(bench.corner, f"Precharge current at {bench.corner.name}")
-    lines += [f"Vdd vdd 0 {vdd:g}", "Vdrain drain 0 0",
-              device("precharge", "sg13_lv_pmos", "drain", "0", "vdd", "vdd", search.precharge_w, search.precharge_l)]
+    lines += [f"Vdd vdd 0 {vdd:g}", "Vdrain drain 0 0", *precharge_lines(search, "drain")]
     lines += control([f"dc vdrain 0 {vdd / 2:g} {vdd / 2:g}", "wrdata precharge.dat i(vdrain)"], [], [])
     folder = bench.run("precharge_current", "\n".join(lines) + "\n")
     _, currents = read_sweep(folder / "precharge.dat", 2, 0.0, vdd / 2)
@@ -405,9 +417,40 @@ def precharge_current(bench):
     for level, label, current in ((0.0, "0", currents[0]), (vdd / 2, "VDD/2", currents[1])):
         quantity = f"precharge_current (ML = {label})"
         simulated = positive(f"{quantity} at {bench.corner.name}", current)
-        model = bench.quantities.precharge_current(search.precharge_w, search.precharge_l, level)
+        model = bench.quantities.precharge_current(search, level)
         found.append(bench.compare(quantity, 1e6 * model, 1e6 * simulated, "uA"))
     return found
+
+
+def precharge_time(bench):
+    """Transient of a word of extracted cells, one per bit, each storing 1, with SL, SLB and MLP at 0, so no stack
+    conducts, and the series precharge on ML with both gates at 0. ML starts at 0 by .ic, with the inner
+    node at its operating point, and the time to VDD/2 is measured. The drain of the trip device also
+    loads ML here, which the model's ML capacitance leaves out."""
+    vdd = bench.vdd
+    quantities = bench.quantities
+    level = PRECHARGE_FRACTION * vdd
+    cells = [(f"c{column}", 1) for column in range(bench.search.bits)]
+    search_lines = {name: ("0", "0") for name, _ in cells}
+
+    deck = header(bench.corner, f"Precharge of a word's ML at {bench.corner.name}")
+    deck += [include(bench.extracted), f"Vdd vdd 0 {vdd:g}", *precharge_lines(bench.search, "ml"),
+             *word_body(cells, "ml", "0", vdd, search_lines), ".ic v(ml)=0"]
+    names = ["start", "rise"] + storage_names(cells)
+    measures = ["meas tran start FIND v(ml) AT=0", f"meas tran rise WHEN v(ml)={level:g} RISE=1"]
+    measures += storage_measures(cells, PRECHARGE_STOP)
+    deck += control([f"tran {PRECHARGE_STEP:g} {PRECHARGE_STOP:g} 0 {PRECHARGE_STEP:g}"], measures, names)
+
+    quantity = "precharge_time (to VDD/2)"
+    where = f"{quantity} at {bench.corner.name}"
+    folder = bench.run("precharge_time", "\n".join(deck) + "\n")
+    values = read_measures(folder, names)
+    check_storage(values, cells, vdd, where)
+    if abs(values["start"]) > START_BOUND:
+        raise CheckError(f"{where}: ML starts at {values['start']:.3f} V, not at 0")
+    simulated = positive(where, values["rise"])
+    model = quantities.precharge_time(bench.search, quantities.ml_capacitance(bench.search), PRECHARGE_FRACTION)
+    return bench.compare(quantity, 1e12 * model, 1e12 * simulated, "ps")
 
 
 def rail_charge(bench):
@@ -425,7 +468,7 @@ def rail_charge(bench):
 # All comparisons
 # ----------------------------------------------------------------------
 QUANTITIES = (ml_capacitance, mlp_capacitance, search_line_load, stack_current, mlp_ceiling, mlp_rise,
-              precharge_current, rail_charge)
+              precharge_current, precharge_time, rail_charge)
 
 
 def compare_all(model, table, corners=("tt", "ss_cold"), jobs=2, folder=FOLDER, sizes=None,

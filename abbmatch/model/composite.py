@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from scipy.integrate import quad
 from scipy.optimize import brentq
 
+from ..sizes import SizesError
 from .fit import FitError
 
 # Threshold criterion of the MLp ceiling, per square of the search device
@@ -17,21 +18,54 @@ STEPS = 200
 
 @dataclass(frozen=True)
 class Search:
-    """The sizes (um) that set the search path, and the word width in bits."""
+    """The sizes (um) that set the search path, and the word width in bits.
+
+    The precharge is two PMOS of the same size in series, the enable device from VDD and the trip
+    device, whose source is the inner node and whose drain is ML.
+    """
 
     data_w: float
     data_l: float
     search_w: float
     search_l: float
-    precharge_w: float = 0.5
-    precharge_l: float = 0.13
-    bits: int = 16
+    precharge_w: float
+    precharge_l: float
+    bits: int
 
     @classmethod
     def from_sizes(cls, sizes, **others):
-        cell = sizes["cell"]
-        return cls(cell["compare_data"]["w"], cell["compare_data"]["l"],
-                   cell["compare_search"]["w"], cell["compare_search"]["l"], **others)
+        values = {
+            "data_w":      size(sizes, "cell", "compare_data", "w"),
+            "data_l":      size(sizes, "cell", "compare_data", "l"),
+            "search_w":    size(sizes, "cell", "compare_search", "w"),
+            "search_l":    size(sizes, "cell", "compare_search", "l"),
+            "precharge_w": size(sizes, "word", "precharge", "w"),
+            "precharge_l": size(sizes, "word", "precharge", "l"),
+            "bits":        word_bits(sizes),
+        }
+        values.update(others)
+        return cls(**values)
+
+
+def size(sizes, group, device, key):
+    table = sizes.get(group)
+    entry = table.get(device) if isinstance(table, dict) else None
+    if not isinstance(entry, dict) or key not in entry:
+        raise SizesError(f"the sizes record has no [{group}].{device}.{key}, which the hand model needs")
+    value = entry[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizesError(f"the sizes record gives [{group}].{device}.{key} = {value!r}, not a size in um")
+    return float(value)
+
+
+def word_bits(sizes):
+    array = sizes.get("array")
+    if not isinstance(array, dict) or "bits" not in array:
+        raise SizesError("the sizes record has no [array].bits, the word width the hand model needs")
+    bits = array["bits"]
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        raise SizesError(f"the sizes record gives [array].bits = {bits!r}, not a count of bits")
+    return bits
 
 
 class Corner:
@@ -131,13 +165,34 @@ class Corner:
     # ------------------------------------------------------------------
     # Precharge and rail
     # ------------------------------------------------------------------
-    def precharge_current(self, width, length, v_ml):
-        """Current (A) of the precharge PMOS, gate at 0, into ML at v_ml."""
-        return float(self.pmos.id(self.vdd, self.vdd - v_ml, 0.0, width, length))
+    def precharge_current(self, search, v_ml, gate=0.0):
+        """Current (A) into ML at v_ml through the enable and trip PMOS in series, both gates at gate.
+
+        Both n-wells sit at VDD, so the trip device carries a source bias of VDD less the inner node.
+        """
+        if v_ml >= self.vdd:
+            return 0.0
+        p = self.pmos
+        width, length = search.precharge_w, search.precharge_l
+
+        def enable(node):
+            return p.id(self.vdd - gate, self.vdd - node, 0.0, width, length)
+
+        def trip(node):
+            return p.id(node - gate, node - v_ml, self.vdd - node, width, length)
+
+        difference = lambda node: enable(node) - trip(node)
+        low, high = v_ml, self.vdd
+        if difference(high) >= 0:
+            return float(trip(high))
+        if difference(low) <= 0:
+            return float(enable(low))
+        node = brentq(difference, low, high, xtol=1e-7)
+        return float(trip(node))
 
     def precharge_time(self, search, capacitance, fraction=0.5):
-        """Time (s) for the precharge PMOS alone to charge the given ML capacitance to a fraction of VDD."""
-        rate = lambda v: capacitance / self.precharge_current(search.precharge_w, search.precharge_l, v)
+        """Time (s) for the series precharge alone to charge the given ML capacitance to a fraction of VDD."""
+        rate = lambda v: capacitance / self.precharge_current(search, v)
         time, _ = quad(rate, 0.0, fraction * self.vdd, limit=STEPS)
         return float(time)
 

@@ -32,7 +32,7 @@ def composite_rows(model, table, search):
         rows.append((corner.name, quantities.stack_current(search, corner.vdd) * 1e6, ml * 1e15,
                      quantities.mlp_capacitance(search) * 1e15, quantities.mlp_ceiling(search),
                      quantities.search_line_load(search) * 1e15,
-                     quantities.precharge_current(search.precharge_w, search.precharge_l, 0.0) * 1e6,
+                     quantities.precharge_current(search, 0.0) * 1e6,
                      quantities.precharge_time(search, ml) * 1e12))
     return rows
 
@@ -81,8 +81,9 @@ def document(model, table, search, held_found, comparisons, today):
         "## 3 Composite quantities",
         "",
         f"The quantities below are computed from the fit for the sizes of design/sizes.toml (compare data "
-        f"{search.data_w}/{search.data_l} um, compare search {search.search_w}/{search.search_l} um, precharge "
-        f"{search.precharge_w}/{search.precharge_l} um, {search.bits} bits) and the extracted cell's wiring per pitch.",
+        f"{search.data_w}/{search.data_l} um, compare search {search.search_w}/{search.search_l} um, two precharge "
+        f"PMOS of {search.precharge_w}/{search.precharge_l} um in series, {search.bits} bits) and the extracted "
+        "cell's wiring per pitch. The precharge figures solve the node between the two PMOS.",
         "",
         "| Corner | Stack current (uA) | ML (fF) | MLp (fF) | MLp ceiling (V) | Search line, 16 words (fF) | "
         "Precharge at ML = 0 (uA) | Precharge to VDD/2 (ps) |",
@@ -112,7 +113,8 @@ def write(model, table, arguments, sizes):
     held_found = held_rows(model, table, arguments.runs)
     print(held.table(held_found), file=sys.stderr)
     chosen = [corners.corner(table, name) for name in arguments.corners.split(",")]
-    comparisons = check.compare_all(model, table, corners=[corner.name for corner in chosen], jobs=arguments.jobs)
+    comparisons = check.compare_all(model, table, corners=[corner.name for corner in chosen], jobs=arguments.jobs,
+                                    sizes=sizes)
     print(check.table(comparisons), file=sys.stderr)
     today = datetime.date.today().isoformat()
     path = Path(arguments.doc)

@@ -31,17 +31,17 @@ The errors of the drain current on the held-out geometries, in strong inversion 
 
 ## 3 Composite quantities
 
-The quantities below are computed from the fit for the sizes of design/sizes.toml (compare data 0.3/0.13 um, compare search 0.3/0.13 um, precharge 0.5/0.13 um, 16 bits) and the extracted cell's wiring per pitch.
+The quantities below are computed from the fit for the sizes of design/sizes.toml (compare data 0.3/0.13 um, compare search 0.3/0.13 um, two precharge PMOS of 1.0/0.13 um in series, 16 bits) and the extracted cell's wiring per pitch. The precharge figures solve the node between the two PMOS.
 
 | Corner | Stack current (uA) | ML (fF) | MLp (fF) | MLp ceiling (V) | Search line, 16 words (fF) | Precharge at ML = 0 (uA) | Precharge to VDD/2 (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 57.7 | 30.12 | 28.21 | 0.649 | 34.43 | 100.5 | 190.8 |
-| ss_hot | 30.9 | 30.08 | 28.17 | 0.539 | 33.90 | 57.5 | 297.6 |
-| ss_cold | 30.7 | 29.19 | 27.27 | 0.447 | 33.95 | 58.6 | 284.3 |
-| ff_cold | 95.4 | 30.40 | 28.49 | 0.782 | 35.00 | 173.6 | 123.5 |
-| ff_hot | 48.3 | 30.80 | 28.89 | 0.664 | 34.64 | 95.8 | 184.6 |
-| sf_hot | 34.9 | 30.30 | 28.39 | 0.571 | 34.07 | 83.9 | 207.0 |
-| fs_hot | 43.6 | 30.64 | 28.73 | 0.634 | 34.44 | 65.1 | 268.4 |
+| tt | 57.7 | 30.12 | 28.21 | 0.649 | 34.43 | 97.6 | 191.8 |
+| ss_hot | 30.9 | 30.08 | 28.17 | 0.539 | 33.90 | 56.6 | 296.5 |
+| ss_cold | 30.7 | 29.19 | 27.27 | 0.447 | 33.95 | 56.6 | 287.6 |
+| ff_cold | 95.4 | 30.40 | 28.49 | 0.782 | 35.00 | 168.8 | 123.5 |
+| ff_hot | 48.3 | 30.80 | 28.89 | 0.664 | 34.64 | 94.4 | 183.2 |
+| sf_hot | 34.9 | 30.30 | 28.39 | 0.571 | 34.07 | 82.6 | 205.5 |
+| fs_hot | 43.6 | 30.64 | 28.73 | 0.634 | 34.44 | 64.1 | 266.9 |
 
 ## 4 Comparison with independent simulations
 
@@ -56,8 +56,9 @@ Each composite quantity was compared once with an ngspice run of the experiment 
 | stack_current (ML = VDD/2) | tt | 51.43 | 54.55 | uA | 0.943 | pass |
 | mlp_ceiling | tt | 0.6495 | 0.6597 | V | 0.985 | pass |
 | mlp_rise (to 0.3 V) | tt | 267.4 | 284.4 | ps | 0.940 | pass |
-| precharge_current (ML = 0) | tt | 100.5 | 106.1 | uA | 0.948 | pass |
-| precharge_current (ML = VDD/2) | tt | 86.43 | 87.81 | uA | 0.984 | pass |
+| precharge_current (ML = 0) | tt | 97.58 | 98.38 | uA | 0.992 | pass |
+| precharge_current (ML = VDD/2) | tt | 88.59 | 86.52 | uA | 1.024 | pass |
+| precharge_time (to VDD/2) | tt | 191.8 | 220.7 | ps | 0.869 | pass |
 | rail_charge (20 um) | tt | 17.61 | 17.79 | fC | 0.990 | pass |
 | ml_capacitance | ss_cold | 29.19 | 28.78 | fF | 1.014 | pass |
 | mlp_capacitance | ss_cold | 27.27 | 25.09 | fF | 1.087 | pass |
@@ -66,6 +67,7 @@ Each composite quantity was compared once with an ngspice run of the experiment 
 | stack_current (ML = VDD/2) | ss_cold | 27.97 | 29.71 | uA | 0.941 | pass |
 | mlp_ceiling | ss_cold | 0.4475 | 0.4569 | V | 0.979 | pass |
 | mlp_rise (to 0.3 V) | ss_cold | 745.6 | 856.2 | ps | 0.871 | pass |
-| precharge_current (ML = 0) | ss_cold | 58.64 | 61.81 | uA | 0.949 | pass |
-| precharge_current (ML = VDD/2) | ss_cold | 51.31 | 52.06 | uA | 0.986 | pass |
+| precharge_current (ML = 0) | ss_cold | 56.59 | 56.64 | uA | 0.999 | pass |
+| precharge_current (ML = VDD/2) | ss_cold | 52.32 | 50.64 | uA | 1.033 | pass |
+| precharge_time (to VDD/2) | ss_cold | 287.6 | 336 | ps | 0.856 | pass |
 | rail_charge (20 um) | ss_cold | 16.24 | 16.43 | fC | 0.989 | pass |
