@@ -10,6 +10,7 @@ from .layout.tech import TechError
 from .model.corners import TableError
 from .model.fit import FitError
 from .model.spice import SpiceError
+from .pending import PendingError
 from .sizes import SizesError
 
 
@@ -42,15 +43,59 @@ def model_command(arguments):
 
 
 def word_command(arguments):
+    from . import pending
     from .model import corners, store
-    from .sizer import word
+    from .sizer import bench, word
 
     table = corners.read_table(arguments.table)
+    record = sizes.read(arguments.sizes)
+    fit = store.read(arguments.fit)
+    timing = bench.read_timing(arguments.timing)
     names = [corner.name for corner in corners.corners(table)] if arguments.corners == "all" else arguments.corners.split(",")
-    results = word.run(sizes.read(arguments.sizes), table, names, store.read(arguments.fit).wiring,
-                       folder=arguments.runs, jobs=arguments.jobs)
+    cases = word.default_cases(record["array"]["bits"])
+    if arguments.cases:
+        chosen = arguments.cases.split(",")
+        unknown = [name for name in chosen if name not in {case.name for case in cases}]
+        if unknown:
+            raise SpiceError(f"the word bench has no case {', '.join(unknown)}")
+        cases = [case for case in cases if case.name in chosen]
+
+    if arguments.stepped:
+        pairs = word.stepped(record, table, names, fit.wiring, cases, folder=arguments.runs, jobs=arguments.jobs,
+                             timing=timing)
+        print(word.stepped_table(pairs))
+        missed = word.stepped_misses(pairs)
+        if missed:
+            raise SpiceError("the two offset analyses disagree: " + "; ".join(missed))
+        return []
+
+    results = word.run(record, table, names, fit.wiring, cases=cases, folder=arguments.runs, jobs=arguments.jobs,
+                       timing=timing, resistor=arguments.resistor)
     print(word.table(results))
-    missed = word.misses(results, table)
+    print()
+    print(word.bias_table(results))
+    print()
+    print(word.branch_table(results))
+    print()
+    checks = word.hand_checks(results, fit, record, timing)
+    if checks:
+        print(word.hand_table(checks))
+        print()
+    missed = word.misses(results, table) + word.hand_misses(checks)
+    energy_cases = [case.expects_match(case.measured) for case in cases if case.energy]
+    if True in energy_cases and False in energy_cases:
+        estimates = word.estimates(results, fit, record)
+        print(word.estimate_table(estimates))
+        bound, row_corners = word.energy_row(table)
+        rows = pending.read(arguments.pending)
+        judged = [entry for entry in estimates if entry.corner in row_corners]
+        for entry in judged:
+            verdict, passes = pending.judge(entry.per_bit_fj > bound, word.ENERGY_KEY, rows)
+            print(f"energy estimate at {entry.corner}: {entry.per_bit_fj:.2f} fJ/bit against {bound:g} fJ/bit, {verdict}")
+            if not passes:
+                missed.append(f"energy estimate at {entry.corner}: {verdict}")
+        if not judged:
+            print(f"energy estimate: the row's corners ({', '.join(row_corners)}) were not run, so it is not judged")
     if missed:
         raise SpiceError("the word bench misses: " + "; ".join(missed))
     return []
@@ -79,6 +124,13 @@ def main(argv=None):
     bench.add_argument("--runs", default="build/sizer/word")
     bench.add_argument("--jobs", type=int, default=2)
     bench.add_argument("--corners", default="all")
+    bench.add_argument("--cases", default="", help="a comma list of case names; all cases when empty")
+    bench.add_argument("--timing", default="design/timing.toml")
+    bench.add_argument("--pending", default="signoff/pending")
+    bench.add_argument("--resistor", choices=("typ", "bcs", "wcs"), default="typ",
+                       help="corner of the rhigh resistors, which the table's corners do not set")
+    bench.add_argument("--stepped", action="store_true",
+                       help="the second analysis of the input offset instead of the bench's figures")
     arguments = parser.parse_args(argv)
 
     try:
@@ -88,7 +140,7 @@ def main(argv=None):
             written = word_command(arguments)
         else:
             written = views(arguments)
-    except (SizesError, TechError, TableError, FitError, SpiceError) as problem:
+    except (SizesError, TechError, TableError, FitError, SpiceError, PendingError) as problem:
         print(f"abbmatch: {problem}", file=sys.stderr)
         return 1
     for path in written:

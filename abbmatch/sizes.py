@@ -5,28 +5,87 @@
 import tomllib
 from pathlib import Path
 
-DEVICES = ("pull_down", "pull_up", "access", "compare_data", "compare_search")
+from .layout.tech import TechError, technology
+
+# Devices that each table must size
+DEVICES = {
+    "cell": ("pull_down", "pull_up", "access", "compare_data", "compare_search"),
+    "word": ("precharge", "ml_reset", "ml_drain", "mlp_reset", "mlp_sink", "cmp_tail", "cmp_switch", "cmp_pair",
+             "cmp_mirror", "cmp_reset", "cmp_gain_p", "cmp_gain_n", "trip_set", "trip_keep_p", "trip_keep_n",
+             "trip_drive_p", "trip_drive_n", "logic_p", "logic_n", "sense_p", "sense_n", "latch_preset",
+             "latch_clear", "latch_keep_p", "latch_keep_n"),
+    "bias": ("mirror", "core", "core_wide", "start_sense", "start_load", "start_kick", "sink_diode", "tail_sink", "tail_diode", "decap_n",
+             "decap_p"),
+    "resistor": ("core", "reference"),
+}
+
+# Tables of rhigh resistors, checked against the resistor's range
+RESISTOR_TABLES = ("resistor",)
+RESISTOR_DEVICES = ("rhigh",)
+
+# Counts of the array
+ARRAY = ("words", "bits")
 
 
 class SizesError(Exception):
     pass
 
 
-def read(path="design/sizes.toml"):
+def read(path="design/sizes.toml", kit="ihp-sg13g2"):
     path = Path(path)
     try:
         sizes = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as problem:
         raise SizesError(f"{path} cannot be read: {problem}") from problem
-    cell = sizes.get("cell")
-    if not isinstance(cell, dict):
-        raise SizesError(f"{path} has no [cell] table")
-    for device in DEVICES:
-        entry = cell.get(device)
-        if not isinstance(entry, dict) or not {"w", "l"} <= set(entry):
-            raise SizesError(f"{path}: cell.{device} needs w and l")
-        for key in ("w", "l"):
-            value = entry[key]
-            if not isinstance(value, (int, float)) or not 0.05 <= value <= 50:
-                raise SizesError(f"{path}: cell.{device}.{key} = {value!r} is not a size in um")
+    try:
+        tech = technology(kit)
+        limits = {key: tech.size_range(key) for key in ("w", "l")}
+        resistor_limits = {key: tech.size_range(key, RESISTOR_DEVICES) for key in ("w", "l")}
+    except TechError as problem:
+        raise SizesError(f"{path} cannot be checked against the {kit} device limits: {problem}") from problem
+
+    for name in sizes:
+        if name != "array" and name not in DEVICES:
+            raise SizesError(f"{path}: [{name}] is not a table of the sizes record")
+    check_array(path, table(path, sizes, "array"))
+    for name, devices in DEVICES.items():
+        check_devices(path, name, table(path, sizes, name), devices,
+                      resistor_limits if name in RESISTOR_TABLES else limits)
     return sizes
+
+
+def table(path, sizes, name):
+    if name not in sizes:
+        raise SizesError(f"{path} has no [{name}] table")
+    if not isinstance(sizes[name], dict):
+        raise SizesError(f"{path}: [{name}] is not a table")
+    return sizes[name]
+
+
+def check_array(path, array):
+    for key in array:
+        if key not in ARRAY:
+            raise SizesError(f"{path}: [array] {key} is not a key of the array")
+    for key in ARRAY:
+        if key not in array:
+            raise SizesError(f"{path}: [array] {key} is missing")
+        value = array[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SizesError(f"{path}: [array] {key} = {value!r} is not a positive integer")
+
+
+def check_devices(path, name, entries, devices, limits):
+    for device in entries:
+        if device not in devices:
+            raise SizesError(f"{path}: [{name}] {device} is not a device of the table")
+    for device in devices:
+        if device not in entries:
+            raise SizesError(f"{path}: [{name}] {device} is missing")
+        entry = entries[device]
+        if not isinstance(entry, dict) or set(entry) != {"w", "l"}:
+            raise SizesError(f"{path}: [{name}] {device} must be an inline table of exactly w and l")
+        for key, (low, high) in limits.items():
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+                raise SizesError(f"{path}: [{name}] {device}.{key} = {value!r} is not a size in um "
+                                 f"from {low:g} to {high:g}")

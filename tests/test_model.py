@@ -883,3 +883,13 @@ def test_check_passes_on_the_committed_fit(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     verdicts = {tuple(line.split()[:2]): line.split()[-1] for line in result.stdout.splitlines()[1:]}
     assert verdicts == {("tt", "nmos"): "pass", ("tt", "pmos"): "pass"}
+
+
+def test_every_listed_model_miss_stands_in_the_pending_list():
+    from abbmatch import pending
+
+    rows = pending.read()
+    for corner, device in LENGTH_MISSES:
+        assert f"unmet:model:length_trend:{corner}_{device}" in rows
+    for corner, device in TREND_MISSES:
+        assert f"unmet:model:trend:{corner}_{device}" in rows

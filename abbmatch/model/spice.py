@@ -51,10 +51,12 @@ def run_one(run, kit="ihp-sg13g2"):
     (run.folder / "deck.sp").write_text(run.deck)
     environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     log = run.folder / "ngspice.log"
-    with open(log, "w") as handle:
+    notes = run.folder / "ngspice.err"
+    # stderr goes apart because ngspice's unbuffered notes can land inside a buffered figure line
+    with open(log, "w") as handle, open(notes, "w") as errors:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=environment,
-                              stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
+                              stdout=handle, stderr=errors, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace") + notes.read_text(errors="replace")
     if done.returncode != 0:
         raise SpiceError(f"{run.name}: ngspice exited with {done.returncode}, see {log}")
     found = ERRORS.search(text)

@@ -2,9 +2,10 @@
 # word.py  Word bench over corners and cases
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..model import composite
 from ..model import corners as table_corners
 from ..model.spice import SpiceError, run_all
 from . import bench
@@ -12,7 +13,14 @@ from . import bench
 FOLDER = Path("build/sizer/word")
 HIGH = 0.8
 LOW = 0.2
+LEVEL_LIMIT = 0.10
+STATE_LIMIT = 0.05
+ENERGY_KEY = "unmet:word_bench:energy_estimate"
 
+
+# ----------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------
 
 @dataclass
 class Result:
@@ -20,76 +28,178 @@ class Result:
     vdd: float
     case: bench.Case
     figures: dict
+    nodes: list
+    offset: dict = field(default_factory=dict)
+
+    def value(self, name):
+        return self.figures[name]
+
+    # correctness
+    def latched_correct(self, search):
+        level = self.value(f"match_v_{search}") / self.vdd
+        return level >= HIGH if self.case.expects_match(search) else level <= LOW
+
+    def tripped(self, search):
+        return self.value(f"trip_v_{search}") / self.vdd >= 0.5
+
+    def search_correct(self, search):
+        """The latch holds the right result and the controller tripped exactly for a miss."""
+        return self.latched_correct(search) and self.tripped(search) != self.case.expects_match(search)
 
     @property
-    def expects_match(self):
-        return not self.case.misses
-
-    @property
-    def latched_correct(self):
-        level = self.figures["match_v"] / self.vdd
-        return level >= HIGH if self.expects_match else level <= LOW
-
-    @property
-    def tripped(self):
-        return self.figures["trip_end_v"] / self.vdd >= 0.5
+    def wrong(self):
+        return [i for i in range(len(self.case.keys)) if not self.search_correct(i)]
 
     @property
     def correct(self):
-        """The latch holds the right result and the controller tripped exactly for a miss."""
-        return self.latched_correct and self.tripped != self.expects_match
+        return not self.wrong
+
+    # delay
+    def delay_ps(self, search):
+        name = f"delay_s_{search}"
+        return 1e12 * self.figures[name] if name in self.figures else None
+
+    def trip_ps(self, search):
+        name = f"trip_s_{search}"
+        return 1e12 * self.figures[name] if name in self.figures else None
 
     @property
-    def clear_ps(self):
-        if self.expects_match:
-            return None
-        return 1e12 * (self.figures["clear_s"] - self.figures["edge_s"])
+    def delays(self):
+        """(search, ps) of every one-bit miss; a miss without a clear carries None."""
+        return [(i, self.delay_ps(i)) for i in range(len(self.case.keys)) if len(self.case.misses(i)) == 1]
+
+    # margin and headroom of the measured search
+    @property
+    def measured(self):
+        return self.case.measured
 
     @property
-    def trip_ps(self):
-        if self.expects_match:
-            return None
-        return 1e12 * (self.figures["trip_s"] - self.figures["edge_s"])
+    def measured_match(self):
+        return self.case.expects_match(self.measured)
 
     @property
-    def energy_fj(self):
-        return -1e15 * self.figures["charge_c"] * self.vdd
+    def ml_distance_mv(self):
+        """ML at the strobe from the word's own sense level, on the correct side (negative when wrong)."""
+        distance = self.value(f"ml_strobe_v_{self.measured}") - self.value("sense_switch_v")
+        return 1e3 * (distance if self.measured_match else -distance)
+
+    @property
+    def offset_mv(self):
+        """The controller-input offset that flips the measured search, and whether it is only a lower bound."""
+        if not self.offset:
+            raise SpiceError(f"{self.corner} {self.case.name}: the offset run has no figures")
+        return 1e3 * (self.offset["offset_lo_v"] + self.offset["offset_hi_v"]) / 2, self.offset["beyond"]
 
     @property
     def margin_mv(self):
-        """ML at the strobe from the word's own sense level, on the correct side (negative when wrong)."""
-        distance = self.figures["ml_strobe_v"] - self.figures["sense_switch_v"]
-        return 1e3 * (distance if self.expects_match else -distance)
+        if self.measured_match:
+            return None
+        return min(self.ml_distance_mv, self.offset_mv[0])
+
+    @property
+    def headroom_mv(self):
+        return self.offset_mv[0] if self.measured_match else None
+
+    # matched-word levels
+    def levels(self, search):
+        """Distance of comparator output, trip latch node and trip from their rails, as fractions of VDD."""
+        return {"cy": self.value(f"cy_max_v_{search}") / self.vdd,
+                "tb": 1 - self.value(f"tb_min_v_{search}") / self.vdd,
+                "trip": self.value(f"trip_max_v_{search}") / self.vdd}
+
+    @property
+    def worst_level(self):
+        """The matched searches' worst node and its distance from its rail, or None without a match."""
+        found = [(distance, f"{node} in search {i}") for i in range(len(self.case.keys)) if self.case.expects_match(i)
+                 for node, distance in self.levels(i).items()]
+        return max(found) if found else None
+
+    # energy of the measured cycle
+    def energy_fj(self, part):
+        return 1e15 * self.value(f"{part}_q") * self.vdd
+
+    @property
+    def end_state(self):
+        """The largest change of a stored node over the measured cycle (V) and its node.
+
+        The storage nodes hold their entry, and the stacks' inner nodes follow the key as the search
+        lines do, so only the rails, the periphery and the bias are compared.
+        """
+        changes = [(abs(self.value(f"end_{k}") - self.value(f"begin_{k}")), node) for k, node in enumerate(self.nodes)
+                   if not node.startswith(("xw.xc", "xw.q"))]
+        return max(changes)
+
+    def idle_state(self):
+        return {node: self.value(f"idle_{k}") for k, node in enumerate(self.nodes)}
 
 
-def default_cases():
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def default_cases(width):
     # One miss column serves the schematic word, whose cells carry no wiring resistance.
-    return [bench.one_bit_miss(0), bench.full_match(), bench.wildcard_match()]
+    return [bench.one_bit_miss(0, width), bench.full_match(width), bench.wildcard_match(width),
+            bench.miss_then_match(0, width)]
 
 
-def run(sizes, table, corner_names, wiring, cases=None, folder=FOLDER, jobs=2, timing=None, progress=True):
-    timing = timing or bench.read_timing()
-    cases = cases or default_cases()
+def offset_result(figures, result):
+    """The offset figures, after checking that the restart from the idle state gives the run's own result.
+
+    A search whose result is wrong keeps no offset at all, so its margin or headroom is zero.
+    """
+    half = result.vdd / 2
+    measured = result.measured
+    latched_match = result.value(f"match_v_{measured}") > half
+    if (figures["offset_zero_v"] > half) != latched_match:
+        raise SpiceError(f"{result.corner} {result.case.name}: the restart from the idle state does not reproduce "
+                         "the search's result")
+    if not result.search_correct(measured):
+        return dict(figures, offset_lo_v=0.0, offset_hi_v=0.0, beyond=False)
+    span_match = figures["offset_span_v"] > half
+    return dict(figures, beyond=(span_match == result.measured_match))
+
+
+def run(sizes, table, corner_names, wiring, cases=None, folder=FOLDER, jobs=2, timing=None, progress=True,
+        resistor="typ"):
+    timeline = bench.Timeline.from_timing(timing or bench.read_timing())
+    cases = cases or default_cases(sizes["array"]["bits"])
     planned = []
     for name in corner_names:
         corner = table_corners.corner(table, name)
         for case in cases:
-            planned.append((corner, case, bench.run_for(Path(folder) / name / case.name, corner, case, sizes,
-                                                        timing, wiring)))
+            planned.append((corner, case, bench.main_run(Path(folder) / name / case.name, corner, case, sizes,
+                                                         timeline, wiring, resistor)))
     run_all([entry[2] for entry in planned], jobs=jobs, progress=progress)
-    return [Result(corner.name, corner.vdd, case, bench.figures(entry.folder, case)) for corner, case, entry in planned]
+
+    results = []
+    offsets = []
+    for corner, case, entry in planned:
+        nodes = bench.state_nodes((entry.folder / "cells.spice").read_text())
+        result = Result(corner.name, corner.vdd, case, bench.main_figures(entry.folder, case, nodes), nodes)
+        results.append(result)
+        offsets.append(bench.offset_run(entry.folder / "offset", corner, case, sizes, timeline, wiring,
+                                        result.idle_state(), resistor=resistor))
+    run_all(offsets, jobs=jobs, progress=progress)
+    for result, entry in zip(results, offsets):
+        result.offset = offset_result(bench.offset_figures(entry.folder), result)
+    return results
 
 
-def table(results):
-    lines = [f"{'corner':<8} {'case':<10} {'correct':<7} {'trip ps':>8} {'clear ps':>8} {'ML peak V':>9} "
-             f"{'margin mV':>9} {'energy fJ':>9}"]
-    for entry in results:
-        trip = "" if entry.trip_ps is None else f"{entry.trip_ps:.0f}"
-        clear = "" if entry.clear_ps is None else f"{entry.clear_ps:.0f}"
-        lines.append(f"{entry.corner:<8} {entry.case.name:<10} {'yes' if entry.correct else 'NO':<7} {trip:>8} "
-                     f"{clear:>8} {entry.figures['ml_peak_v']:>9.3f} {entry.margin_mv:>9.0f} {entry.energy_fj:>9.1f}")
-    return "\n".join(lines)
+def stepped(sizes, table, corner_names, wiring, cases, folder=FOLDER, jobs=2, timing=None, progress=True):
+    """The second analysis of the input offset: a stepped source on the word's reference, run to the flip."""
+    timeline = bench.Timeline.from_timing(timing or bench.read_timing())
+    found = run(sizes, table, corner_names, wiring, cases, folder, jobs, timing, progress)
+    planned = [bench.offset_run(Path(folder) / result.corner / result.case.name / "stepped",
+                                table_corners.corner(table, result.corner), result.case, sizes, timeline, wiring,
+                                result.idle_state(), mode="stepped") for result in found]
+    run_all(planned, jobs=jobs, progress=progress)
+    return [(result, bench.stepped_figures(entry.folder)) for result, entry in zip(found, planned)]
 
+
+# ----------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------
 
 def limits(table):
     """The delay (ps) and margin (mV) bounds of the word bench, from the specification's rows."""
@@ -101,18 +211,29 @@ def limits(table):
 
 
 def misses(results, table):
-    """Every result that is wrong, clears later than the delay row or keeps less than the margin row."""
+    """Every wrong result, late clear, thin margin, matched node off its rail or energy cycle that does not close."""
     delay, margin = limits(table)
     found = []
     for entry in results:
         where = f"{entry.corner} {entry.case.name}"
-        if not entry.correct:
-            found.append(f"{where}: wrong result")
+        if entry.wrong:
+            found.append(f"{where}: wrong result in search {', '.join(str(i) for i in entry.wrong)}")
             continue
-        if entry.clear_ps is not None and entry.clear_ps > delay:
-            found.append(f"{where}: clears after {entry.clear_ps:.0f} ps, above {delay:.0f} ps")
-        if entry.margin_mv < margin:
+        for search, value in entry.delays:
+            if value is None:
+                found.append(f"{where}: search {search} has no clear edge")
+            elif value > delay:
+                found.append(f"{where}: search {search} clears after {value:.0f} ps, above {delay:.0f} ps")
+        if entry.margin_mv is not None and entry.margin_mv < margin:
             found.append(f"{where}: margin {entry.margin_mv:.0f} mV, below {margin:.0f} mV")
+        level = entry.worst_level
+        if level is not None and level[0] > LEVEL_LIMIT:
+            found.append(f"{where}: {level[1]} sits {100 * level[0]:.1f} % of VDD off its rail, "
+                         f"above {100 * LEVEL_LIMIT:.0f} %")
+        if entry.case.energy:
+            change, node = entry.end_state
+            if change > STATE_LIMIT * entry.vdd:
+                found.append(f"{where}: the energy cycle does not close, {node} moves {1e3 * change:.0f} mV")
     return found
 
 
@@ -123,3 +244,212 @@ def worst(results, figure, larger_is_worse=True):
         raise SpiceError(f"no result carries {figure}")
     pick = max if larger_is_worse else min
     return pick(values, key=lambda pair: pair[0])[1]
+
+
+# ----------------------------------------------------------------------
+# Hand check and array estimate
+# ----------------------------------------------------------------------
+
+HAND_TOLERANCE = 0.35
+
+
+def hand_energy_fj(result, corner, sizes, timing):
+    """A matched word's cycle energy by hand: ML and the precharge's inner node charged from zero, and the
+    comparator's tail current over the time its window is open."""
+    search = composite.Search.from_sizes(sizes)
+    word = sizes["word"]
+    n, p = corner.nmos, corner.pmos
+    periphery = (p.drain_cap(word["precharge"]["w"], word["precharge"]["l"], on=False)
+                 + n.drain_cap(word["ml_reset"]["w"], word["ml_reset"]["l"], on=False)
+                 + n.drain_cap(word["ml_drain"]["w"], word["ml_drain"]["l"], on=False)
+                 + n.gate_cap(word["sense_n"]["w"], word["sense_n"]["l"])
+                 + p.gate_cap(word["sense_p"]["w"], word["sense_p"]["l"]))
+    inner = 2 * p.drain_cap(word["precharge"]["w"], word["precharge"]["l"], on=False)
+    charge = corner.ml_capacitance(search) + periphery + inner
+    search_timing = timing["search"]
+    window = 1e-12 * (search_timing["compare_lead_ps"] + search_timing["strobe_ps"] + search_timing["strobe_width_ps"])
+    tail = abs(result.value("tail_a"))
+    return 1e15 * (charge * result.vdd ** 2 + tail * result.vdd * window)
+
+
+def hand_checks(results, model, sizes, timing):
+    """(result, hand figure in fJ) of every matched energy cycle."""
+    found = []
+    for entry in results:
+        if entry.case.energy and entry.measured_match:
+            corner = composite.Corner(model, entry.corner, entry.vdd)
+            found.append((entry, hand_energy_fj(entry, corner, sizes, timing)))
+    return found
+
+
+def hand_misses(checks):
+    """Every matched energy cycle whose simulated energy lies further than the tolerance from the hand figure."""
+    found = []
+    for entry, hand in checks:
+        if abs(entry.energy_fj("word") / hand - 1) > HAND_TOLERANCE:
+            found.append(f"{entry.corner} {entry.case.name}: {entry.energy_fj('word'):.1f} fJ simulated against "
+                         f"{hand:.1f} fJ by hand")
+    return found
+
+
+def hand_table(checks):
+    lines = [f"{'corner':<8} {'case':<15} {'simulated fJ':>12} {'hand fJ':>8} {'ratio':>6}"]
+    for entry, hand in checks:
+        simulated = entry.energy_fj("word")
+        lines.append(f"{entry.corner:<8} {entry.case.name:<15} {simulated:>12.1f} {hand:>8.1f} {simulated / hand:>6.2f}")
+    return "\n".join(lines)
+
+
+@dataclass
+class Estimate:
+    corner: str
+    miss_fj: float
+    match_fj: float
+    control_fj: float
+    bias_fj: float
+    lines_fj: float
+    words: int
+    bits: int
+
+    @property
+    def total_fj(self):
+        return (self.words - 1) * self.miss_fj + self.match_fj + self.words * self.control_fj + self.bias_fj + self.lines_fj
+
+    @property
+    def per_bit_fj(self):
+        return self.total_fj / (self.words * self.bits)
+
+
+def estimate(results, corner, line_load, words, bits):
+    """Energy of one array search with one matching word and one-bit misses in the rest, from the energy cycles.
+
+    line_load is one search line's capacitance over the array (F); half the key's bits change, so that
+    many lines rise. The bias is counted once, and the control lines as the word's share times the words.
+    """
+    chosen = [entry for entry in results if entry.corner == corner and entry.case.energy]
+    miss = [entry for entry in chosen if not entry.measured_match]
+    match = [entry for entry in chosen if entry.measured_match]
+    if not miss or not match:
+        raise SpiceError(f"{corner}: the estimate needs an energy cycle of a miss and of a match")
+    vdd = chosen[0].vdd
+    worst_miss = max(miss, key=lambda entry: entry.energy_fj("word"))
+    worst_match = max(match, key=lambda entry: entry.energy_fj("word"))
+    return Estimate(corner, worst_miss.energy_fj("word"), worst_match.energy_fj("word"),
+                    max(entry.energy_fj("control") for entry in chosen),
+                    max(entry.energy_fj("bias") for entry in chosen),
+                    1e15 * (bits // 2) * line_load * vdd * vdd, words, bits)
+
+
+def estimates(results, model, sizes):
+    """The array estimate at every corner that the results hold, with the fitted search-line load."""
+    search = composite.Search.from_sizes(sizes)
+    words = sizes["array"]["words"]
+    found = []
+    for name in dict.fromkeys(entry.corner for entry in results):
+        vdd = next(entry.vdd for entry in results if entry.corner == name)
+        load = composite.Corner(model, name, vdd).search_line_load(search, words=words)
+        found.append(estimate(results, name, load, words, sizes["array"]["bits"]))
+    return found
+
+
+def energy_row(table):
+    """The energy row's bound (fJ per bit) and its corners."""
+    row = table_corners.row(table, "search_energy")
+    if row.get("unit") != "fJ/bit/search":
+        raise SpiceError("the energy row is not in the unit the estimate gives")
+    return float(row["max"]), list(row.get("corners", []))
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+def table(results):
+    lines = [f"{'corner':<8} {'case':<15} {'ok':<3} {'delay ps':>8} {'trip ps':>7} {'ML dist mV':>10} "
+             f"{'offset mV':>9} {'margin mV':>9} {'levels %':>8} {'word fJ':>7} {'ctrl fJ':>7} {'lines fJ':>8} "
+             f"{'state mV':>8}"]
+    for entry in results:
+        delays = [value for _, value in entry.delays if value is not None]
+        trips = [entry.trip_ps(i) for i, _ in entry.delays if entry.trip_ps(i) is not None]
+        offset, beyond = entry.offset_mv
+        level = entry.worst_level
+        lines.append(
+            f"{entry.corner:<8} {entry.case.name:<15} {'yes' if entry.correct else 'NO':<3} "
+            f"{(f'{max(delays):.0f}' if delays else ''):>8} {(f'{max(trips):.0f}' if trips else ''):>7} "
+            f"{entry.ml_distance_mv:>10.0f} {('>' if beyond else '') + f'{offset:.0f}':>9} "
+            f"{(f'{entry.margin_mv:.0f}' if entry.margin_mv is not None else ''):>9} "
+            f"{(f'{100 * level[0]:.1f}' if level else ''):>8} {entry.energy_fj('word'):>7.1f} "
+            f"{entry.energy_fj('control'):>7.1f} {entry.energy_fj('lines'):>8.1f} {1e3 * entry.end_state[0]:>8.0f}")
+    return "\n".join(lines)
+
+
+def bias_table(results):
+    lines = [f"{'corner':<8} {'VBN V':>6} {'VBP V':>6} {'VREF mV':>7} {'sink uA':>7} {'tail uA':>7} {'bias uA':>7} "
+             f"{'bias fJ':>7}"]
+    seen = set()
+    for entry in results:
+        if entry.corner in seen:
+            continue
+        seen.add(entry.corner)
+        cycle = entry.energy_fj("bias") / (1e15 * entry.vdd) / 5e-9
+        lines.append(f"{entry.corner:<8} {entry.value('vbn_v'):>6.3f} {entry.value('vbp_v'):>6.3f} "
+                     f"{1e3 * entry.value('vref_v'):>7.1f} {1e6 * abs(entry.value('sink_a')):>7.2f} "
+                     f"{1e6 * abs(entry.value('tail_a')):>7.2f} {1e6 * cycle:>7.2f} {entry.energy_fj('bias'):>7.1f}")
+    return "\n".join(lines)
+
+
+def branch_table(results):
+    """The word's supply energy of each energy cycle by branch; the rest is the logic, latches and leakage."""
+    names = list(bench.BRANCHES)
+    lines = [f"{'corner':<8} {'case':<15} " + " ".join(f"{name + ' fJ':>12}" for name in names) + f" {'rest fJ':>8}"]
+    for entry in results:
+        if not entry.case.energy:
+            continue
+        parts = [entry.energy_fj(name) for name in names]
+        rest = entry.energy_fj("word") - sum(parts)
+        lines.append(f"{entry.corner:<8} {entry.case.name:<15} " + " ".join(f"{part:>12.1f}" for part in parts)
+                     + f" {rest:>8.1f}")
+    return "\n".join(lines)
+
+
+def estimate_table(estimates):
+    lines = [f"{'corner':<8} {'miss fJ':>7} {'match fJ':>8} {'control fJ':>10} {'bias fJ':>7} {'lines fJ':>8} "
+             f"{'search pJ':>9} {'fJ/bit':>6}"]
+    for entry in estimates:
+        lines.append(f"{entry.corner:<8} {entry.miss_fj:>7.1f} {entry.match_fj:>8.1f} {entry.words * entry.control_fj:>10.1f} "
+                     f"{entry.bias_fj:>7.1f} {entry.lines_fj:>8.1f} {entry.total_fj / 1e3:>9.3f} {entry.per_bit_fj:>6.2f}")
+    return "\n".join(lines)
+
+
+def stepped_table(pairs):
+    lines = [f"{'corner':<8} {'case':<15} {'bisection mV':>12} {'stepped mV':>10} {'difference mV':>13}"]
+    for result, figures in pairs:
+        offset, beyond = result.offset_mv
+        stepped_mv = stepped_offset_mv(figures)
+        lines.append(f"{result.corner:<8} {result.case.name:<15} {('>' if beyond else '') + f'{offset:.1f}':>12} "
+                     f"{stepped_mv:>10.1f} {stepped_mv - offset:>13.1f}")
+    return "\n".join(lines)
+
+
+def stepped_offset_mv(figures):
+    """The flip between the last step that kept the result and the first that flipped it (mV)."""
+    if figures["stepped_flip_v"] < 0:
+        raise SpiceError("the stepped offset never flipped the result")
+    return 1e3 * (figures["stepped_last_v"] + figures["stepped_flip_v"]) / 2
+
+
+def stepped_misses(pairs):
+    """Cases whose two offset analyses differ by more than half of both resolutions and a 5 mV allowance
+    for the reference side's common-mode shift."""
+    allowance = 1e3 * (bench.STEPPED_STEP / 2 + bench.OFFSET_SPAN / 2 ** (bench.OFFSET_STEPS + 1)) + 5.0
+    found = []
+    for result, figures in pairs:
+        offset, beyond = result.offset_mv
+        if beyond:
+            found.append(f"{result.corner} {result.case.name}: the bisection found no flip inside its span")
+            continue
+        difference = stepped_offset_mv(figures) - offset
+        if abs(difference) > allowance:
+            found.append(f"{result.corner} {result.case.name}: {difference:+.1f} mV apart, above {allowance:.1f} mV")
+    return found
+

@@ -7,3 +7,6 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_nmos w={{ "%.3f"|format(dev.
 {%- macro pmos(name, d, g, s, dev, b="VDD") -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_pmos w={{ "%.3f"|format(dev.w) }}u l={{ "%.3f"|format(dev.l) }}u ng=1 m=1
 {%- endmacro %}
+{%- macro rhigh(name, a, b, dev, bulk="VSS") -%}
+X{{ name }} {{ a }} {{ b }} {{ bulk }} rhigh w={{ "%.3f"|format(dev.w) }}u l={{ "%.3f"|format(dev.l) }}u
+{%- endmacro %}
