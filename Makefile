@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
 VENV    := build/venv
 SIZES   := design/sizes.toml
 SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
@@ -56,7 +57,7 @@ model-report: $(VENV)/.installed
 	$(VENV)/bin/abbmatch model report
 
 word-check: $(VENV)/.installed
-	$(VENV)/bin/abbmatch word --corners all
+	$(VENV)/bin/abbmatch word --corners all --jobs $(JOBS)
 
 release: all
 	@if grep -qv '^\s*\(#\|$$\)' signoff/pending; then \

@@ -507,3 +507,45 @@ def test_a_garbled_pending_list_fails(tmp_path, text, message):
 def test_a_missing_pending_list_fails(tmp_path):
     with pytest.raises(pending.PendingError, match="cannot be read"):
         pending.read(tmp_path / "pending")
+
+
+def test_estimate_takes_the_costliest_control_and_bias_in_both_orders():
+    low = result(MISS, control_q=1e-14, bias_q=4e-14)
+    high = result(WILD, control_q=2e-14, bias_q=6e-14)
+    for order in ([low, high], [high, low]):
+        found = word.estimate(order, "tt", 3e-14, 16, 16)
+        assert found.control_fj == pytest.approx(24.0) and found.bias_fj == pytest.approx(72.0)
+
+
+class Device:
+    def __init__(self, drain, gate):
+        self.drain, self.gate = drain, gate
+
+    def drain_cap(self, w, l, on):
+        return self.drain * w
+
+    def gate_cap(self, w, l):
+        return self.gate * w * l
+
+
+class Quantities:
+    nmos = Device(1e-15, 2e-15)
+    pmos = Device(2e-15, 3e-15)
+
+    def ml_capacitance(self, search):
+        return 30e-15
+
+
+def test_hand_energy_is_the_ml_charge_and_the_tail_over_the_window(design):
+    timing = bench.read_timing()
+    entry = result(WILD, tail_a=-1e-5)
+    word_sizes = design["word"]
+    periphery = (2e-15 * word_sizes["precharge"]["w"] + 1e-15 * word_sizes["ml_reset"]["w"]
+                 + 1e-15 * word_sizes["ml_drain"]["w"]
+                 + 2e-15 * word_sizes["sense_n"]["w"] * word_sizes["sense_n"]["l"]
+                 + 3e-15 * word_sizes["sense_p"]["w"] * word_sizes["sense_p"]["l"])
+    inner = 2 * 2e-15 * word_sizes["precharge"]["w"]
+    search = timing["search"]
+    window = 1e-12 * (search["compare_lead_ps"] + search["strobe_ps"] + search["strobe_width_ps"])
+    expected = 1e15 * ((30e-15 + periphery + inner) * 1.44 + 1e-5 * 1.2 * window)
+    assert word.hand_energy_fj(entry, Quantities(), design, timing) == pytest.approx(expected)

@@ -110,7 +110,20 @@ CI runs `abbmatch model check --corners tt,ss_cold` (make model-check), which re
 
 ### 1.7 Word bench
 
-`abbmatch word --corners all` (make word-check) runs 21 word benches (one miss, a match and a wildcard match at seven corners) on two ngspice processes. Each is a transient of 2.1 ns on a word of 16 schematic cells with its periphery, followed by a DC sweep of the sense amplifier. On 2026-12-21 it took 66 s of wall time and 128 s of CPU time on this machine, and it runs in CI.
+`abbmatch word --corners all` (make word-check) runs four cases at each of the seven corners. Each case is a main run and an offset run, each one ngspice process with one thread. The main run is a transient of 7.9 ns (two searches 5 ns apart and the idle time up to the second search's quiet instant) on a word of 16 schematic cells with its periphery and the bias block, followed by a DC sweep of the sense amplifier at a 5 mV step. The offset run repeats the measured search eight times from its idle state, 2.5 ns each (no offset, the whole span and six bisection steps). The runs below were made by `python3 benches/budget/word_reference.py` on 2026-12-21, one at a time on an otherwise idle core.
+
+| Run | Settings | Main and offset run, wall s |
+|---|---|---|
+| word-tt-miss_c00-bench | bench | 20.2 |
+| word-tt-wildcard-bench | bench | 22.3 |
+| word-ss_hot-miss_c00-bench | bench | 20.5 |
+| word-ss_hot-wildcard-bench | bench | 19.2 |
+| word-tt-miss_c00-ref1p | ref1p | 139.9 |
+| word-tt-wildcard-ref1p | ref1p | 153.6 |
+| word-ss_hot-miss_c00-ref1p | ref1p | 157.0 |
+| word-ss_hot-wildcard-ref1p | ref1p | 147.9 |
+
+The 28 cases therefore cost about 9.5 core-minutes. The whole command on two ngspice processes is given in section 3.
 
 ## 2 Accuracy against the 1 ps reference
 
@@ -129,6 +142,27 @@ The same figure on the array is 179.02 ps in words16-default and 179.82 ps in wo
 
 KLU converged in both netlists and agreed with the sparse solver of the fast runs to every printed digit of every figure: tdis_ml0, the ML level 50 ps before the search edge (1.2329 V), the ML level of word 0 at 5 ns, and on the array the ML level of the matching word 15 at 5 ns (1.1982 V). The caution in the PDK's `.spiceinit`, that KLU does not work for every simulation, did not apply to these netlists.
 
+### 2.1 Word bench
+
+The word bench's settings (`.options reltol=1e-3 method=gear`, a 10 ps maximum step) were compared with ngspice's default integration at a 1 ps maximum step, on the main and the offset runs of section 1.7. The deviations of every figure from the reference are listed below.
+
+| Figure | tt miss_c00 | tt wildcard | ss_hot miss_c00 | ss_hot wildcard |
+|---|---|---|---|---|
+| delay | +0.34 % | | +0.19 % | |
+| trip | +0.30 % | | +0.18 % | |
+| ML at the strobe | +0.95 % (of 6.3 mV) | 0.00 % | +0.57 % (of 32 mV) | 0.00 % |
+| ML peak | -0.43 % | -0.15 % | -0.03 % | -0.15 % |
+| sense amplifier's level | 0.00 % | 0.00 % | 0.00 % | 0.00 % |
+| word supply charge | -0.06 % | -0.08 % | -0.05 % | +0.02 % |
+| search lines' charge | +0.08 % | +0.50 % | -0.07 % | +0.12 % |
+| control lines' charge | +0.34 % | -0.01 % | -0.02 % | -0.09 % |
+| bias charge | -0.10 % | -0.12 % | +0.01 % | +0.01 % |
+| precharge branch | +0.12 % | 0.00 % | +0.03 % | +0.18 % |
+| comparator tail branch | -0.08 % | -0.07 % | -0.04 % | -0.01 % |
+| controller offset bracket | 0.00 % | 0.00 % | 0.00 % | 0.00 % |
+
+Every figure lies within 1 % of the reference. The one exception is the matched word's highest comparator output, a level under 1.3 mV that moves by 0.14 to 0.16 mV (11 to 16 % of itself), about 0.1 % of its 10 % limit.
+
 ## 3 CI budget
 
 CI must end within 60 minutes on a machine that may have only 2 cores. Signoff's own work must therefore stay under about 100 core-minutes, with its longest single job well under 60 minutes, and every figure in the budget keeps at least 20 % margin. This leaves 80 core-minutes (4,800 s) for all signoff runs and 48 minutes for the longest one.
@@ -137,13 +171,15 @@ At the slowest measured cost of one 5 ns array search with fast+KLU (89.66 s, wo
 
 The 40 mismatch samples of a single corner cost about 60 core-minutes as 5 ns array searches with fast+KLU (89.66 s each, words16-klu-r2), which is three quarters of the allowance. The same 40 samples on the word cost about 4.4 core-minutes at 6.56 s per search (words01-klu).
 
+CI also runs the word bench outside signoff (make word-check). On 2026-12-21 `abbmatch word --corners all --jobs 2` took 401 s of wall time and 781 s of CPU time on this machine, on two ngspice processes as a 2-core machine would run it. Its figures were equal to those of an 8-process run of the same commit.
+
 The estimate of "abbmatch-sizer architecture", section 12, of about 100 s per 5 ns with default settings and 75 s with fast settings, for 4,200 PSP devices, was compared with these runs. The default array runs (4,304 devices) took 108 to 112 s, 8 to 12 % above that estimate. The fast runs took 104 to 107 s and do not reach 75 s, because fast changes only the integration method here. Only fast+KLU comes near it, at 87 to 90 s, which is 16 to 20 % above 75 s.
 
 ## 4 Runs done and not done
 
-The fourteen runs of sections 1.3 and 1.4 were done, all on the throwaway schematic netlists at the tt corner, 1.2 V and 27 C, and the six runs of section 1.5 on the extracted cell at tt. None of them failed. The following were not done:
+The fourteen runs of sections 1.3 and 1.4 were done, all on the throwaway schematic netlists at the tt corner, 1.2 V and 27 C, and the six runs of section 1.5 on the extracted cell at tt. The word bench's runs of sections 1.7 and 2.1 were done on the design's schematic word at tt and ss_hot. None of them failed. The following were not done:
 
 - A 1 ps reference run of the 16 x 16 array.
-- Runs at any other corner, supply or temperature, and mismatch runs.
+- Array runs at any other corner, supply or temperature, and mismatch runs.
 - Runs on a machine with 2 cores. The figures above come from this 8-core machine with other work on it.
 - Runs of the design netlist, which contains the design's sense and latch stage and, after extraction, parasitics, and can cost more than these.

@@ -2,63 +2,142 @@
 
 ## 1 Controller
 
-The early-predict word ends both comparison stacks of every cell at the word's MLp node. A search charges ML from zero, and a mismatched stack carries ML current into MLp. The controller must see that current early and cut the precharge. The hand model shows why a controller that waits for MLp to cross an NMOS threshold cannot work at ss_cold: one stack from a full ML stops carrying current once MLp reaches 0.448 V there (0.457 V in a DC sweep), which is below the threshold of the sensing device (section 4 of "Hand model of the search path"). The controller therefore holds MLp near ground and compares a small voltage on it with a reference, so that the stack always sees the full supply across it.
+The early-predict word ends both comparison stacks of every cell at the word's MLp node. A search charges ML from zero, and a mismatched stack carries ML current into MLp. The controller must see that current early and cut the precharge. A controller that waits for MLp to cross an NMOS threshold cannot work at ss_cold, because one stack from a full ML stops carrying current once MLp reaches 0.448 V there (section 4 of "Hand model of the search path"). The controller therefore holds MLp near ground with a weak mirrored sink and compares it with a reference of 48 to 78 mV, so that the stack always sees nearly the full supply.
 
-The word periphery (abbmatch/netlist/templates/ep_periphery.sp.j2) contains the parts below, with the start sizes of design/sizes.toml.
+The word periphery (abbmatch/netlist/templates/ep_periphery.sp.j2) contains the parts below, with the sizes of design/sizes.toml.
 
 | Part | Devices | Function |
 |---|---|---|
-| Precharge | two series PMOS (ENB, TRIP) | charges ML from the search edge until the trip |
-| ML reset and drain | NMOS on RST, NMOS on TRIP | discharges ML before the search and after a trip |
+| Precharge | two series PMOS (ENB, trip) | charges ML from the search edge until the trip |
+| ML reset and drain | NMOS on RST, NMOS on trip | discharge ML before the search and after a trip |
 | MLp reset | NMOS on MRST | holds MLp at 0 V until 80 ps after the search edge, while the old search lines fall |
-| MLp sink | NMOS on VBN | a mirror of the bias current, which absorbs leakage and coupling of a matched word |
-| Comparator | PMOS pair (MLp against VREF), NMOS mirror load, PMOS tail on CEN | turns on at the search edge and off after the trip |
-| Trip latch | dynamic node with keepers, reset by RSTN | holds TRIP, which cuts the precharge, drains ML and clears the output latch |
+| MLp sink | NMOS on VBN | a mirror of the bias current, which absorbs the leakage and coupling of a matched word |
+| Comparator, first stage | PMOS switch on the inverted window, short PMOS tail on VBT, PMOS pair (MLp against VREF), wide NMOS mirror | its output sits at VSS in a match and takes the whole tail current once MLp passes VREF |
+| Comparator, second stage | NMOS common source on a 0.3 um PMOS load from VBP, a restoring PMOS while the window is closed, an inverter | turns the first stage's output into a rail-to-rail comparator output |
+| Trip latch | node precharged by RSTN, set by the comparator output, held by keepers | holds trip, which cuts the precharge, drains ML and clears the output latch |
 | Sense amplifier | inverter on ML | confirms a low ML at the strobe |
-| Output latch | preset to match by RSTN, cleared by TRIP inside the window or by the strobed sense | drives MATCH |
+| Output latch | preset to match by RSTN, cleared by the trip after the reset or by the strobed sense | drives MATCH |
 
-The bias block (search_bias.sp.j2) is shared by the array and stays on while the array is awake. A saturated NMOS sets a reference current into a diode (VBN) and into a triode NMOS (VREF), so VREF follows the drop of an NMOS of the sink's kind at a set current. It draws 5 uA at tt.
+Every node of the controller is set in reset. RST clamps the first stage's output to VSS, the trip latch node is precharged to VDD, and the comparator is enabled by the window 300 ps before the search edge, so its tail and mirror settle at their operating levels while MLp is still held at 0 V. Outside the window the first stage's output is clamped to VSS and the second stage's output is pulled to VDD, so the comparator output is low and nothing is left floating between searches.
 
-The MLp reset is released 80 ps after the search edge (design/timing.toml). Without that hold the 16 rising search lines couple about 0.19 V into MLp through the search devices' gates, and the weak sink takes nanoseconds to remove it, so a matched word trips. The same hold keeps the old key's lines from clearing a word that matches the new key (case 3 of the second review) for the 80 ps that the lines take to fall.
+The comparator runs from the opening of the window to its close. In one run, made before the output latch's clear path was moved from the window to RSTN, a second switch that turned the tail off at the trip lowered the estimate of section 5 from 12.33 to 11.09 fJ/bit at tt, but it made the slowest clear 43 ps later at ss_hot (1157 ps), and a 500 ps reset did not win the time back (1171 ps), so it is not used.
 
-## 2 Word bench
+## 2 Bias
 
-The word bench (abbmatch/sizer/templates/word_bench.sp.j2, run by `abbmatch word`) contains one word of 16 schematic cells with its periphery and the bias block. The wiring of ML and MLp is added as lumped capacitors from the extracted cell's wiring per cell (design/model.toml). Search lines, control and strobe come from sources. The stored word is 0xA5C3, and each search line of the old key falls while the new key's line rises at the edge. The cases are a one-bit miss in column 0, a full match and a wildcard match (X in the columns of 0x0F0F). One miss column serves, because the schematic cells carry no wiring resistance (an earlier run of the same sizes gave equal figures for columns 0 and 15). After the transient, the bench forces ML through a resistor and sweeps it to find the switching level of the word's own sense amplifier, and the margin is the distance of ML at the strobe from that level on the correct side.
+The bias block (search_bias.sp.j2) is one block for the array. A beta multiplier sets a reference current by the gate-source difference of a unit NMOS and one eight times wider across an rhigh resistor (0.5/25 um), with a start-up branch that is off once VBN is up. PMOS mirrors copy that current into a long NMOS diode (VBN, for the words' MLp sinks), into a short PMOS diode through a fourfold NMOS mirror (VBT, for the comparator tails) and into a second rhigh resistor (0.5/12 um) whose drop is VREF. VREF is therefore a fixed fraction of the multiplier's gate-source difference, which rises with temperature and does not follow the supply. Each output is decoupled by a MOS capacitor drawn by the project (4/4 um). VREF sits too low for an NMOS capacitor to invert, so VREF, VBP and VBT have PMOS capacitors to VDD and VBN has an NMOS one to VSS.
 
-`abbmatch word` fails when a result is wrong (a latch that holds the wrong level, a matched word that trips, a mismatched word that does not), when a miss clears later than the search_delay row (1.2 ns) or when a margin is below the sense_margin row (100 mV). It runs in CI.
+The table below gives the bias at each corner from `python3 benches/budget/bias_supply.py` of 2026-12-21 (operating points of the block alone at the corner's supply and at 10 % above it).
 
-## 3 Results
+| Corner | VBN (V) | VDD - VBP (V) | VDD - VBT (V) | VREF (mV) | Core current (uA) | Block current (uA) | VREF change at +10 % VDD | Core current change at +10 % VDD |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.557 | 0.593 | 0.696 | 58.5 | 1.48 | 11.7 | +3.3 % | +3.4 % |
+| ss_hot | 0.777 | 0.715 | 0.807 | 76.5 | 2.44 | 17.0 | +4.0 % | +4.1 % |
+| ss_cold | 0.587 | 0.606 | 0.722 | 47.7 | 1.03 | 9.1 | +3.6 % | +3.7 % |
+| ff_cold | 0.421 | 0.501 | 0.563 | 46.9 | 1.02 | 8.1 | +2.9 % | +2.9 % |
+| ff_hot | 0.607 | 0.596 | 0.684 | 74.7 | 2.39 | 17.0 | +3.5 % | +3.5 % |
+| sf_hot | 0.742 | 0.633 | 0.741 | 77.7 | 2.48 | 18.1 | +3.7 % | +3.7 % |
+| fs_hot | 0.644 | 0.679 | 0.767 | 73.4 | 2.35 | 16.4 | +3.8 % | +3.9 % |
 
-The figures below come from `abbmatch word --corners all` of 2026-12-21 with the sizes of design/sizes.toml. Energy is the supply charge of the word and the bias block from the search edge to the end of the window, times VDD.
+The block draws 11.7 uA at tt: the core's two branches, the VBN and VREF branches at the core current each, and four times the core current in the tail-bias branch. The resistors run at res_typ at every corner, because the table's corners set only the MOS process. `abbmatch word --resistor bcs` or `wcs` runs the word bench at the kit's resistor corners, which move the bias current and not VREF.
 
-| Corner | Miss: trip (ps) | Miss: clear (ps) | Miss: ML peak (V) | Miss: margin (mV) | Miss: energy (fJ) | Match: margin (mV) | Match: energy (fJ) |
+## 3 Word bench
+
+The word bench (abbmatch/sizer/templates/word_bench.sp.j2, run by `abbmatch word`) contains one word of 16 schematic cells with its periphery and the bias block on a supply of its own. The wiring of ML and MLp is added as lumped capacitors from the extracted cell's wiring per cell (design/model.toml). Search lines and control come from ideal sources, every edge centred on its time in design/timing.toml. Each case is a run of two searches 5 ns apart, and the second is measured. The cases are listed below (stored word 0xA5C3).
+
+| Case | First search | Measured search | Energy cycle |
+|---|---|---|---|
+| miss_c00 | the complement of the key, a miss in 15 columns | a miss in column 0 | yes |
+| match | the complement of the word | a match | no, the cycle starts from a miss |
+| wildcard | a match of the word with X in the columns of 0x0F0F | a match that differs in those columns | yes |
+| miss_match_c00 | a miss in column 0 | a match, 5 ns later | no |
+
+The bench measures the figures below, and `abbmatch word` fails on each limit.
+
+| Figure | Measured as | Limit |
+|---|---|---|
+| delay | the rising search line of the miss column at 50 % VDD to MATCH falling through 50 % VDD (.meas TRIG/TARG) | the search_delay row, 1.2 ns |
+| ML distance | ML at the strobe's 50 % crossing from the switching level of the word's own sense amplifier, found by a DC sweep of ML through a 1 mohm force after the transient | |
+| controller offset | the offset at the comparator's input (a source in series with the pair's MLp gate, subtracted from MLp) that flips the measured search, found by bisection (six steps over 0.5 V) on reruns of the measured search from the stored state of the idle instant before it | |
+| miss margin | the smaller of the ML distance and the controller offset, for a one-bit miss | the sense_margin row, 100 mV |
+| match headroom | the controller offset that trips a matched or wildcard word | printed, no limit |
+| node levels | in a matched search, the highest comparator output and trip and the lowest trip latch node between the edge and the window's close, from their rails | 10 % of VDD |
+| energy | the supply charge of the word, of the bias and, for every line and control source, the charge it delivers, between the quiet instants 2.5 ns after the two search edges | end states of the periphery, ML and MLp within 5 % of VDD |
+
+A rerun that does not reproduce the measured search's own result fails the bench, and a wrong search keeps no offset. A matched word's cycle energy is compared with a hand figure (ML and the precharge's inner node charged from zero, and the measured tail current over the open window) and fails beyond 35 %.
+
+## 4 Results
+
+The figures below come from `abbmatch word --corners all` of 2026-12-21 with the sizes of design/sizes.toml.
+
+| Corner | Miss delay (ps) | Miss trip (ps) | Miss margin (mV) | Match headroom (mV) | Worst matched level (% VDD) | Miss then match delay (ps) |
+|---|---|---|---|---|---|---|
+| tt | 740 | 642 | 340 | 59 | 1.5 | 699 |
+| ss_hot | 1114 | 956 | 168 | 66 | 1.9 | 1063 |
+| ss_cold | 1071 | 907 | 176 | 59 | 1.6 | 952 |
+| ff_cold | 628 | 563 | 496 or more | 59 | 1.3 | 557 |
+| ff_hot | 733 | 636 | 301 | 51 | 1.9 | 728 |
+| sf_hot | 882 | 758 | 215 | 51 | 1.8 | 857 |
+| fs_hot | 911 | 788 | 254 | 51 | 1.8 | 895 |
+
+Every search of every case is correct at every corner, and every energy cycle closes within 24 mV. The slowest miss clears after 1114 ps at ss_hot, 86 ps inside the 1.2 ns row. The miss margin is set by the controller offset everywhere, because the trip drains ML to about 0 V before the strobe, and the smallest is 168 mV at ss_hot. At ff_cold no offset inside the 0.5 V span turns the miss into a match, so the figure is a lower bound. The match headroom is 51 to 82 mV over every matched search (a resolution of 7.8 mV). It is not a row, but it is what the mismatch bench will draw against.
+
+## 5 Energy
+
+The search energy row (6 fJ per bit at tt) is not met. The estimate below assumes one matching word, 15 one-bit misses and a held key, so that 8 of the 16 search lines rise in each search. It sums 15 miss cycles and one wildcard match cycle of the word (the word's supply only), the control lines as 16 times the word's share, the bias once, and 8 x C_SL x VDD^2 with the hand model's search-line load over 16 words. The wiring of the control lines is not in it, because no layout of them exists yet. The table gives the figures of the same run as section 4.
+
+| Corner | Miss cycle (fJ) | Match cycle (fJ) | Control lines (fJ) | Bias (fJ) | Search lines (fJ) | Search (pJ) | fJ per bit |
 |---|---|---|---|---|---|---|---|
-| tt | 555 | 681 | 0.838 | 576 | 122.2 | 620 | 138.7 |
-| ss_hot | 872 | 1083 | 0.786 | 510 | 88.9 | 540 | 84.5 |
-| ss_cold | 802 | 1028 | 0.778 | 523 | 90.6 | 540 | 92.4 |
-| ff_cold | 385 | 466 | 0.983 | 623 | 176.6 | 696 | 230.2 |
-| ff_hot | 601 | 725 | 0.860 | 507 | 105.0 | 564 | 108.7 |
-| sf_hot | 699 | 870 | 0.909 | 552 | 97.5 | 512 | 103.7 |
-| fs_hot | 754 | 908 | 0.714 | 468 | 94.5 | 596 | 93.5 |
+| tt | 157.5 | 90.8 | 235.7 | 70.5 | 396.6 | 3.157 | 12.33 |
+| ss_hot | 135.5 | 72.4 | 178.2 | 92.2 | 316.3 | 2.692 | 10.52 |
+| ss_cold | 118.9 | 57.3 | 177.8 | 49.7 | 316.8 | 2.386 | 9.32 |
+| ff_cold | 184.0 | 95.2 | 305.8 | 54.2 | 487.9 | 3.703 | 14.47 |
+| ff_hot | 150.4 | 91.6 | 198.3 | 92.0 | 323.2 | 2.961 | 11.57 |
+| sf_hot | 149.1 | 84.8 | 187.2 | 97.9 | 317.9 | 2.924 | 11.42 |
+| fs_hot | 136.0 | 82.8 | 188.8 | 89.0 | 321.3 | 2.722 | 10.63 |
 
-Every case is correct at every corner. The slowest miss clears after 1083 ps at ss_hot, 117 ps inside the 1.2 ns row, and the smallest margin is 468 mV (a miss at fs_hot).
+The estimate stands as unmet:word_bench:energy_estimate. The miss cycles carry three quarters of it, and the bench splits a word's cycle by supply branch as below (tt, same run).
 
-## 4 Energy
+| Branch | Miss cycle (fJ) | Match cycle (fJ) |
+|---|---|---|
+| precharge (ML and the stack current until the trip) | 64.9 | 41.6 |
+| comparator tail, over the 2 ns of the open window | 42.3 | 42.8 |
+| second stage load and its restoring device | 5.2 | 0.7 |
+| the rest: trip latch and driver, output latch, enable inverter, set and reset | 45.2 | 5.7 |
 
-The search energy row (6 fJ per bit at tt) is not met. From the tt figures above, one search with one matching word costs 15 x 122.2 fJ + 138.7 fJ = 1.97 pJ in the words (with the bias block counted in every word, about 10 fJ of each). The 16 search lines add about 0.39 pJ if the key is held between searches, so that 8 lines rise in each search (8 x 34.4 fF x 1.2 V x 1.2 V, with the hand model's search-line load). The estimate is 2.36 pJ, or 9.2 fJ per bit. This estimate is listed as unmet in signoff/pending.
+The hand figure of the matched cycle lies within 0.85 to 1.10 of the simulated one at every corner (90.8 fJ simulated against 88.7 fJ by hand at tt). The levers are the comparator's on-time (a miss keeps its tail on for the whole window), the trip logic's switched capacitance (the trip node drives the precharge, the ML drain and the latch, each 0.6 to 1.5 um wide) and the ML peak at the trip (0.99 V at tt), which a faster comparator lowers. The sizer of issue 4 works on them. An earlier figure of this study (9.2 fJ/bit at tt, from a window between the search edge and the window's close) left out the reset, the control lines and half of each search line's charge.
 
-The mismatched word's ML still rises to 0.84 V at tt before the trip, because the controller needs 555 ps from the search edge. Most of a mismatched word's energy is the precharge current that flows through the conducting stack until the trip. Energy per mismatched word is therefore set by the trip latency, which the sizer must shorten (a faster comparator and fewer stages between it and the precharge), and by the comparator's tail current.
+## 6 Second analysis of the offset
 
-## 5 Other controllers simulated
+The controller offset was compared once with a second simulation: the same restarted search with a source stepped in 10 mV steps on the reference side of that word's comparator (added to VREF, which subtracts it from MLp against the reference), run to the first step that flips the result (`abbmatch word --stepped --corners tt,ss_cold --cases miss_c00,match,wildcard,miss_match_c00` of 2026-12-21). The stepped figure is the midpoint of the last step that kept the result and the first that flipped it.
+
+| Corner | Case | Bisection (mV) | Stepped (mV) | Difference (mV) |
+|---|---|---|---|---|
+| tt | miss_c00 | 339.8 | 335.0 | -4.8 |
+| tt | match | 58.6 | 55.0 | -3.6 |
+| tt | wildcard | 66.4 | 65.0 | -1.4 |
+| tt | miss_match_c00 | 74.2 | 75.0 | +0.8 |
+| ss_cold | miss_c00 | 175.8 | 165.0 | -10.8 |
+| ss_cold | match | 58.6 | 55.0 | -3.6 |
+| ss_cold | wildcard | 66.4 | 65.0 | -1.4 |
+| ss_cold | miss_match_c00 | 66.4 | 65.0 | -1.4 |
+
+The two agree within both analyses' resolutions and 5 mV (13.9 mV in all), which the command checks. The largest difference is a miss's, because a large offset on the reference side raises the pair's common mode, which one on the MLp side lowers.
+
+## 7 Other controllers simulated
 
 The controllers below were simulated on 2026-12-21 with the same kind of word (schematic cells, ideal sources) while this one was chosen. Their decks are not kept.
 
 | Controller | Seen |
 |---|---|
+| PMOS pair with a 0.3/0.2 um diode mirror and a PMOS switch as the tail (about 28 uA) | a matched word's comparator output sat at 0.54 V at sf_hot, because the diode at 0.65 V left the MLp device 0.13 V of drain-source voltage; the output was never reset |
 | MLp sink as a triode NMOS, fixed reference, MLp reset released with the edge | a matched word tripped at every corner, from the search lines' coupling into MLp |
-| MLp sink as a triode NMOS, MLp reset held 120 ps | correct at every corner with a reference near 90 mV, but a matched word's MLp came within 45 mV of it at ff_hot, and the trip took 1.29 ns at ss_cold |
 | Common-gate NMOS sensing MLp, PMOS load from the bias | too little load current, so a miss never tripped at ss_cold and a match tripped at ff_cold |
+| Common-gate NMOS from MLp with a replica gate bias | rail-level output, but its load current flows into MLp, so the sink had to carry several microamperes and the miss tripped after 1.45 ns at ss_cold |
+| PMOS pair whose output side was loaded by an NMOS current source at half the tail current | at ss_hot the load sat in triode at 0.33 V overdrive and followed the output, so misses cleared late or not at all |
+| Comparator switches below a 5/2 um tail device | the switch drew the tail's channel charge out of the tail node (-0.45 V) at every enable; with the switches moved below, two series switches starved the tail at 1.08 V |
+| Comparator enabled by NAND(window, not trip) | at ss_cold the trip's inverse rose only 300 ps into the reset, so the comparator turned on at the edge |
+| Any of these with a single-stage output | the pair's output could not rise above its tail node (about 0.8 V at ss_cold), so the trip latch's set device barely turned on |
 
-## 6 Open items
+## 8 Open items
 
-The sizer, which must set these sizes from the specification table and refine them over the corners, is not built (unbuilt:sizer). The word periphery is not laid out (unbuilt:word_periphery). The energy estimate of section 4 misses its row (unmet:word_bench:energy_estimate).
+The sizer, which must set these sizes from the specification table and refine them over the corners, is not built (unbuilt:sizer). The word periphery and the bias block are not laid out (unbuilt:word_periphery), and the bench carries one word on the bias, so the kick of 16 comparator tails at the window's opening and of 15 words tripping together is not in it (tcam_slice4, with its 12 dummy front ends, will show it). The energy estimate misses its row (unmet:word_bench:energy_estimate).

@@ -2,13 +2,13 @@
 
 ## 1 Findings of the design review
 
-Each finding of "Design review of the architecture" (R1 to R13) is listed below with the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it and its row in signoff/pending.
+Each finding of "Design review of the architecture" (R1 to R18) is listed below with the test or run that covers it. A finding whose part is not built yet is marked open, with the part that will cover it and its row in signoff/pending.
 
 | Finding | Subject | Status | Covered by |
 |---|---|---|---|
 | R1 | ss_cold missing from the corners | covered for the cell | The locked table holds ss_cold, and `signoff run signoff/tcam.toml` of 2026-12-21 ran hold_snm there (486.96 mV) and listed it under the spec check's corners item. The sizer, which must take its corners from the table, is open (unbuilt:sizer). |
-| R2 | threshold-type controller fails at ss_cold | started | The hand model puts the MLp ceiling of one stack at 0.448 V at ss_cold (a DC sweep gives 0.457 V), below the sensing threshold. The word periphery holds MLp near ground with a biased sink and compares it with a reference, and the word bench (`abbmatch word`, run in CI) trips on a one-bit miss at every corner, 802 ps after the search edge at ss_cold. The delay split and energy split of the sizer are open (unbuilt:sizer), and the energy misses its row (unmet:word_bench:energy_estimate). |
-| R3 | delay rows timed the strobe | started | In the word periphery the trip clears the output latch inside the window and the strobe only closes it, and the word bench measures the clear from the search-line edge (1083 ps at ss_hot, the slowest corner). The fault long_pulldown with its own command check needs the array (unbuilt:tcam_array, unbuilt:fault:long_pulldown). |
+| R2 | threshold-type controller fails at ss_cold | started | The hand model puts the MLp ceiling of one stack at 0.448 V at ss_cold (a DC sweep gives 0.457 V), below the sensing threshold. The word periphery holds MLp near ground with a biased sink and compares it with a reference, and the word bench (`abbmatch word`, run in CI) trips on a one-bit miss at every corner, 907 ps after the search line's edge at ss_cold. The delay split and energy split of the sizer are open (unbuilt:sizer), and the energy misses its row (unmet:word_bench:energy_estimate). |
+| R3 | delay rows timed the strobe | started | In the word periphery the trip clears the output latch and the strobe only confirms matches, and the word bench measures the clear from the search line's crossing to MATCH's (1114 ps at ss_hot, the slowest corner). The fault long_pulldown with its own command check needs the array (unbuilt:tcam_array, unbuilt:fault:long_pulldown). |
 | R4 | planted layout faults voided their runs | covered for the cell | Every net that a bench probes or sets in tcam_cell (storage nodes, bit lines, SL, SLB, ML, MLP) is a port labelled on metal in the top cell, tested by tests/test_layout.py (test_every_port_is_labelled_on_metal_in_the_top_cell). The slice, the array and the faults with their builds are open (unbuilt:tcam_slice4, unbuilt:tcam_array, unbuilt:fault:*). |
 | R5 | margin judged against another amplifier | open | The second analysis against each word's own amplifier in search_mc (unbuilt:bench:search_mc). |
 | R6 | mismatch only at tt, no margin at corners | open | The rows are in the lock. The search_mc bench will run them (unbuilt:bench:search_mc). |
@@ -19,6 +19,11 @@ Each finding of "Design review of the architecture" (R1 to R13) is listed below 
 | R11 | Liberty rebuild and models check had no budget | open | The Liberty views (unbuilt:view:liberty). |
 | R12 | wake row measured the bench's timing | open | design/timing.toml, read by the RTL and the bench generator (unbuilt:rtl, unbuilt:bench:search). |
 | R13 | tap-ring fault could pass | open | The sense amplifiers' own well and the fault missing_tap_ring (unbuilt:word_periphery, unbuilt:fault:missing_tap_ring). |
+| R14 | the first energy budget could not close | open | The word bench counts whole cycles and every line, and its array estimate is 12.33 fJ/bit at tt in `abbmatch word --corners all` of 2026-12-21, split by supply branch in section 5 of the controller study (unmet:word_bench:energy_estimate). |
+| R15 | the strong-precharge fault cannot move the margin at the strobe | open | The word bench's miss margin is the smaller of the ML distance and the controller offset, and the controller offset sets it at every corner. The fault is not built (unbuilt:fault:strong_precharge). |
+| R16 | matched words would cap the margin near 100 mV | covered in the word bench | The margin is taken over one-bit misses only, and a matched word's controller offset is printed as its headroom (51 to 82 mV) and gates nothing; tests/test_word_bench.py test_headroom_is_printed_for_a_match_and_gates_nothing. The mismatch bench is open (unbuilt:bench:search_mc). |
+| R17 | a shared, undecoupled bias is kicked by the words and starts late | started | The bias has MOS decoupling capacitors drawn by the project on VBN, VBP, VBT and VREF, and every analog node of the comparator is at its operating level before the search edge. The word bench carries one word on the bias, so the dummy front ends of tcam_slice4 and the start from 0 V in the wake bench are open (unbuilt:tcam_slice4, unbuilt:bench:search). |
+| R18 | the energy window undercounted | covered in the word bench | Energy is integrated between the quiet instants 2.5 ns after two search edges, with the end states checked, the bias on its own supply and every ideal source counted by the charge it delivers; tests test_energy_is_integrated_between_the_quiet_instants and test_an_energy_cycle_that_does_not_close_misses. The energy bench on the array is open (unbuilt:bench:energy). |
 
 ## 2 Cases of the second review
 
@@ -31,3 +36,22 @@ The five cases below were found by a second reading of "abbmatch-sizer architect
 | 3 | With held search lines the previous key can clear a word that matches the new key | Precharge and the latch clear stay disabled until the old search lines have fallen, or the search lines return low between searches. The pattern bench adds a match straight after its complement key at every corner. | unbuilt:case:held_key_complement |
 | 4 | A word can't be empty or deleted | The always-on control holds one valid bit per word, cleared at reset and by a delete and set by a write, and gates MATCH with it before the priority encoder and the hit flag. | unbuilt:case:valid_bit |
 | 5 | Word lines lose their drivers in sleep | The word-line drivers stay on VDD, with their inputs held inactive through sleep and wake. A sleep run enters sleep, holds it, wakes, and compares every storage node with its value before sleep. | unbuilt:case:sleep_retention |
+
+## 3 Repairs of the first review
+
+The word bench, the controller and the bias were repaired after a review of the word and probes at the corners. Each repair is listed below with the test or run that would have caught its fault. The figures come from `abbmatch word --corners all` of 2026-12-21.
+
+| Repair | Subject | Covered by |
+|---|---|---|
+| 1 | delay between two crossings in the circuit, and strobe figures at the strobe's crossing | The delay is a TRIG/TARG measurement from the rising search line to MATCH, and every edge is centred on its time; tests test_delay_runs_from_the_rising_line_to_the_falling_match, test_strobe_figures_are_taken_at_the_strobe_crossing, test_pwl_centres_each_edge_on_its_time, test_control_edges_fall_on_their_times. |
+| 2 | margin of a miss and headroom of a match as the specification defines them | The controller offset is found by bisection on reruns of the measured search from its idle state, and the miss margin is the smaller of it and the ML distance (168 mV at ss_hot, the smallest); tests test_margin_is_the_smaller_of_the_two_distances (both orders), test_margin_just_under_the_row_misses, test_a_restart_that_changes_the_result_fails. The second analysis with a stepped source on the reference side agrees within 10.8 mV at tt and ss_cold (section 6 of the controller study). |
+| 3 | energy over whole cycles with every line and the bias counted | The bench integrates between quiet instants and checks the end states; the estimate is 12.33 fJ/bit at tt (listed as unmet), and the matched cycle lies within 0.85 to 1.10 of a hand figure at every corner, which `abbmatch word` checks on every run; tests test_estimate_matches_a_hand_sum, test_hand_check_just_past_its_tolerance_misses. |
+| 4 | two-search runs, and the comparator output that was never reset | The cases match (after its complement key) and miss_match_c00 (a match 5 ns after a one-bit miss) run at every corner and pass. The comparator's first stage is clamped by RST and outside the window, and its output is pulled to its rail outside the window. |
+| 5 | controller levels | Every node of the controller is set in reset, and the worst matched-word level is 1.9 % of VDD (ss_hot, ff_hot); tests test_a_matched_node_just_past_ten_percent_of_its_rail_misses, test_worst_level_is_picked_in_both_orders. |
+| 6 | bias | A beta multiplier on rhigh replaces the reference devices with their gates at VDD. VREF and the core current move 2.9 to 4.1 % for 10 % more supply (`python3 benches/budget/bias_supply.py`), the block draws 11.7 uA at tt, and the bench prints VBN, VBP, VBT, VREF, the sink and tail currents and the bias current at every corner. |
+| 7 | hand model of the drawn precharge | The composite precharge is the two series 1.00/0.13 um PMOS of [word].precharge, within 1 to 3 % of the independent simulation at tt and ss_cold, and a new ML rise comparison lies at 0.87 and 0.86 ("Hand model of the search path", section 4); tests in tests/test_model.py and tests/test_model_check.py. |
+| 8 | inputs | Every table of the sizes record is checked against the kit's device ranges, with the resistors against rhigh's; the word width is held in [array] and the cell's ports in one tuple; tests in tests/test_sizes.py. |
+| 9 | the stack pad's Metal2 rule | The pad reads the kit's Mn.c and Mn.d rules, and a layout test runs the kit's DRC deck on the Metal2 path (tests/test_layout.py). |
+| 10 | the model tests' strict xfails in the pending list | Each stands under unmet:model:, and test_every_listed_model_miss_stands_in_the_pending_list keeps the two in step. |
+| 11 | stale records | The README, the budget document and the controller study were rewritten with the figures of these runs. |
+
