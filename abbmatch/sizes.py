@@ -62,25 +62,26 @@ def table(path, sizes, name):
     return sizes[name]
 
 
+def check_names(path, name, entries, expected, what):
+    for key in entries:
+        if key not in expected:
+            raise SizesError(f"{path}: [{name}] {key} is not a {what}")
+    for key in expected:
+        if key not in entries:
+            raise SizesError(f"{path}: [{name}] {key} is missing")
+
+
 def check_array(path, array):
-    for key in array:
-        if key not in ARRAY:
-            raise SizesError(f"{path}: [array] {key} is not a key of the array")
+    check_names(path, "array", array, ARRAY, "key of the array")
     for key in ARRAY:
-        if key not in array:
-            raise SizesError(f"{path}: [array] {key} is missing")
         value = array[key]
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise SizesError(f"{path}: [array] {key} = {value!r} is not a positive integer")
 
 
 def check_devices(path, name, entries, devices, limits):
-    for device in entries:
-        if device not in devices:
-            raise SizesError(f"{path}: [{name}] {device} is not a device of the table")
+    check_names(path, name, entries, devices, "device of the table")
     for device in devices:
-        if device not in entries:
-            raise SizesError(f"{path}: [{name}] {device} is missing")
         entry = entries[device]
         if not isinstance(entry, dict) or set(entry) != {"w", "l"}:
             raise SizesError(f"{path}: [{name}] {device} must be an inline table of exactly w and l")

@@ -384,14 +384,19 @@ def mlp_rise(bench):
     deck += control([f"tran {RISE_STEP:g} {RISE_STOP:g} 0 {RISE_STEP:g}"], measures, names)
 
     quantity = f"mlp_rise (to {level:.3g} V)"
-    where = f"{quantity} at {bench.corner.name}"
-    folder = bench.run("mlp_rise", "\n".join(deck) + "\n")
-    values = read_measures(folder, names)
-    check_storage(values, cells, vdd, where)
-    if abs(values["start"]) > START_BOUND:
-        raise CheckError(f"{where}: MLP starts at {values['start']:.3f} V, not at 0")
-    simulated = positive(where, values["rise"])
+    simulated = rise_time(bench, "mlp_rise", deck, names, cells, "MLP", quantity)
     return bench.compare(quantity, 1e12 * quantities.mlp_rise(bench.search, level), 1e12 * simulated, "ps")
+
+
+def rise_time(bench, key, deck, names, cells, node, quantity):
+    """Run a rise deck and return its rise time, after checking the stored cells and the node's start at 0."""
+    where = f"{quantity} at {bench.corner.name}"
+    folder = bench.run(key, "\n".join(deck) + "\n")
+    values = read_measures(folder, names)
+    check_storage(values, cells, bench.vdd, where)
+    if abs(values["start"]) > START_BOUND:
+        raise CheckError(f"{where}: {node} starts at {values['start']:.3f} V, not at 0")
+    return positive(where, values["rise"])
 
 
 # ----------------------------------------------------------------------
@@ -442,13 +447,7 @@ def precharge_time(bench):
     deck += control([f"tran {PRECHARGE_STEP:g} {PRECHARGE_STOP:g} 0 {PRECHARGE_STEP:g}"], measures, names)
 
     quantity = "precharge_time (to VDD/2)"
-    where = f"{quantity} at {bench.corner.name}"
-    folder = bench.run("precharge_time", "\n".join(deck) + "\n")
-    values = read_measures(folder, names)
-    check_storage(values, cells, vdd, where)
-    if abs(values["start"]) > START_BOUND:
-        raise CheckError(f"{where}: ML starts at {values['start']:.3f} V, not at 0")
-    simulated = positive(where, values["rise"])
+    simulated = rise_time(bench, "precharge_time", deck, names, cells, "ML", quantity)
     model = quantities.precharge_time(bench.search, quantities.ml_capacitance(bench.search), PRECHARGE_FRACTION)
     return bench.compare(quantity, 1e12 * model, 1e12 * simulated, "ps")
 
