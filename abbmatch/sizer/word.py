@@ -254,8 +254,8 @@ HAND_TOLERANCE = 0.35
 
 
 def hand_energy_fj(result, corner, sizes, timing):
-    """A matched word's cycle energy by hand: ML and the precharge's inner node charged from zero, and the
-    comparator's tail current over the time its window is open."""
+    """A matched word's cycle energy from the hand formula: ML and the precharge's inner node charged from
+    zero, and the comparator's tail current over the time its window is open."""
     search = composite.Search.from_sizes(sizes)
     word = sizes["word"]
     n, p = corner.nmos, corner.pmos
@@ -288,7 +288,7 @@ def hand_misses(checks):
     for entry, hand in checks:
         if abs(entry.energy_fj("word") / hand - 1) > HAND_TOLERANCE:
             found.append(f"{entry.corner} {entry.case.name}: {entry.energy_fj('word'):.1f} fJ simulated against "
-                         f"{hand:.1f} fJ by hand")
+                         f"{hand:.1f} fJ from the hand formula")
     return found
 
 

@@ -104,7 +104,7 @@ The estimate stands as unmet:word_bench:energy_estimate. The miss cycles carry t
 | second stage load and its restoring device | 5.2 | 0.7 |
 | the rest: trip latch and driver, output latch, enable inverter, set and reset | 45.2 | 5.7 |
 
-The hand figure of the matched cycle lies within 0.85 to 1.10 of the simulated one at every corner (90.8 fJ simulated against 88.7 fJ by hand at tt). The levers are the comparator's on-time (a miss keeps its tail on for the whole window), the trip logic's switched capacitance (the trip node drives the precharge, the ML drain and the latch, each 0.6 to 1.5 um wide) and the ML peak at the trip (0.99 V at tt), which a faster comparator lowers. The sizer of issue 4 works on them. An earlier figure of this study (9.2 fJ/bit at tt, from a window between the search edge and the window's close) left out the reset, the control lines and half of each search line's charge.
+The hand figure of the matched cycle lies within 0.85 to 1.10 of the simulated one at every corner (90.8 fJ simulated against 88.7 fJ from the formula at tt). The levers are the comparator's on-time (a miss keeps its tail on for the whole window), the trip logic's switched capacitance (the trip node drives the precharge, the ML drain and the latch, each 0.6 to 1.5 um wide) and the ML peak at the trip (0.99 V at tt), which a faster comparator lowers. The sizer of issue 4 works on them. An earlier figure of this study (9.2 fJ/bit at tt, from a window between the search edge and the window's close) left out the reset, the control lines and half of each search line's charge.
 
 ## 6 Second analysis of the offset
 
