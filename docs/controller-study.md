@@ -38,7 +38,7 @@ The table below gives the bias at each corner from `python3 benches/budget/bias_
 | sf_hot | 0.742 | 0.633 | 0.741 | 77.7 | 2.48 | 18.1 | +3.7 % | +3.7 % |
 | fs_hot | 0.644 | 0.679 | 0.767 | 73.4 | 2.35 | 16.4 | +3.8 % | +3.9 % |
 
-The block draws 11.7 uA at tt: the core's two branches, the VBN and VREF branches at the core current each, and four times the core current in the tail-bias branch. The resistors run at res_typ at every corner, because the table's corners set only the MOS process. `abbmatch word --resistor bcs` or `wcs` runs the word bench at the kit's resistor corners, which move the bias current and not VREF.
+The block draws 11.7 uA at tt: the core's two branches, the VBN and VREF branches at the core current each, and four times the core current in the tail-bias branch. The resistors run at res_typ at every corner, because the table's corners set only the MOS process. `abbmatch word --resistor bcs` or `wcs` runs the word bench at the kit's resistor corners. In those runs of 2026-12-21 at tt, ss_hot, ss_cold and ff_cold every case passed, the bias current at tt moved from 11.7 uA to 9.2 uA (wcs) and 16.2 uA (bcs) while VREF moved by -3 % and +5 %, and the slowest clear was 1122 ps (ss_hot, bcs).
 
 ## 3 Word bench
 
