@@ -345,7 +345,7 @@ def test_margin_of_a_miss_is_negative_on_the_wrong_side():
 
 def test_headroom_is_printed_for_a_match_and_gates_nothing(table):
     entry = result(MATCH, offset=0.02)
-    assert entry.headroom_mv == pytest.approx(20.0) and entry.margin_mv is None
+    assert entry.offset_mv == (pytest.approx(20.0), False) and entry.margin_mv is None
     assert word.misses([entry], table) == []
 
 
@@ -382,19 +382,6 @@ def test_end_state_picks_the_largest_change_in_both_orders():
     ml, mlp = NODES.index("ML"), NODES.index("MLP")
     assert result(WILD, **{f"end_{ml}": 0.03, f"end_{mlp}": 0.02}).end_state == (pytest.approx(0.03), "ML")
     assert result(WILD, **{f"end_{ml}": 0.02, f"end_{mlp}": 0.03}).end_state == (pytest.approx(0.03), "MLP")
-
-
-def test_worst_is_picked_in_both_orders():
-    slow_delay = result(MISS, delay_s_1=1.1e-9, offset=0.3)
-    fast_delay = result(MISS, delay_s_1=0.6e-9, offset=0.2)
-    for order in ([slow_delay, fast_delay], [fast_delay, slow_delay]):
-        assert word.worst(order, "margin_mv", larger_is_worse=False) is fast_delay
-        assert word.worst(order, "margin_mv") is slow_delay
-
-
-def test_worst_without_a_value_fails():
-    with pytest.raises(SpiceError):
-        word.worst([result(MATCH)], "margin_mv")
 
 
 # ----------------------------------------------------------------------

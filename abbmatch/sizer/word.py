@@ -96,10 +96,6 @@ class Result:
             return None
         return min(self.ml_distance_mv, self.offset_mv[0])
 
-    @property
-    def headroom_mv(self):
-        return self.offset_mv[0] if self.measured_match else None
-
     # matched-word levels
     def levels(self, search):
         """Distance of comparator output, trip latch node and trip from their rails, as fractions of VDD."""
@@ -237,15 +233,6 @@ def misses(results, table):
     return found
 
 
-def worst(results, figure, larger_is_worse=True):
-    """The result with the worst value of a figure among those that have it."""
-    values = [(getattr(entry, figure), entry) for entry in results if getattr(entry, figure) is not None]
-    if not values:
-        raise SpiceError(f"no result carries {figure}")
-    pick = max if larger_is_worse else min
-    return pick(values, key=lambda pair: pair[0])[1]
-
-
 # ----------------------------------------------------------------------
 # Hand check and array estimate
 # ----------------------------------------------------------------------
@@ -266,8 +253,8 @@ def hand_energy_fj(result, corner, sizes, timing):
                  + p.gate_cap(word["sense_p"]["w"], word["sense_p"]["l"]))
     inner = 2 * p.drain_cap(word["precharge"]["w"], word["precharge"]["l"], on=False)
     charge = corner.ml_capacitance(search) + periphery + inner
-    search_timing = timing["search"]
-    window = 1e-12 * (search_timing["compare_lead_ps"] + search_timing["strobe_ps"] + search_timing["strobe_width_ps"])
+    timeline = bench.Timeline.from_timing(timing)
+    window = timeline.lead + timeline.strobe + timeline.width
     tail = abs(result.value("tail_a"))
     return 1e15 * (charge * result.vdd ** 2 + tail * result.vdd * window)
 
