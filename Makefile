@@ -10,7 +10,7 @@ SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layouts signoff test model-check model-fit model-report word-check release clean
+.PHONY: all netlists layouts signoff test model-check model-fit model-report size size-check word-check release clean
 
 all: netlists layouts
 
@@ -55,6 +55,20 @@ model-fit: $(VENV)/.installed
 
 model-report: $(VENV)/.installed
 	$(VENV)/bin/abbmatch model report
+
+# ----------------------------------------------------------------------
+# Sizer
+# ----------------------------------------------------------------------
+
+size: $(VENV)/.installed
+	$(VENV)/bin/abbmatch size --jobs $(JOBS)
+
+size-check: $(VENV)/.installed
+	$(VENV)/bin/abbmatch size --jobs $(JOBS) --runs build/sizer/check --out build/sizer/sizes.toml \
+	    --predicted build/sizer/predictions.toml --netlists build/sizer/spice
+	@cmp -s $(SIZES) build/sizer/sizes.toml || { \
+	    echo "size-check: abbmatch size does not reproduce $(SIZES)"; diff $(SIZES) build/sizer/sizes.toml; exit 1; }
+	@echo "size-check: abbmatch size reproduces $(SIZES)"
 
 word-check: $(VENV)/.installed
 	$(VENV)/bin/abbmatch word --corners all --jobs $(JOBS)

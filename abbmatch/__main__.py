@@ -11,6 +11,7 @@ from .model.corners import TableError
 from .model.fit import FitError
 from .model.spice import SpiceError
 from .pending import PendingError
+from .sizer.spec import SizingError
 from .sizes import SizesError
 
 
@@ -101,6 +102,20 @@ def word_command(arguments):
     return []
 
 
+def size_command(arguments):
+    from . import pending
+    from .model import corners, store
+    from .sizer import bench, size
+
+    table = corners.read_table(arguments.table)
+    outcome = size.size(table, store.read(arguments.fit), bench.read_timing(arguments.timing),
+                        pending.read(arguments.pending), arguments.runs, jobs=arguments.jobs, seed=arguments.seed,
+                        evaluations=arguments.evaluations)
+    print(size.report(outcome))
+    written = size.write(outcome, arguments.out, arguments.predicted)
+    return written + netlist.write(sizes.read(arguments.out), arguments.netlists)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abbmatch")
     parser.add_argument("--sizes", default="design/sizes.toml")
@@ -131,6 +146,18 @@ def main(argv=None):
                        help="corner of the rhigh resistors, which the table's corners do not set")
     bench.add_argument("--stepped", action="store_true",
                        help="the second analysis of the input offset instead of the bench's figures")
+    sizer = commands.add_parser("size", help="size the word from the specification table")
+    sizer.add_argument("--table", default="signoff/tcam.limits.toml")
+    sizer.add_argument("--fit", default="design/model.toml")
+    sizer.add_argument("--timing", default="design/timing.toml")
+    sizer.add_argument("--pending", default="signoff/pending")
+    sizer.add_argument("--runs", default="build/sizer/size")
+    sizer.add_argument("--out", default="design/sizes.toml")
+    sizer.add_argument("--predicted", default="design/predictions.toml")
+    sizer.add_argument("--netlists", default="build/spice")
+    sizer.add_argument("--jobs", type=int, default=2)
+    sizer.add_argument("--seed", type=int, default=1)
+    sizer.add_argument("--evaluations", type=int, default=10, help="word-bench evaluations of the refinement")
     arguments = parser.parse_args(argv)
 
     try:
@@ -138,9 +165,11 @@ def main(argv=None):
             written = model_command(arguments)
         elif arguments.command == "word":
             written = word_command(arguments)
+        elif arguments.command == "size":
+            written = size_command(arguments)
         else:
             written = views(arguments)
-    except (SizesError, TechError, TableError, FitError, SpiceError, PendingError) as problem:
+    except (SizesError, SizingError, TechError, TableError, FitError, SpiceError, PendingError) as problem:
         print(f"abbmatch: {problem}", file=sys.stderr)
         return 1
     for path in written:
