@@ -470,10 +470,10 @@ def test_a_simplex_step_into_a_bound_turns_back(table):
 NODES = ["ML", "MLP"]
 
 
-def bench_result(case, corner, delay_ps=700.0, offset=0.2):
+def bench_result(case, corner, delay_ps=700.0, offset=0.2, word_q=1e-13):
     from abbmatch.sizer import word
     figures = {"precharge_q": 5e-14, "tail_q": 3e-14, "stage_q": 1e-15, "restore_q": 1e-15, "sense_switch_v": 0.58,
-               "word_q": 1e-13, "bias_q": 5e-14, "lines_q": 2e-14, "control_q": 1e-14, "vbn_v": 0.55, "vbp_v": 0.6,
+               "word_q": word_q, "bias_q": 5e-14, "lines_q": 2e-14, "control_q": 1e-14, "vbn_v": 0.55, "vbp_v": 0.6,
                "vbt_v": 0.5, "vref_v": 0.06, "sink_a": 1e-6, "tail_a": -1.5e-5}
     for i in range(len(case.keys)):
         if case.expects_match(i):
@@ -525,3 +525,35 @@ def test_a_wrong_result_has_no_energy_and_the_highest_cost(table, fit):
     wrong.figures["trip_v_1"] = 0.0
     found = refiner.judge(refine.Evaluation(1, (1.0, 2.5, 0.3)), [wrong], refiner.sizes)
     assert not found.feasible and found.cost == refine.WRONG_COST
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_the_costliest_energy_corner_is_taken_in_both_orders(table, fit, order):
+    import dataclasses
+    targets = dataclasses.replace(spec.targets(table, 16), energy_corners=order)
+    refiner = refine.Refine(copy.deepcopy(sizes.read()), table, targets, fit, None, "unused", ["ss_hot"],
+                            progress=False)
+    miss, wild = bench.one_bit_miss(0, 16), bench.wildcard_match(16)
+    charges = {"tt": 1e-13, "ff_hot": 2e-13}
+    results = [bench_result(case, corner, word_q=charges[corner]) for corner in order for case in (miss, wild)]
+    found = refiner.judge(refine.Evaluation(1, (1.0, 2.5, 0.3)), results, refiner.sizes)
+    single = refine.Refine(copy.deepcopy(sizes.read()), table, dataclasses.replace(targets, energy_corners=("ff_hot",)),
+                           fit, None, "unused", ["ss_hot"], progress=False)
+    alone = single.judge(refine.Evaluation(1, (1.0, 2.5, 0.3)),
+                         [entry for entry in results if entry.corner == "ff_hot"], single.sizes)
+    assert found.energy_fj == pytest.approx(alone.energy_fj)
+
+
+def test_the_command_fails_on_a_missing_or_garbled_table(tmp_path, capsys, text):
+    from abbmatch.__main__ import main
+    assert main(["size", "--table", str(tmp_path / "none.toml"), "--runs", str(tmp_path / "runs")]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    path = tmp_path / "garbled.toml"
+    path.write_text(text.replace("max    = 1.2", "max    = ", 1))
+    assert main(["size", "--table", str(path), "--runs", str(tmp_path / "runs")]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+    path.write_text(without_row(text, "search_energy"))
+    assert main(["size", "--table", str(path), "--runs", str(tmp_path / "runs"),
+                 "--out", str(tmp_path / "sizes.toml")]) == 1
+    assert "no row search_energy" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.toml").exists()

@@ -536,3 +536,11 @@ def test_hand_energy_is_the_ml_charge_and_the_tail_over_the_window(design):
     window = 1e-12 * (search["compare_lead_ps"] + search["strobe_ps"] + search["strobe_width_ps"])
     expected = 1e15 * ((30e-15 + periphery + inner) * 1.44 + 1e-5 * 1.2 * window)
     assert word.hand_energy_fj(entry, Quantities(), design, timing) == pytest.approx(expected)
+
+
+def test_default_misses_run_through_both_stacks_of_the_cell():
+    misses = [case for case in word.default_cases(WIDTH) if case.name.startswith("miss_c")]
+    stored = {case.stored[case.misses(case.measured)[0]] for case in misses}
+    assert stored == {0, 1}
+    lines = {case.rising_line(case.measured, case.misses(case.measured)[0]) for case in misses}
+    assert {line.rstrip("0123456789") for line in lines} == {"SL", "SLB"}

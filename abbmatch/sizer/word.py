@@ -134,9 +134,12 @@ class Result:
 # ----------------------------------------------------------------------
 
 def default_cases(width):
-    # One miss column serves the schematic word, whose cells carry no wiring resistance.
-    return [bench.one_bit_miss(0, width), bench.full_match(width), bench.wildcard_match(width),
-            bench.miss_then_match(0, width)]
+    # The schematic word's cells carry no wiring resistance, so one column serves each of the cell's
+    # two stacks: column 0 and the first column that stores the other value.
+    stored = bench.bits(bench.STORED, width)
+    other = next((c for c in range(width) if stored[c] != stored[0]), None)
+    misses = [bench.one_bit_miss(0, width)] + ([bench.one_bit_miss(other, width)] if other is not None else [])
+    return misses + [bench.full_match(width), bench.wildcard_match(width), bench.miss_then_match(0, width)]
 
 
 def offset_result(figures, result):
