@@ -67,7 +67,7 @@ A rerun that does not reproduce the measured search's own result fails the bench
 
 ## 4 Results
 
-The figures below come from `abbmatch word --corners all` of 2026-12-21 with the sizes of design/sizes.toml.
+The figures below come from `abbmatch word --corners all` of 2026-12-21 with the controller study's sizes, which design/sizes.toml held before the sizer wrote it (precharge 1.00 um, comparator tail 2.50 um, MLp sink 0.30/2.00 um, sense PMOS 0.30 um). The sized word's figures are given in the sizing document, section 6.
 
 | Corner | Miss delay (ps) | Miss trip (ps) | Miss margin (mV) | Match headroom (mV) | Worst matched level (% VDD) | Miss then match delay (ps) |
 |---|---|---|---|---|---|---|
@@ -140,4 +140,4 @@ The controllers below were simulated on 2026-12-21 with the same kind of word (s
 
 ## 8 Open items
 
-The sizer, which must set these sizes from the specification table and refine them over the corners, is not built (unbuilt:sizer). The word periphery and the bias block are not laid out (unbuilt:word_periphery), and the bench carries one word on the bias, so the kick of 16 comparator tails at the window's opening and of 15 words tripping together is not in it (tcam_slice4, with its 12 dummy front ends, will show it). The energy estimate misses its row (unmet:word_bench:energy_estimate).
+The sizer now sets the precharge, the MLp sink, the comparator tail and the sense amplifier, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery and the bias block are not laid out (unbuilt:word_periphery), and the bench carries one word on the bias, so the kick of 16 comparator tails at the window's opening and of 15 words tripping together is not in it (tcam_slice4, with its 12 dummy front ends, will show it). The energy estimate misses its row (unmet:word_bench:energy_estimate), at 11.78 fJ/bit for the sized word.

@@ -4,7 +4,7 @@
 
 The 16T cell holds a ternary entry in two 6T storage cells and compares it with the search lines through two series NMOS stacks that end at the word's MLp node. Storage cell 1 is high when the entry is 1 and storage cell 0 when the entry is 0, and both are low for X. The stack ML, Q1, SLB, MLp conducts when the entry is 1 and the key 0, and the stack ML, Q0, SL, MLp when the entry is 0 and the key 1. A masked column keeps both search lines low, so neither stack conducts.
 
-Until the sizer exists, design/sizes.toml holds the start sizes below, which come from the short hand calculation of section 2.
+The start sizes below come from the short hand calculation of section 2. The sizer's equations (the sizing document, section 2) arrive at the same storage sizes, and it holds the compare stacks at these.
 
 | Device | Instances | W (um) | L (um) |
 |---|---|---|---|
