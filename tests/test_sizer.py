@@ -199,8 +199,9 @@ def test_a_keeper_stronger_than_its_driver_fails(word_at_tt):
         weak.chain(("tb",), 0.0)
 
 
-def test_a_periphery_line_that_is_not_a_mos_device_fails(monkeypatch):
-    monkeypatch.setattr(hand.netlist, "render", lambda *args, **values: "Xbad a b c d sg13_lv_nmos w=1u\n")
+@pytest.mark.parametrize("line", ["Xbad a b c d sg13_lv_nmos w=1u", "Xshort a b", "Xres a b c rhigh w=1u l=2u"])
+def test_a_periphery_line_that_is_not_a_mos_device_fails(monkeypatch, line):
+    monkeypatch.setattr(hand.netlist, "render", lambda *args, **values: line + "\n")
     with pytest.raises(SizingError, match="not a MOS device"):
         hand.periphery_devices({})
 

@@ -108,7 +108,7 @@ def periphery_devices(sizes):
         if not fields or not fields[0].startswith("X"):
             continue
         size = dict(re.findall(r"(\w+)=([\d.]+)u", line))
-        kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(fields[5])
+        kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(fields[5]) if len(fields) > 5 else None
         if kind is None or set(size) != {"w", "l"}:
             raise SizingError(f"the periphery line '{line}' is not a MOS device the hand model reads")
         found[fields[0][1:]] = Device(fields[0][1:], kind, fields[1], fields[2], fields[3], float(size["w"]),
@@ -300,9 +300,6 @@ class Word:
         excess = lambda level: self.current("sa1", self.vdd - level, self.vdd - level) - self.current("sa2", level, level)
         return float(brentq(excess, 0.05, self.vdd - 0.05, xtol=1e-5))
 
-    def ml_margin_level(self, margin_v):
-        return self.sense_level() + margin_v
-
     # ------------------------------------------------------------------
     # Static levels
     # ------------------------------------------------------------------
@@ -358,7 +355,7 @@ class Split:
 def delay_split(word, limit_ps, margin_mv):
     """The search delay of a one-bit miss in ps, from the search-line edge to the clear."""
     miss = word.search_trace(miss=True)
-    level = word.ml_margin_level(margin_mv / 1e3)
+    level = word.sense_level() + margin_mv / 1e3
     match = word.search_trace(miss=False, sense_level=level)
     edge = word.timeline.ramp / 2
     terms = [

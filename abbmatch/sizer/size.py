@@ -91,7 +91,7 @@ def size(table, fit, timing, pending_rows, folder, jobs=2, seed=refine.SEED, eva
     targets = read_targets(table, bits)
     timeline = bench.Timeline.from_timing(timing)
 
-    starter = start.Start(targets, fit, timeline, folder / "start", WORDS, bits, jobs=jobs, kit=kit)
+    starter = start.Start(targets, fit, timeline, folder / "start", WORDS, bits, jobs=jobs, kit=kit, progress=progress)
     sizes, steps, picked = starter.run()
     start_delays, start_energy, start_margins = splits(sizes, targets, fit, timeline, folder / "start" / "splits",
                                                        jobs, corners=picked)

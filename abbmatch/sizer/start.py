@@ -4,6 +4,7 @@
 
 import copy
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -143,12 +144,13 @@ def slowest(values, count=SIZING_CORNERS):
 class Start:
     """Start sizes of the word from the hand model, each by its own equation."""
 
-    def __init__(self, targets, model, timeline, folder, words, bits, jobs=2, kit="ihp-sg13g2"):
+    def __init__(self, targets, model, timeline, folder, words, bits, jobs=2, kit="ihp-sg13g2", progress=False):
         self.targets = targets
         self.model = model
         self.timeline = timeline
         self.folder = Path(folder)
         self.jobs = jobs
+        self.progress = progress
         self.sizes = rule_sizes(words, bits)
         self.steps = []
         self.runs = 0
@@ -160,6 +162,8 @@ class Start:
     def set(self, table, device, w, reason):
         self.sizes[table][device]["w"] = w
         self.steps.append(Step(table, device, w, self.sizes[table][device]["l"], reason))
+        if self.progress:
+            print(f"  start: [{table}] {device} W = {w:.2f} um", file=sys.stderr, flush=True)
 
     def corner(self, name):
         return composite.Corner(self.model, name)

@@ -110,7 +110,7 @@ CI runs `abbmatch model check --corners tt,ss_cold` (make model-check), which re
 
 ### 1.7 Word bench
 
-`abbmatch word --corners all` (make word-check) runs four cases at each of the seven corners. Each case is a main run and an offset run, each one ngspice process with one thread. The main run is a transient of 7.9 ns (two searches 5 ns apart and the idle time up to the second search's quiet instant) on a word of 16 schematic cells with its periphery and the bias block, followed by a DC sweep of the sense amplifier at a 5 mV step. The offset run repeats the measured search eight times from its idle state, 2.5 ns each (no offset, the whole span and six bisection steps). The runs below were made by `python3 benches/budget/word_reference.py` on 2026-12-21, one at a time on an otherwise idle core.
+`abbmatch word --corners all` (make word-check) runs five cases at each of the seven corners. Each case is a main run and an offset run, each one ngspice process with one thread. The main run is a transient of 7.9 ns (two searches 5 ns apart and the idle time up to the second search's quiet instant) on a word of 16 schematic cells with its periphery and the bias block, followed by a DC sweep of the sense amplifier at a 5 mV step. The offset run repeats the measured search eight times from its idle state, 2.5 ns each (no offset, the whole span and six bisection steps). The runs below were made by `python3 benches/budget/word_reference.py` on 2026-12-21, one at a time on an otherwise idle core.
 
 | Run | Settings | Main and offset run, wall s |
 |---|---|---|
@@ -123,7 +123,11 @@ CI runs `abbmatch model check --corners tt,ss_cold` (make model-check), which re
 | word-ss_hot-miss_c00-ref1p | ref1p | 157.0 |
 | word-ss_hot-wildcard-ref1p | ref1p | 147.9 |
 
-The 28 cases therefore cost about 9.5 core-minutes. The whole command on two ngspice processes is given in section 3.
+The 28 cases of that run therefore cost about 9.5 core-minutes, and the 35 cases of the present bench, with a second one-bit miss through the cell's other stack, about 12 core-minutes. The whole command on two ngspice processes is given in section 3.
+
+### 1.8 Sizer
+
+`abbmatch size` (make size, and make size-check in CI) first computes the start sizes and the hand-model splits in Python, with 15 small ngspice operating points of the bias block, and then runs ten refinement points. Each point is four main runs and four offset runs of the word bench (section 1.7): a one-bit miss and a wildcard match at tt and a one-bit miss at ss_hot and at ss_cold. On 2026-12-22 `abbmatch size --jobs 8` took 6 min 1 s of wall time and 19 min 18 s of CPU time on this machine, and `make size-check JOBS=2` took 11 min 22 s of wall time and 20 min 58 s of CPU time on two ngspice processes, as a 2-core machine would run it, and reproduced design/sizes.toml.
 
 ## 2 Accuracy against the 1 ps reference
 
@@ -171,7 +175,7 @@ At the slowest measured cost of one 5 ns array search with fast+KLU (89.66 s, wo
 
 The 40 mismatch samples of a single corner cost about 60 core-minutes as 5 ns array searches with fast+KLU (89.66 s each, words16-klu-r2), which is three quarters of the allowance. The same 40 samples on the word cost about 4.4 core-minutes at 6.56 s per search (words01-klu).
 
-CI also runs the word bench outside signoff (make word-check). On 2026-12-21 `abbmatch word --corners all --jobs 2` took 401 s of wall time and 781 s of CPU time on this machine, on two ngspice processes as a 2-core machine would run it. Its figures were equal to those of an 8-process run of the same commit.
+CI also runs the word bench and the sizer outside signoff (make word-check and make size-check). On 2026-12-21 `abbmatch word --corners all --jobs 2` took 401 s of wall time and 781 s of CPU time on this machine for its 28 cases, on two ngspice processes as a 2-core machine would run it, and its figures were equal to those of an 8-process run of the same commit. On 2026-12-22 the 35 cases took 8 min 47 s of wall time and 16 min 52 s of CPU time on two processes. The sizer's check takes 11 min 22 s on two processes (section 1.8), so the two together take about 20 of CI's 60 minutes on a 2-core machine.
 
 The estimate of "abbmatch-sizer architecture", section 12, of about 100 s per 5 ns with default settings and 75 s with fast settings, for 4,200 PSP devices, was compared with these runs. The default array runs (4,304 devices) took 108 to 112 s, 8 to 12 % above that estimate. The fast runs took 104 to 107 s and do not reach 75 s, because fast changes only the integration method here. Only fast+KLU comes near it, at 87 to 90 s, which is 16 to 20 % above 75 s.
 
