@@ -10,7 +10,7 @@ SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layouts signoff test model-check model-fit model-report size size-check word-check release clean
+.PHONY: all netlists layouts signoff test antenna model-check model-fit model-report size size-check word-check release clean
 
 all: netlists layouts
 
@@ -24,13 +24,15 @@ $(VENV)/.installed: pyproject.toml
 # Views built from source
 # ----------------------------------------------------------------------
 
+LAYOUTS := build/gds/tcam_cell.gds build/gds/ep_periphery.gds build/gds/search_bias.gds
+
 netlists: $(VENV)/.installed build/spice/tcam_cell.spice
-layouts: $(VENV)/.installed build/gds/tcam_cell.gds
+layouts: $(VENV)/.installed $(LAYOUTS)
 
 build/spice/tcam_cell.spice: $(SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/abbmatch --sizes $(SIZES) netlist --out build/spice
 
-build/gds/tcam_cell.gds: $(SOURCES) | $(VENV)/.installed
+$(LAYOUTS) &: $(SOURCES) | $(VENV)/.installed
 	$(VENV)/bin/abbmatch --sizes $(SIZES) layout --out build/gds
 
 # ----------------------------------------------------------------------
@@ -42,6 +44,10 @@ signoff: all
 
 test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q
+
+# signoff leaves the antenna rules out, so the kit's antenna deck runs on every signed-off layout
+antenna: layouts
+	$(VENV)/bin/python -m abbmatch.antenna --config signoff/tcam.toml
 
 # ----------------------------------------------------------------------
 # Hand model
@@ -79,4 +85,4 @@ release: all
 	signoff run signoff/tcam.toml --release
 
 clean:
-	rm -rf build/spice build/gds build/signoff
+	rm -rf build/spice build/gds build/signoff build/antenna

@@ -13,7 +13,7 @@ DEVICES = {
     "word": ("precharge", "ml_reset", "ml_drain", "mlp_reset", "mlp_sink", "cmp_tail", "cmp_switch", "cmp_pair",
              "cmp_mirror", "cmp_reset", "cmp_gain_p", "cmp_gain_n", "trip_set", "trip_keep_p", "trip_keep_n",
              "trip_drive_p", "trip_drive_n", "logic_p", "logic_n", "sense_p", "sense_n", "latch_preset",
-             "latch_clear", "latch_keep_p", "latch_keep_n"),
+             "latch_clear", "latch_keep_p", "latch_keep_n", "dummy_charge"),
     "bias": ("mirror", "core", "core_wide", "start_sense", "start_load", "start_kick", "sink_diode", "tail_sink", "tail_diode", "decap_n",
              "decap_p"),
     "resistor": ("core", "reference"),

@@ -196,7 +196,7 @@ def test_offset_deck_restarts_from_the_idle_state(table, design, timeline):
 
 def test_offset_sense_follows_the_expected_result(tmp_path, table, design, timeline):
     for case, sense in ((bench.one_bit_miss(0, WIDTH), "1.0"), (bench.full_match(WIDTH), "-1.0")):
-        nodes = bench.state_nodes(bench.cells(design, offset_probe=True))
+        nodes = bench.state_nodes(bench.cells(design, offset_probe=True), bench.dummies(design))
         state = {node: 0.0 for node in nodes}
         run = bench.offset_run(tmp_path / case.name, corners.corner(table, "tt"), case, design, timeline, WIRING,
                                state)
@@ -544,3 +544,29 @@ def test_default_misses_run_through_both_stacks_of_the_cell():
     assert stored == {0, 1}
     lines = {case.rising_line(case.measured, case.misses(case.measured)[0]) for case in misses}
     assert {line.rstrip("0123456789") for line in lines} == {"SL", "SLB"}
+
+
+def test_the_other_words_load_the_bias_as_dummies_that_are_not_counted(table, design, timeline):
+    text = bench.cells(design)
+    count = bench.dummies(design)
+    assert count == design["array"]["words"] - 1
+    nodes = bench.state_nodes(text, count)
+    assert "xd0.dmlp" in nodes and "xd1.dmlp" not in nodes
+    assert "xd0.dmlp" not in bench.state_nodes(text)
+    deck = bench.deck(corners.corner(table, "tt"), bench.one_bit_miss(0, WIDTH), design, timeline, WIRING, nodes)
+    assert re.findall(r"^Xd\d+ .*$", deck, re.M) == [f"Xd0 VDDD VSS ENBD RSTD MRSTD WIND VBN VBT VREF ep_dummy m={count}"]
+    counted = set(re.findall(r"^let source_p = -i\(v(\w+)\)$", deck, re.M))
+    assert not {name for name in counted if name.lower().endswith("d") and name[:-1].upper() in bench.CONTROLS}
+    assert "-i(vddd)" not in deck
+
+
+@pytest.mark.parametrize("order", [(0.070, 0.062), (0.062, 0.070)])
+def test_the_largest_reference_kick_of_a_corner_is_printed_in_both_orders(order):
+    found = []
+    for peak, case in zip(order, (MISS, WILD)):
+        entry = result(case)
+        entry.figures.update({"vref_idle_v": 0.060, "vref_max_v": peak})
+        found.append(entry)
+    assert word.reference_kick_mv(found[0]) == pytest.approx(1e3 * (order[0] - 0.060))
+    row = word.bias_table(found).splitlines()[1].split()
+    assert float(row[4]) == pytest.approx(10.0)

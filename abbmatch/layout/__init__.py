@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import tcam_cell
+from . import ep_periphery, search_bias, tcam_cell
 from .tech import technology
 
 
@@ -19,4 +19,9 @@ def write(sizes, folder, kit="ihp-sg13g2"):
     cell, *_ = tcam_cell.build(layout, tech, sizes)
     path = folder / "tcam_cell.gds"
     layout.write(str(path))
-    return [path]
+    paths = [path]
+    if "word" in sizes:
+        paths += ep_periphery.write(sizes, folder, kit)
+    if "bias" in sizes:
+        paths.append(search_bias.write(sizes, folder, kit))
+    return paths

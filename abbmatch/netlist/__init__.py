@@ -10,6 +10,10 @@ from ..layout.tcam_cell import PORTS
 
 TEMPLATES = Path(__file__).with_name("templates")
 
+# Words of the trimmed slice, and the load rows and dummy front ends that stand for the array's others
+SLICE_WORDS = 4
+SLICE_LOADS = 12
+
 # Word net of each cell port, {} being the column
 CELL_NETS = {
     "VDD":  "VDD",
@@ -58,6 +62,10 @@ def write(sizes, folder):
         written["ep_periphery.spice"] = render("ep_periphery.sp.j2", sizes)
         written["search_bias.spice"] = render("search_bias.sp.j2", sizes)
         written["tcam_word.spice"] = render("tcam_word.sp.j2", sizes, bits=sizes["array"]["bits"])
+        written["ep_dummy.spice"] = render("ep_dummy.sp.j2", sizes)
+        written["tcam_load_row.spice"] = render("tcam_load_row.sp.j2", sizes, bits=sizes["array"]["bits"])
+        written["tcam_slice4.spice"] = render("tcam_slice4.sp.j2", sizes, bits=sizes["array"]["bits"],
+                                              words=SLICE_WORDS, loads=SLICE_LOADS)
     paths = []
     for name, text in written.items():
         (folder / name).write_text(text)

@@ -18,6 +18,7 @@ TIMING = Path("design/timing.toml")
 STORED = 0xA5C3
 WILD = 0x0F0F
 CONTROLS = ("RST", "RSTN", "ENB", "MRST", "WIN", "STB")
+DUMMY_CONTROLS = ("ENB", "RST", "MRST", "WIN")
 OFFSET_SPAN = 0.5
 OFFSET_STEPS = 6
 STEPPED_STEP = 0.01
@@ -225,7 +226,13 @@ def pwl(initial, steps, ramp, start=0.0):
 def cells(sizes, offset_probe=False):
     width = sizes["array"]["bits"]
     return "\n".join([netlist.render_cell(sizes), netlist.render("ep_periphery.sp.j2", sizes, offset_probe=offset_probe),
-                      netlist.render("search_bias.sp.j2", sizes), netlist.render("tcam_word.sp.j2", sizes, bits=width)])
+                      netlist.render("search_bias.sp.j2", sizes), netlist.render("tcam_word.sp.j2", sizes, bits=width),
+                      netlist.render("ep_dummy.sp.j2", sizes)])
+
+
+def dummies(sizes):
+    """Front ends that stand for the array's other words on the shared bias."""
+    return sizes["array"]["words"] - 1
 
 
 def subckt_nets(text):
@@ -257,8 +264,8 @@ def subckt_nets(text):
     return found
 
 
-def state_nodes(text, top=("ML", "MLP", "MATCH", "VBN", "VBP", "VBT", "VREF")):
-    """Every net of the bench's word and bias whose level is stored from cycle to cycle."""
+def state_nodes(text, dummies=0, top=("ML", "MLP", "MATCH", "VBN", "VBP", "VBT", "VREF")):
+    """Every net of the bench's word, bias and dummy front end whose level is stored from cycle to cycle."""
     nets = subckt_nets(text)
     nodes = list(top)
     word_ports, word_nets = nets["tcam_word"]
@@ -270,6 +277,9 @@ def state_nodes(text, top=("ML", "MLP", "MATCH", "VBN", "VBP", "VBT", "VREF")):
     nodes += [f"xw.xp.{net}" for net in periphery_nets if net != "cin"]
     _, bias_nets = nets["search_bias"]
     nodes += [f"xbias.{net}" for net in bias_nets]
+    if dummies:
+        _, dummy_nets = nets["ep_dummy"]
+        nodes += [f"xd0.{net}" for net in dummy_nets]
     return nodes
 
 
@@ -318,7 +328,8 @@ def deck(corner, case, sizes, timeline, wiring, nodes, mode="main", start=0.0, s
         window=(timeline.quiet_after(measured - 1) - start, timeline.quiet_after(measured) - start) if mode == "main" else None,
         idle=timeline.idle_before(measured), lines=[f"{kind}{c}" for c in range(case.width) for kind in ("SL", "SLB")],
         controls=CONTROLS, span=OFFSET_SPAN, steps=OFFSET_STEPS, step=STEPPED_STEP, count=STEPPED_COUNT,
-        sense=sense, flip_at=timeline.latched(measured) - start, sink=sizes["word"]["mlp_sink"], branches=BRANCHES)
+        sense=sense, flip_at=timeline.latched(measured) - start, sink=sizes["word"]["mlp_sink"], branches=BRANCHES,
+        dummies=dummies(sizes), dummy_controls=DUMMY_CONTROLS, lead=timeline.lead)
 
 
 def prepare(folder, sizes, offset_probe=False):
@@ -332,7 +343,7 @@ def prepare(folder, sizes, offset_probe=False):
 def main_run(folder, corner, case, sizes, timeline, wiring, resistor="typ"):
     text = prepare(folder, sizes)
     return Run(f"{corner.name} {case.name}", Path(folder),
-               deck(corner, case, sizes, timeline, wiring, state_nodes(text), resistor=resistor))
+               deck(corner, case, sizes, timeline, wiring, state_nodes(text, dummies(sizes)), resistor=resistor))
 
 
 def offset_run(folder, corner, case, sizes, timeline, wiring, state, mode="offset", resistor="typ"):
@@ -340,7 +351,7 @@ def offset_run(folder, corner, case, sizes, timeline, wiring, state, mode="offse
     text = prepare(folder, sizes, offset_probe=(mode == "offset"))
     sense = -1.0 if case.expects_match(case.measured) else 1.0
     return Run(f"{corner.name} {case.name} {mode}", Path(folder),
-               deck(corner, case, sizes, timeline, wiring, state_nodes(text), mode=mode,
+               deck(corner, case, sizes, timeline, wiring, state_nodes(text, dummies(sizes)), mode=mode,
                     start=timeline.idle_before(case.measured), state=state, sense=sense, resistor=resistor))
 
 
@@ -382,7 +393,7 @@ def require(found, names, where):
 
 def main_names(case, nodes):
     names = [f"{branch}_q" for branch in BRANCHES] + ["sense_switch_v", "word_q", "bias_q", "lines_q", "control_q", "vbn_v", "vbp_v", "vbt_v", "vref_v", "sink_a",
-             "tail_a"]
+             "tail_a", "vref_idle_v", "vref_max_v"]
     for i in range(len(case.keys)):
         names += [f"match_v_{i}", f"trip_v_{i}", f"ml_strobe_v_{i}", f"ml_peak_v_{i}"]
         if case.expects_match(i):

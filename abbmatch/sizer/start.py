@@ -21,14 +21,16 @@ HOLD_RATIO = 1.5
 PRECHARGE_LEVEL = 0.9
 PRECHARGE_SHARE = 0.5
 SINK_RATIO = 10.0
-HAND_GUARD = 0.2
+HAND_GUARD = 0.25
 SIZING_CORNERS = 2
 PLACEHOLDER = 0.15
 WIDEST = {"precharge": 4.0, "cmp_tail": 8.0, "mlp_sink": 2.0, "access": 1.0, "sense_p": 2.0}
 
-# Devices set by rule: logic at the kit's least width with PMOS twice as wide, keepers long, and
-# the controller study's comparator, trip latch and bias. The compare stacks stay at the drawn
-# cell, because the model's wiring is extracted from it.
+# Devices set by rule: logic at the kit's least width with PMOS twice as wide, keepers long, the
+# controller study's comparator, trip latch and bias, and decoupling capacitors as large as one
+# device of the kit may be, because 16 comparator tails switching on kick VREF and VBT through the
+# pair and tail gates. The compare stacks stay at the drawn cell, because the model's wiring is
+# extracted from it.
 RULES = {
     "cell": {
         "compare_data":   (0.30, 0.13),
@@ -55,6 +57,7 @@ RULES = {
         "latch_clear":  (0.60, 0.13),
         "latch_keep_p": (0.15, 0.50),
         "latch_keep_n": (0.15, 0.50),
+        "dummy_charge": (0.15, 4.00),
     },
     "bias": {
         "mirror":      (1.00, 2.00),
@@ -66,8 +69,8 @@ RULES = {
         "sink_diode":  (0.15, 2.00),
         "tail_sink":   (0.60, 2.00),
         "tail_diode":  (0.50, 0.50),
-        "decap_n":     (4.00, 4.00),
-        "decap_p":     (4.00, 4.00),
+        "decap_n":     (10.00, 10.00),
+        "decap_p":     (10.00, 10.00),
     },
     "resistor": {
         "core":      (0.50, 25.00),

@@ -174,7 +174,7 @@ def run(sizes, table, corner_names, wiring, cases=None, folder=FOLDER, jobs=2, t
     results = []
     offsets = []
     for corner, case, entry in planned:
-        nodes = bench.state_nodes((entry.folder / "cells.spice").read_text())
+        nodes = bench.state_nodes((entry.folder / "cells.spice").read_text(), bench.dummies(sizes))
         result = Result(corner.name, corner.vdd, case, bench.main_figures(entry.folder, case, nodes), nodes)
         results.append(result)
         offsets.append(bench.offset_run(entry.folder / "offset", corner, case, sizes, timeline, wiring,
@@ -374,18 +374,24 @@ def table(results):
 
 
 def bias_table(results):
-    lines = [f"{'corner':<8} {'VBN V':>6} {'VBP V':>6} {'VREF mV':>7} {'sink uA':>7} {'tail uA':>7} {'bias uA':>7} "
-             f"{'bias fJ':>7}"]
+    lines = [f"{'corner':<8} {'VBN V':>6} {'VBP V':>6} {'VREF mV':>7} {'kick mV':>7} {'sink uA':>7} {'tail uA':>7} "
+             f"{'bias uA':>7} {'bias fJ':>7}"]
     seen = set()
     for entry in results:
         if entry.corner in seen:
             continue
         seen.add(entry.corner)
         cycle = entry.energy_fj("bias") / (1e15 * entry.vdd) / 5e-9
+        kick = max(reference_kick_mv(other) for other in results if other.corner == entry.corner)
         lines.append(f"{entry.corner:<8} {entry.value('vbn_v'):>6.3f} {entry.value('vbp_v'):>6.3f} "
-                     f"{1e3 * entry.value('vref_v'):>7.1f} {1e6 * abs(entry.value('sink_a')):>7.2f} "
+                     f"{1e3 * entry.value('vref_v'):>7.1f} {kick:>7.1f} {1e6 * abs(entry.value('sink_a')):>7.2f} "
                      f"{1e6 * abs(entry.value('tail_a')):>7.2f} {1e6 * cycle:>7.2f} {entry.energy_fj('bias'):>7.1f}")
     return "\n".join(lines)
+
+
+def reference_kick_mv(result):
+    """How far VREF rises above its idle level while the measured search's window is open."""
+    return 1e3 * (result.value("vref_max_v") - result.value("vref_idle_v"))
 
 
 def branch_table(results):

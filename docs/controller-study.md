@@ -24,7 +24,7 @@ The comparator runs from the opening of the window to its close. In one run, mad
 
 ## 2 Bias
 
-The bias block (search_bias.sp.j2) is one block for the array. A beta multiplier sets a reference current by the gate-source difference of a unit NMOS and one eight times wider across an rhigh resistor (0.5/25 um), with a start-up branch that is off once VBN is up. PMOS mirrors copy that current into a long NMOS diode (VBN, for the words' MLp sinks), into a short PMOS diode through a fourfold NMOS mirror (VBT, for the comparator tails) and into a second rhigh resistor (0.5/12 um) whose drop is VREF. VREF is therefore a fixed fraction of the multiplier's gate-source difference, which rises with temperature and does not follow the supply. Each output is decoupled by a MOS capacitor drawn by the project (4/4 um). VREF sits too low for an NMOS capacitor to invert, so VREF, VBP and VBT have PMOS capacitors to VDD and VBN has an NMOS one to VSS.
+The bias block (search_bias.sp.j2) is one block for the array. A beta multiplier sets a reference current by the gate-source difference of a unit NMOS and one eight times wider across an rhigh resistor (0.5/25 um), with a start-up branch that is off once VBN is up. PMOS mirrors copy that current into a long NMOS diode (VBN, for the words' MLp sinks), into a short PMOS diode through a fourfold NMOS mirror (VBT, for the comparator tails) and into a second rhigh resistor (0.5/12 um) whose drop is VREF. VREF is therefore a fixed fraction of the multiplier's gate-source difference, which rises with temperature and does not follow the supply. Each output is decoupled by a MOS capacitor drawn by the project, 10/10 um since the sizer's runs with the array's other comparators on the bias (the sizing document, section 6). The 4/4 um capacitors of this study let 16 comparators enabling together lift VREF by 24 to 79 mV and VBT by 72 to 126 mV, which delayed a miss's clear to 1334 ps at ss_cold. VREF sits too low for an NMOS capacitor to invert, so VREF, VBP and VBT have PMOS capacitors to VDD and VBN has an NMOS one to VSS.
 
 The table below gives the bias at each corner from `python3 benches/budget/bias_supply.py` of 2026-12-21 (operating points of the block alone at the corner's supply and at 10 % above it).
 
@@ -140,4 +140,4 @@ The controllers below were simulated on 2026-12-21 with the same kind of word (s
 
 ## 8 Open items
 
-The sizer now sets the precharge, the MLp sink, the comparator tail and the sense amplifier, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery and the bias block are not laid out (unbuilt:word_periphery), and the bench carries one word on the bias, so the kick of 16 comparator tails at the window's opening and of 15 words tripping together is not in it (tcam_slice4, with its 12 dummy front ends, will show it). The energy estimate misses its row (unmet:word_bench:energy_estimate), at 11.78 fJ/bit for the sized word.
+The sizer now sets the precharge, the MLp sink, the comparator tail and the sense amplifier, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery and the bias block are laid out and pass drc, lvs and pex in signoff. The figures of this study come from a bench with one word on the bias. The kick of 16 comparator tails, which a schematic tcam_slice4 showed, and the bench's dummy front end that now carries it are described in the sizing document, section 6. The energy estimate misses its row (unmet:word_bench:energy_estimate), at 11.91 fJ/bit for the sized word.

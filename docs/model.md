@@ -31,17 +31,17 @@ The errors of the drain current on the held-out geometries, in strong inversion 
 
 ## 3 Composite quantities
 
-The quantities below are computed from the fit for the sizes of design/sizes.toml (compare data 0.3/0.13 um, compare search 0.3/0.13 um, two precharge PMOS of 0.95/0.13 um in series, 16 bits) and the extracted cell's wiring per pitch. The precharge figures solve the node between the two PMOS.
+The quantities below are computed from the fit for the sizes of design/sizes.toml (compare data 0.3/0.13 um, compare search 0.3/0.13 um, two precharge PMOS of 0.75/0.13 um in series, 16 bits) and the extracted cell's wiring per pitch. The precharge figures solve the node between the two PMOS.
 
 | Corner | Stack current (uA) | ML (fF) | MLp (fF) | MLp ceiling (V) | Search line, 16 words (fF) | Precharge at ML = 0 (uA) | Precharge to VDD/2 (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 57.7 | 30.12 | 28.21 | 0.649 | 34.43 | 92.7 | 202.0 |
-| ss_hot | 30.9 | 30.08 | 28.17 | 0.539 | 33.90 | 53.7 | 312.2 |
-| ss_cold | 30.7 | 29.19 | 27.27 | 0.447 | 33.95 | 53.7 | 303.1 |
-| ff_cold | 95.4 | 30.40 | 28.49 | 0.782 | 35.00 | 160.4 | 130.1 |
-| ff_hot | 48.3 | 30.80 | 28.89 | 0.664 | 34.64 | 89.7 | 192.8 |
-| sf_hot | 34.9 | 30.30 | 28.39 | 0.571 | 34.07 | 78.5 | 216.3 |
-| fs_hot | 43.6 | 30.64 | 28.73 | 0.634 | 34.44 | 60.9 | 281.0 |
+| tt | 57.7 | 30.12 | 28.21 | 0.649 | 34.43 | 73.2 | 255.6 |
+| ss_hot | 30.9 | 30.08 | 28.17 | 0.539 | 33.90 | 42.4 | 395.2 |
+| ss_cold | 30.7 | 29.19 | 27.27 | 0.447 | 33.95 | 42.2 | 385.9 |
+| ff_cold | 95.4 | 30.40 | 28.49 | 0.782 | 35.00 | 126.9 | 164.4 |
+| ff_hot | 48.3 | 30.80 | 28.89 | 0.664 | 34.64 | 71.0 | 243.5 |
+| sf_hot | 34.9 | 30.30 | 28.39 | 0.571 | 34.07 | 62.1 | 273.4 |
+| fs_hot | 43.6 | 30.64 | 28.73 | 0.634 | 34.44 | 48.1 | 355.6 |
 
 ## 4 Comparison with independent simulations
 
@@ -56,9 +56,9 @@ Each composite quantity was compared once with an ngspice run of the experiment 
 | stack_current (ML = VDD/2) | tt | 51.43 | 54.55 | uA | 0.943 | pass |
 | mlp_ceiling | tt | 0.6495 | 0.6597 | V | 0.985 | pass |
 | mlp_rise (to 0.3 V) | tt | 267.4 | 284.4 | ps | 0.940 | pass |
-| precharge_current (ML = 0) | tt | 92.67 | 93.54 | uA | 0.991 | pass |
-| precharge_current (ML = VDD/2) | tt | 84.14 | 82.3 | uA | 1.022 | pass |
-| precharge_time (to VDD/2) | tt | 202 | 231.9 | ps | 0.871 | pass |
+| precharge_current (ML = 0) | tt | 73.22 | 74.11 | uA | 0.988 | pass |
+| precharge_current (ML = VDD/2) | tt | 66.52 | 65.35 | uA | 1.018 | pass |
+| precharge_time (to VDD/2) | tt | 255.6 | 291.7 | ps | 0.876 | pass |
 | rail_charge (20 um) | tt | 17.61 | 17.79 | fC | 0.990 | pass |
 | ml_capacitance | ss_cold | 29.19 | 28.78 | fF | 1.014 | pass |
 | mlp_capacitance | ss_cold | 27.27 | 25.09 | fF | 1.087 | pass |
@@ -67,7 +67,7 @@ Each composite quantity was compared once with an ngspice run of the experiment 
 | stack_current (ML = VDD/2) | ss_cold | 27.97 | 29.71 | uA | 0.941 | pass |
 | mlp_ceiling | ss_cold | 0.4475 | 0.4569 | V | 0.979 | pass |
 | mlp_rise (to 0.3 V) | ss_cold | 745.6 | 856.2 | ps | 0.871 | pass |
-| precharge_current (ML = 0) | ss_cold | 53.68 | 53.79 | uA | 0.998 | pass |
-| precharge_current (ML = VDD/2) | ss_cold | 49.63 | 48.12 | uA | 1.031 | pass |
-| precharge_time (to VDD/2) | ss_cold | 303.1 | 353.6 | ps | 0.857 | pass |
+| precharge_current (ML = 0) | ss_cold | 42.17 | 42.35 | uA | 0.996 | pass |
+| precharge_current (ML = VDD/2) | ss_cold | 39 | 37.96 | uA | 1.027 | pass |
+| precharge_time (to VDD/2) | ss_cold | 385.9 | 448 | ps | 0.861 | pass |
 | rail_charge (20 um) | ss_cold | 16.24 | 16.43 | fC | 0.989 | pass |

@@ -7,7 +7,7 @@ Each finding of "Design review of the architecture" (R1 to R18) is listed below 
 | Finding | Subject | Status | Covered by |
 |---|---|---|---|
 | R1 | ss_cold missing from the corners | covered for the cell | The locked table holds ss_cold, and `signoff run signoff/tcam.toml` of 2026-12-21 ran hold_snm there (486.96 mV) and listed it under the spec check's corners item. The sizer takes its corners and bounds from the table alone (abbmatch/sizer/spec.py), tested by tests/test_sizer.py (test_targets_come_from_the_table, test_a_table_missing_a_row_fails_naming_it). |
-| R2 | threshold-type controller fails at ss_cold | started | The hand model puts the MLp ceiling of one stack at 0.448 V at ss_cold (a DC sweep gives 0.457 V), below the sensing threshold. The word periphery holds MLp near ground with a biased sink and compares it with a reference, and the word bench (`abbmatch word`, run in CI) trips on a one-bit miss at every corner, 963 ps after the search line's edge at ss_cold for the sized word (`abbmatch word --corners all` of 2026-12-22). The sizer's delay split closes at ss_hot and ss_cold (957 and 918 ps from the hand model); its energy split does not close (unmet:sizer:energy_split), and the bench's estimate misses its row (unmet:word_bench:energy_estimate). |
+| R2 | threshold-type controller fails at ss_cold | started | The hand model puts the MLp ceiling of one stack at 0.448 V at ss_cold (a DC sweep gives 0.457 V), below the sensing threshold. The word periphery holds MLp near ground with a biased sink and compares it with a reference, and the word bench (`abbmatch word`, run in CI) trips on a one-bit miss at every corner, 962 ps after the search line's edge at ss_cold for the sized word with the array's other comparators on the bias (`abbmatch word --corners all` of 2026-12-22). The sizer's delay split closes at ss_hot and ss_cold (897 and 836 ps from the hand model at the start sizes); its energy split does not close (unmet:sizer:energy_split), and the bench's estimate misses its row (unmet:word_bench:energy_estimate). |
 | R3 | delay rows timed the strobe | started | In the word periphery the trip clears the output latch and the strobe only confirms matches, and the word bench measures the clear from the search line's crossing to MATCH's (1160 ps at ss_hot, the slowest corner, for the sized word in `abbmatch word --corners all` of 2026-12-22). The fault long_pulldown with its own command check needs the array (unbuilt:tcam_array, unbuilt:fault:long_pulldown). |
 | R4 | planted layout faults voided their runs | covered for the cell | Every net that a bench probes or sets in tcam_cell (storage nodes, bit lines, SL, SLB, ML, MLP) is a port labelled on metal in the top cell, tested by tests/test_layout.py (test_every_port_is_labelled_on_metal_in_the_top_cell). The slice, the array and the faults with their builds are open (unbuilt:tcam_slice4, unbuilt:tcam_array, unbuilt:fault:*). |
 | R5 | margin judged against another amplifier | open | The second analysis against each word's own amplifier in search_mc (unbuilt:bench:search_mc). |
@@ -18,11 +18,11 @@ Each finding of "Design review of the architecture" (R1 to R18) is listed below 
 | R10 | 32-cycle co-simulation is one serial job | open | The co-simulation (unbuilt:cosim). |
 | R11 | Liberty rebuild and models check had no budget | open | The Liberty views (unbuilt:view:liberty). |
 | R12 | wake row measured the bench's timing | open | design/timing.toml, read by the RTL and the bench generator (unbuilt:rtl, unbuilt:bench:search). |
-| R13 | tap-ring fault could pass | open | The sense amplifiers' own well and the fault missing_tap_ring (unbuilt:word_periphery, unbuilt:fault:missing_tap_ring). |
-| R14 | the first energy budget could not close | open | The word bench counts whole cycles and every line, and its array estimate is 11.78 fJ/bit at tt for the sized word (`abbmatch word --corners all` of 2026-12-22), down from 12.33 fJ/bit with the controller study's sizes. The sizer's hand-model split (2635 fJ against 1536 fJ at tt) shows that the terms that do not scale with the misses already take 1354 fJ, so sizing alone cannot close it; the sizing document, sections 4 and 8, records the analysis and three attempts (unmet:sizer:energy_split, unmet:word_bench:energy_estimate). |
+| R13 | tap-ring fault could pass | covered for the word periphery | The sense amplifier's PMOS sits in an n-well of its own that only its tap ring ties to VDD, and the fault missing_tap_ring (tests/faults/missing_tap_ring.patch) removes the ring; `signoff run signoff/tcam.toml` of 2026-12-22 caught it in lvs of ep_periphery (faults: 1 of 1). tests/test_layout_periphery.py checks that the patch still applies and leaves the well without a tap. |
+| R14 | the first energy budget could not close | open | The word bench counts whole cycles and every line, and its array estimate is 11.91 fJ/bit at tt for the sized word (`abbmatch word --corners all` of 2026-12-22), against 12.33 fJ/bit with the controller study's sizes and one word on the bias. The sizer's hand-model split (2850 fJ against 1536 fJ at tt) shows that the terms that do not scale with the misses already take 1364 fJ, so sizing alone cannot close it; the sizing document, sections 4 and 8, records the analysis and three attempts (unmet:sizer:energy_split, unmet:word_bench:energy_estimate). |
 | R15 | the strong-precharge fault cannot move the margin at the strobe | open | The word bench's miss margin is the smaller of the ML distance and the controller offset, and the controller offset sets it at every corner. The fault is not built (unbuilt:fault:strong_precharge). |
-| R16 | matched words would cap the margin near 100 mV | covered in the word bench | The margin is taken over one-bit misses only, and a matched word's controller offset is printed as its headroom (51 to 90 mV for the sized word) and gates nothing; tests/test_word_bench.py test_headroom_is_printed_for_a_match_and_gates_nothing. The mismatch bench is open (unbuilt:bench:search_mc). |
-| R17 | a shared, undecoupled bias is kicked by the words and starts late | started | The bias has MOS decoupling capacitors drawn by the project on VBN, VBP, VBT and VREF, and every analog node of the comparator is at its operating level before the search edge. The word bench carries one word on the bias, so the dummy front ends of tcam_slice4 and the start from 0 V in the wake bench are open (unbuilt:tcam_slice4, unbuilt:bench:search). |
+| R16 | matched words would cap the margin near 100 mV | covered in the word bench | The margin is taken over one-bit misses only, and a matched word's controller offset is printed as its headroom (43 to 82 mV for the sized word) and gates nothing; tests/test_word_bench.py test_headroom_is_printed_for_a_match_and_gates_nothing. The mismatch bench is open (unbuilt:bench:search_mc). |
+| R17 | a shared, undecoupled bias is kicked by the words and starts late | started | The kick was real: in a schematic tcam_slice4 with 12 dummy front ends, 4/4 um capacitors let VREF rise by up to 79 mV and the misses clear at 1334 ps at ss_cold. The capacitors are now 10/10 um, the word bench and the sizer's refinement carry the other 15 words as a dummy front end on the bias, and the slice and the word bench agree within 1 ps at every corner, with VREF kicks of 5 to 18 mV (sizing document, section 6). The laid-out slice and the start from 0 V in the wake bench are open (unbuilt:tcam_slice4, unbuilt:bench:search). |
 | R18 | the energy window undercounted | covered in the word bench | Energy is integrated between the quiet instants 2.5 ns after two search edges, with the end states checked, the bias on its own supply and every ideal source counted by the charge it delivers; tests test_energy_is_integrated_between_the_quiet_instants and test_an_energy_cycle_that_does_not_close_misses. The energy bench on the array is open (unbuilt:bench:energy). |
 
 ## 2 Cases of the second review

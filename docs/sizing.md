@@ -35,24 +35,26 @@ The devices below are sized by an equation of the hand model. The figures come f
 | sense amplifier PMOS | 0.40 | 0.13 | switching level nearest to half the supply at tt (0.601 V) |
 | precharge, both devices | 0.95 | 0.13 | a matched ML reaches 90 % of the supply within half the strobe time at every corner (740 ps at ss_hot, against 750 ps) |
 | MLp sink | 0.15 | 2.00 | at half the reference it carries at least 10 times a matched word's leakage at every corner |
-| comparator tail | 1.70 | 0.50 | the hand-model delay is at most 960 ps, 20 % inside the row, at the two slowest corners (ss_hot and ss_cold) |
+| comparator tail | 4.10 | 0.50 | the hand-model delay is at most 900 ps, 25 % inside the row, at the two slowest corners (ss_hot and ss_cold) |
 
-The 20 % guard of the tail covers the hand model's error against the word bench, whose delay it underestimates by 15 to 19 % (section 7). The storage devices come out at the drawn cell's sizes, so the cell's layout and its sign-off are unchanged. Every other device is set by a rule and marked `rule` in design/sizes.toml. Logic devices are drawn at the least width with the PMOS twice as wide, keepers are long, and the comparator pair, mirror, second stage, trip latch, bias block and resistors keep the sizes of the controller study.
+The 25 % guard of the tail covers the hand model's error against the word bench, whose delay it underestimates by 18 to 22 % with the array's other comparators on the bias (section 7). The storage devices come out at the drawn cell's sizes, so the cell's layout and its sign-off are unchanged.
 
-The compare stacks are held at the drawn cell's 0.30/0.13 um, because the model's wiring is extracted from that cell. The hand model favours a narrower stack, as the table below shows (`python3 benches/sizing/stack_width.py` of 2026-12-22, with the wiring of the 0.30 um cell at every width). Sizing the stacks needs the cell redrawn, extracted and the model refitted, and stands open as unbuilt:sizer:compare_stack.
+Every other device is set by a rule and marked `rule` in design/sizes.toml. Logic devices are drawn at the least width with the PMOS twice as wide, keepers are long, and the comparator pair, mirror, second stage, trip latch, bias mirrors and resistors keep the sizes of the controller study. The bias block's decoupling capacitors are 10/10 um, the largest single device the kit allows, because 16 comparator tails switching on kick VREF and VBT through the pair and tail gates (section 6).
+
+The compare stacks are held at the drawn cell's 0.30/0.13 um, because the model's wiring is extracted from that cell. The hand model favours a narrower stack, as the table below shows (`python3 benches/sizing/stack_width.py` of 2026-12-22 on the sized word, with the wiring of the 0.30 um cell at every width). Sizing the stacks needs the cell redrawn, extracted and the model refitted, and stands open as unbuilt:sizer:compare_stack.
 
 | Stack W (um) | Delay at ss_hot (ps) | Delay at ss_cold (ps) | Energy at tt (fJ) | fJ per bit | Least controller offset (mV) |
 |---|---|---|---|---|---|
-| 0.15 | 915 | 876 | 2460 | 9.61 | 310 |
-| 0.20 | 921 | 884 | 2524 | 9.86 | 320 |
-| 0.30 | 957 | 918 | 2635 | 10.29 | 329 |
-| 0.40 | 949 | 908 | 2727 | 10.65 | 355 |
+| 0.15 | 891 | 828 | 2724 | 10.64 | 310 |
+| 0.20 | 907 | 836 | 2763 | 10.79 | 320 |
+| 0.30 | 947 | 876 | 2850 | 11.13 | 329 |
+| 0.40 | 949 | 876 | 2904 | 11.34 | 355 |
 
 ## 3 Hand model of the word
 
 The delay split integrates ML and MLp of a one-bit miss from the search line's 50 % edge in 2 ps steps. The precharge and the conducting stack carry the fitted device currents, the search line and the precharge enable ramp over the bench's edge, and MLp is held at ground until the MLp reset is released. The capacitance of ML and MLp is the model's per-cell figure times the word width plus the periphery devices on each net. The comparator's first stage steers the tail current into its output node by the square law of the pair, with the pair's overdrive taken from the fitted PMOS at half the tail current. The second stage discharges its node with the fitted NMOS against the load current. Each logic stage after it moves its node by half the supply with its driver's mean current less its keeper's, and its input's edge adds half of that edge (1.6 times the driving stage's step delay).
 
-The sink, tail and load currents, the reference and the bias current are taken from an ngspice operating point of the bias block with a copy of each word device, because those devices are 0.5 to 10 um long, outside the 0.13 to 0.40 um of the fit. The sink is swept over the MLp range.
+The sink, tail and load currents, the reference and the bias current are taken from an ngspice operating point of the bias block with a copy of each word device, because those devices are 0.5 to 10 um long, outside the 0.13 to 0.40 um of the fit. The sink is swept over the MLp range. The kick of the other words' comparators on the reference is not in the hand model.
 
 The energy split counts, for one search with one matching word and 15 one-bit misses, the search lines (8 of 16 rising, the model's line load over 16 words), each miss's precharge charge up to its trip with its tail over the open window and its second-stage load from the comparator's switch to the window's close, the matched word's ML to the supply with its tail, the nodes that a miss and a match charge once a cycle, the control-line gates of 16 words and the bias over one cycle.
 
@@ -66,87 +68,107 @@ The delay split at the two slowest corners is given below (same run as section 2
 |---|---|---|
 | search-line edge | 31.2 | 31.2 |
 | ML and MLp rise to the reference | 219.5 | 149.5 |
-| comparator | 386.0 | 428.0 |
-| trip latch | 167.8 | 159.6 |
+| comparator | 334.0 | 354.0 |
+| trip latch | 159.8 | 151.6 |
 | latch clear | 152.1 | 149.4 |
-| total | 956.7 | 917.7 |
+| total | 896.7 | 835.7 |
 | bound | 1200 | 1200 |
 
-The energy split at tt is given below. It does not close and stands as unmet:sizer:energy_split.
+The energy split at tt is given below for the start sizes and for the refined sizes of section 5. It does not close and stands as unmet:sizer:energy_split.
 
-| Term | Energy (fJ) | Share |
-|---|---|---|
-| search lines | 396.6 | 15.1 % |
-| 15 mismatched words | 1281.2 | 48.6 % |
-| matched word | 78.8 | 3.0 % |
-| trip and output logic of 16 words | 621.0 | 23.6 % |
-| control lines of 16 words | 187.3 | 7.1 % |
-| bias | 70.2 | 2.7 % |
-| total | 2635.0 (10.29 fJ/bit) | |
-| bound | 1536.0 | |
+| Term | Start (fJ) | Refined (fJ) | Refined share |
+|---|---|---|---|
+| search lines | 396.6 | 396.6 | 13.9 % |
+| 15 mismatched words | 1648.7 | 1486.0 | 52.1 % |
+| matched word | 107.3 | 101.9 | 3.6 % |
+| trip and output logic of 16 words | 621.0 | 614.8 | 21.6 % |
+| control lines of 16 words | 187.3 | 180.7 | 6.3 % |
+| bias | 70.2 | 70.2 | 2.5 % |
+| total | 3031.1 (11.84 fJ/bit) | 2850.2 (11.13 fJ/bit) | |
+| bound | 1536.0 | 1536.0 | |
 
-No sizing of the devices the sizer sets closes this split. The terms that do not scale with the miss count (search lines, logic, control, bias and the matched word) already sum to 1354 fJ, which leaves 182 fJ, or 12 fJ a miss, for the 15 misses. A miss's comparator tail alone costs about 30 fJ over the 2 ns window (12.65 uA at tt), and its ML charged to half the supply would cost another 23 fJ (32.6 fF of ML in the hand model). The row needs a trip that ends the tail, leaner trip and output logic and fewer control lines per word, which are changes of the circuit, not of its sizes.
+No sizing of the devices the sizer sets closes this split. At the refined sizes the terms that do not scale with the miss count (search lines, logic, control, bias and the matched word) already sum to 1364 fJ, which leaves 172 fJ, or 11.5 fJ a miss, for the 15 misses. A miss's comparator tail alone costs about 43 fJ over the 2 ns window (17.9 uA at tt), and its ML charged to half the supply would cost another 23 fJ (32.6 fF of ML in the hand model). The row needs a trip that ends the tail, leaner trip and output logic and fewer control lines per word, which are changes of the circuit, not of its sizes.
 
 ## 5 Refinement
 
-The refinement varies the widths of the precharge, the comparator tail and the MLp sink, in log scale on a 0.05 um grid, by SciPy's Nelder-Mead. Its first simplex steps each width by a factor of 1.22 (0.2 in log scale) in a direction drawn from a generator with a fixed seed (1), turned back where a step would snap onto the start. Each point is a batch of word-bench runs in their own folders with one ngspice thread each: a one-bit miss and a wildcard match at tt, and a one-bit miss at ss_hot and at ss_cold. The run stops after a fixed count of 10 points. A point is feasible when every result is correct and the word bench misses nothing (section 6), its delay at the two slowest corners is at least 3 % inside the row (1164 ps) and its margin is at least 30 mV above the row (130 mV). The cost is the array estimate at tt plus 50 fJ/bit for each unit of relative violation of a guard, and another 50 fJ/bit when the bench misses anything. A point with a wrong result costs 1000 fJ/bit. The cheapest feasible point is chosen.
+The refinement varies the widths of the precharge, the comparator tail and the MLp sink, in log scale on a 0.05 um grid, by SciPy's Nelder-Mead. Its first simplex steps each width by a factor of 1.22 (0.2 in log scale) in a direction drawn from a generator with a fixed seed (1), turned back where a step would snap onto the start. Each point is a batch of word-bench runs in their own folders with one ngspice thread each: a one-bit miss and a wildcard match at tt, and a one-bit miss at ss_hot and at ss_cold, each with the array's other 15 words on the bias (section 6). The run stops after a fixed count of 10 points.
+
+A point is feasible when every result is correct, the word bench misses nothing (section 6), its delay at the two slowest corners is at least 3 % inside the row (1164 ps) and its margin is at least 30 mV above the row (130 mV). The cost is the array estimate at tt plus 50 fJ/bit for each unit of relative violation of a guard, and another 50 fJ/bit when the bench misses anything. A point with a wrong result costs 1000 fJ/bit. The cheapest feasible point is chosen.
 
 The ten points of the run of section 2 are listed below.
 
 | Point | Precharge (um) | Tail (um) | Sink (um) | fJ/bit at tt | tt (ps) | ss_hot (ps) | ss_cold (ps) | Margin (mV) | Feasible |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.95 | 1.70 | 0.15 | 11.78 | 789 | 1160 | 1127 | 176 | yes |
-| 2 | 0.80 | 1.70 | 0.15 | 11.46 | 815 | 1206 | 1165 | 168 | no |
-| 3 | 0.95 | 2.10 | 0.15 | 12.00 | 761 | 1130 | 1092 | 184 | yes |
-| 4 | 0.95 | 1.70 | 0.20 | 11.79 | 791 | 1168 | 1132 | 168 | no |
-| 5 | 1.15 | 1.95 | 0.15 | 12.21 | 746 | 1099 | 1070 | 184 | yes |
-| 6 | 1.05 | 1.90 | 0.15 | 12.06 | 760 | 1121 | 1089 | 184 | yes |
-| 7 | 0.85 | 1.75 | 0.15 | 11.60 | 801 | 1185 | 1145 | 168 | no |
-| 8 | 1.00 | 1.85 | 0.15 | 11.95 | 770 | 1136 | 1102 | 176 | yes |
-| 9 | 1.00 | 1.45 | 0.20 | 11.72 | 809 | 1181 | 1152 | 168 | no |
-| 10 | 0.95 | 1.90 | 0.15 | 11.89 | 773 | 1144 | 1108 | 176 | yes |
+| 1 | 0.95 | 4.10 | 0.15 | 12.53 | 725 | 1084 | 1059 | 184 | yes |
+| 2 | 0.80 | 4.10 | 0.15 | 12.19 | 752 | 1129 | 1098 | 176 | yes |
+| 3 | 0.95 | 5.00 | 0.15 | 12.75 | 713 | 1068 | 1044 | 184 | yes |
+| 4 | 0.95 | 4.10 | 0.20 | 12.55 | 728 | 1091 | 1063 | 176 | yes |
+| 5 | 0.85 | 3.35 | 0.15 | 12.09 | 757 | 1131 | 1101 | 176 | yes |
+| 6 | 0.80 | 2.75 | 0.20 | 11.79 | 787 | 1176 | 1141 | 160 | no |
+| 7 | 0.75 | 3.60 | 0.15 | 11.91 | 772 | 1160 | 1126 | 168 | yes, chosen |
+| 8 | 0.70 | 3.35 | 0.15 | 11.67 | 791 | 1189 | 1152 | 160 | no |
+| 9 | 0.65 | 3.30 | 0.15 | 11.47 | 807 | 1216 | 1176 | 160 | no |
+| 10 | 0.85 | 3.90 | 0.15 | 12.25 | 745 | 1117 | 1087 | 176 | yes |
 
-The start point is the cheapest feasible one, so the refinement keeps the start sizes. Every cheaper point cleared later than 1164 ps at ss_hot, and the hand-model start already sat at the delay bound. The refinement's cost is given in section 1.8 of the budget document.
+The refinement lowers the estimate from 12.53 to 11.91 fJ/bit by trading precharge width for tail width. Every cheaper point evaluated cleared later than 1164 ps at ss_hot. The refinement's cost is given in section 1.8 of the budget document.
 
 ## 6 Word bench at the sized word
 
-`abbmatch word --corners all --jobs 8` of 2026-12-22 ran five cases at each corner on the sized word: one-bit misses in column 0 (which stores a 1, so the stack through SLB conducts) and in column 2 (which stores a 0, through SL), a match straight after its complement key, a wildcard match and a match one cycle after a miss. Every one of the 35 results is correct, so every miss trips the controller and clears the latch and every match keeps it. The figures of each corner are given below. The two miss columns gave equal figures to the printed digit, because every column of the schematic word is the same circuit.
+The word bench carries the array's other 15 words as one dummy comparator front end multiplied by 15 on the bias (ep_dummy: the comparator's first stage and an MLp sink whose input is charged from the search start, so that it trips as a miss does). The dummy has its own supply and its own copies of the control sources, so that neither is counted in the word's energy. With the sizer's first sizes and 10/10 um capacitors, one front end multiplied by 15 gave the same delays to the picosecond as 15 separate ones at tt, ss_hot and ss_cold, at two thirds of the CPU time.
 
-| Corner | Delay (ps) | Trip (ps) | Miss margin (mV) | Least match headroom (mV) | Worst matched level (% of VDD) | fJ/bit |
-|---|---|---|---|---|---|---|
-| tt | 789 | 692 | 340 | 59 | 1.4 | 11.78 |
-| ss_hot | 1160 | 1002 | 176 | 66 | 1.8 | 9.95 |
-| ss_cold | 1127 | 963 | 176 | 59 | 1.5 | 8.94 |
-| ff_cold | 711 | 647 | 496 (lower bound) | 59 | 1.2 | 14.16 |
-| ff_hot | 775 | 678 | 309 | 51 | 1.8 | 10.89 |
-| sf_hot | 929 | 805 | 223 | 59 | 1.7 | 10.71 |
-| fs_hot | 956 | 833 | 262 | 59 | 1.7 | 10.06 |
+`abbmatch word --corners all --jobs 6` of 2026-12-22 ran five cases at each corner on the sized word: one-bit misses in column 0 (which stores a 1, so the stack through SLB conducts) and in column 2 (which stores a 0, through SL), a match straight after its complement key, a wildcard match and a match one cycle after a miss. Every one of the 35 results is correct, so every miss trips the controller and clears the latch and every match keeps it. The figures of each corner are given below. The two miss columns gave equal figures to the printed digit, because every column of the schematic word is the same circuit.
 
-The miss margin is the smaller of ML's distance at the strobe from the word's own sense level and the controller offset that turns the miss into a match, and the offset sets it at every corner. At ff_cold no offset within the bench's 0.5 V span flips the miss. The estimate at tt, 11.78 fJ/bit, stays unmet against the 6 fJ/bit row (unmet:word_bench:energy_estimate). The controller study's sizes gave 12.33 fJ/bit and a slowest clear of 1114 ps in the same bench.
+| Corner | Delay (ps) | Trip (ps) | Miss margin (mV) | Least match headroom (mV) | Worst matched level (% of VDD) | VREF kick (mV) | fJ/bit |
+|---|---|---|---|---|---|---|---|
+| tt | 772 | 675 | 340 | 59 | 1.1 | 9.2 | 11.91 |
+| ss_hot | 1160 | 1002 | 168 | 66 | 1.8 | 6.0 | 10.25 |
+| ss_cold | 1126 | 962 | 168 | 59 | 1.2 | 9.0 | 8.84 |
+| ff_cold | 641 | 577 | 480 | 66 | 1.1 | 18.0 | 14.08 |
+| ff_hot | 760 | 663 | 316 | 43 | 1.4 | 6.8 | 11.45 |
+| sf_hot | 906 | 783 | 230 | 51 | 1.4 | 7.0 | 11.35 |
+| fs_hot | 958 | 835 | 254 | 51 | 1.4 | 5.8 | 10.36 |
+
+The miss margin is the smaller of ML's distance at the strobe from the word's own sense level and the controller offset that turns the miss into a match, and the offset sets it at every corner. The VREF kick is the largest rise of VREF above its idle level while the window is open. The estimate at tt, 11.91 fJ/bit, stays unmet against the 6 fJ/bit row (unmet:word_bench:energy_estimate).
+
+The dummies were added after a schematic run of tcam_slice4 (four words, 12 load rows of comparison devices on every search line and 12 dummy front ends on the bias, `python3 benches/sizing/slice_schematic.py` of 2026-12-22) with the sizes of the sizer's first run (precharge 0.95 um, tail 1.70 um) and 4/4 um decoupling capacitors. The single-word bench had cleared those sizes at 1160 ps (ss_hot) and 1127 ps (ss_cold), but in the slice the 16 comparators enabling together lifted VREF by 24 to 79 mV and VBT by 72 to 126 mV, and the misses cleared at 1290 ps (ss_hot) and 1334 ps (ss_cold). With 10/10 um capacitors the same sizes cleared at 1185 and 1164 ps, still outside the sizer's guard, so the refinement was run again with the dummies and gave the sizes above.
+
+The slice run on the committed sizes is given below (same script and date). Each word is correct at every corner, the misses clear within 1 ps of the word bench with its dummy, and a matched word's comparator output stays at 0.1 % and its trip under 1 % of VDD.
+
+| Corner | Miss delay, columns 0 and 15 (ps) | VREF kick (mV) | VBT kick (mV) | VBN kick (mV) |
+|---|---|---|---|---|
+| tt | 773 | 8.1 | 40.6 | 4.2 |
+| ss_hot | 1160 | 5.7 | 52.1 | 4.9 |
+| ss_cold | 1126 | 8.0 | 34.1 | 3.3 |
+| ff_cold | 641 | 14.8 | 41.9 | 4.0 |
+| ff_hot | 760 | 6.2 | 51.4 | 5.3 |
+| sf_hot | 907 | 6.6 | 54.3 | 5.3 |
+| fs_hot | 959 | 5.4 | 50.7 | 4.9 |
+
+The slice's search lines still come from ideal sources, because the column drivers are not built (unbuilt:column_periphery).
 
 ## 7 Hand model against the word bench
 
-Each delay term was compared with the word bench at tt, ss_hot and ss_cold by `python3 benches/sizing/delay_terms.py` of 2026-12-22, which measures the instants that bound the terms (MLp at the reference, the second stage's output at half the supply, the trip, MATCH) in the bench's miss run. The figures are given below.
+Each delay term was compared with the word bench at tt, ss_hot and ss_cold by `python3 benches/sizing/delay_terms.py` of 2026-12-22, which measures the instants that bound the terms (MLp at the reference, the second stage's output at half the supply, the trip, MATCH) in the bench's miss run with its dummy. The figures are given below.
 
 | Term (ps) | tt hand | tt bench | ss_hot hand | ss_hot bench | ss_cold hand | ss_cold bench |
 |---|---|---|---|---|---|---|
-| search-line edge, ML and MLp rise to the reference | 147 | 187 | 251 | 354 | 181 | 271 |
-| comparator | 304 | 377 | 386 | 454 | 428 | 495 |
-| trip latch | 118 | 128 | 168 | 194 | 160 | 197 |
-| latch clear | 99 | 98 | 152 | 159 | 149 | 164 |
-| total | 667 | 789 | 957 | 1160 | 918 | 1127 |
+| search-line edge, ML and MLp rise to the reference | 159 | 214 | 279 | 405 | 197 | 311 |
+| comparator | 268 | 338 | 356 | 405 | 380 | 457 |
+| trip latch | 111 | 124 | 161 | 192 | 151 | 194 |
+| latch clear | 98 | 97 | 151 | 158 | 149 | 163 |
+| total | 636 | 772 | 947 | 1160 | 876 | 1126 |
 
-Every term lies within 0.67 to 1.01 of the bench, and the total within 0.81 to 0.85. The MLp rise is the largest miss, and its cause was not isolated. The hand energy at tt (2635 fJ, 10.29 fJ/bit) lies at 0.87 of the bench's estimate (11.78 fJ/bit). A test compares the committed predictions' hand delay, trip and energy with the bench figures beside them and fails outside a factor of two.
+Every term lies within 0.63 to 1.01 of the bench, and the total within 0.78 to 0.82. The MLp rise is the largest miss. The hand model leaves out the reference's kick (6 to 9 mV at these corners), and the rest of that term's error was not isolated. The hand energy at tt (2850 fJ, 11.13 fJ/bit) lies at 0.93 of the bench's estimate (11.91 fJ/bit). A test compares the committed predictions' hand delay, trip and energy with the bench figures beside them and fails outside a factor of two.
 
 ## 8 Attempts at the energy row
 
-The energy row was attempted three times, as listed below. The best figure of a kept design is 11.78 fJ/bit at tt, the sized word's estimate in the word bench.
+The energy row was attempted three times, as listed below. The best figure of a kept design is 11.91 fJ/bit at tt, the sized word's estimate in the word bench with the array's other comparators on the bias.
 
 | Attempt | Change | Result |
 |---|---|---|
-| 1 | controller study: PMOS-pair comparator with a window enabled 300 ps before the edge, counted over whole cycles (controller study, sections 1 and 5) | 12.33 fJ/bit at tt, slowest clear 1114 ps |
+| 1 | controller study: PMOS-pair comparator with a window enabled 300 ps before the edge, counted over whole cycles (controller study, sections 1 and 5) | 12.33 fJ/bit at tt, slowest clear 1114 ps with one word on the bias |
 | 2 | a second switch that turns the comparator tail off at the trip, on the controller study's sizes (controller study, section 1) | 11.09 fJ/bit at tt, but the slowest clear moved 43 ps later to 1157 ps at ss_hot, and a variant enabled by NAND(window, not trip) turned the comparator on at the edge at ss_cold (section 7); not kept |
-| 3 | the sizer: start sizes from the hand model and ten refinement points | 11.78 fJ/bit at tt, slowest clear 1160 ps; the cheapest point evaluated (11.46 fJ/bit) cleared after 1206 ps |
+| 3 | the sizer: start sizes from the hand model and ten refinement points | 11.78 fJ/bit with one word on the bias, which missed the delay row once the array's comparators were added (section 6); 11.91 fJ/bit with them, slowest clear 1160 ps |
 
 Section 4 shows why the row is out of reach of sizing alone. Attempt 2 together with the sizer, which could then buy comparator speed with a tail that runs only until the trip, is the next lever, and it was not run.
 
@@ -156,9 +178,9 @@ The rows below stay in signoff/pending.
 
 | Row | Reason |
 |---|---|
-| unmet:sizer:energy_split | the hand-model energy split at tt is 2635 fJ against 1536 fJ |
-| unmet:word_bench:energy_estimate | the word bench's estimate at tt is 11.78 fJ/bit against 6 fJ/bit |
+| unmet:sizer:energy_split | the hand-model energy split at tt is 2850 fJ against 1536 fJ |
+| unmet:word_bench:energy_estimate | the word bench's estimate at tt is 11.91 fJ/bit against 6 fJ/bit |
 | unbuilt:sizer:compare_stack | the compare stacks are held at the drawn cell |
 | unbuilt:prediction | the predictions are not yet compared with extraction |
 
-The baseline NOR array is sized by the same tool once it exists (unbuilt:nor_array). The refinement runs the schematic word alone, so the kick of 16 comparator tails on the shared bias is not in its figures.
+The baseline NOR array is sized by the same tool once it exists (unbuilt:nor_array). The column drivers are not sized yet (unbuilt:column_periphery).
