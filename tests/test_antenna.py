@@ -11,7 +11,6 @@ import pytest
 
 from abbmatch import antenna, sizes
 from abbmatch.layout import write
-from abbmatch.layout.tech import technology
 
 ROOT = Path(__file__).resolve().parents[1]
 GATE = "antenna_gate"
@@ -21,11 +20,6 @@ GATE = "antenna_gate"
 FAR_ABOVE  = 20.0
 JUST_UNDER = 0.9
 WIRE_WIDTH = 2000    # nm
-
-
-@pytest.fixture(scope="module")
-def tech():
-    return technology("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")

@@ -5,9 +5,6 @@
 import dataclasses
 import os
 import re
-import subprocess
-import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
@@ -15,24 +12,13 @@ import pytest
 
 from abbmatch import netlist, sizes
 from abbmatch.layout import tcam_cell
-from abbmatch.layout.primitives import METAL2_ENDCAP, Drawer, Gate, Terminal, mos
-from abbmatch.layout.tech import DEVICES, TechError, kit_folder, read_devices, technology
-
-
-@pytest.fixture(scope="module")
-def tech():
-    return technology("ihp-sg13g2")
+from abbmatch.layout.primitives import METAL2_ENDCAP, Drawer, Gate, Terminal, mos, new_layout
+from abbmatch.layout.tech import DEVICES, TechError, read_devices, technology
 
 
 @pytest.fixture(scope="module")
 def table():
     return sizes.read("design/sizes.toml")
-
-
-def fresh(tech):
-    layout = db.Layout()
-    layout.dbu = tech.dbu
-    return layout
 
 
 # ----------------------------------------------------------------------
@@ -104,7 +90,7 @@ def test_missing_device_table_fails(tech):
 # ----------------------------------------------------------------------
 
 def test_mos_fingers_share_diffusion(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, strip = mos(layout, "n3", tech, "nmos", 900, 130, fingers=3)
     assert len(strip.gates) == 3 and len(strip.terminals) == 4
     activ = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))).merged()
@@ -112,14 +98,14 @@ def test_mos_fingers_share_diffusion(tech):
 
 
 def test_pmos_gets_implant_and_well(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, _ = mos(layout, "p1", tech, "pmos", 150, 130)
     for layer in ((14, 0), (31, 0)):
         assert not db.Region(cell.begin_shapes_rec(layout.layer(*layer))).is_empty()
 
 
 def test_gate_too_close_to_contact_fails(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     draw = Drawer(layout, layout.create_cell("bad"), tech)
     items = [Terminal("D"), Gate("G", 300, 130), Terminal("S")]
     with pytest.raises(TechError, match="from its neighbour"):
@@ -127,7 +113,7 @@ def test_gate_too_close_to_contact_fails(tech):
 
 
 def test_contactless_node_between_gates_of_unequal_width_fails(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     draw = Drawer(layout, layout.create_cell("bad"), tech)
     items = [Terminal("D"), Gate("A", 300, 130), Terminal("N", contact=False), Gate("B", 400, 130), Terminal("S")]
     with pytest.raises(TechError, match="one width"):
@@ -141,7 +127,7 @@ def shapes(layout, cell, tech, name):
 
 
 def test_metal2_stack_pad_encloses_via1_by_the_kit_rules(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell = layout.create_cell("pad")
     Drawer(layout, cell, tech).stack_pad(1000, 2000, metal2=True)
     via = shapes(layout, cell, tech, "Via1.drawing")
@@ -156,8 +142,8 @@ def test_metal2_stack_pad_encloses_via1_by_the_kit_rules(tech):
         assert box.area() >= tech.rule(area) / tech.dbu ** 2, metal
 
 
-def test_metal2_stack_pad_passes_the_kit_deck(tech, tmp_path):
-    layout = fresh(tech)
+def test_metal2_stack_pad_passes_the_kit_deck(tech, tmp_path, kit_drc):
+    layout = new_layout(tech)
     cell = layout.create_cell("pads")
     draw = Drawer(layout, cell, tech)
     draw.poly_pad(0, 0)
@@ -171,15 +157,7 @@ def test_metal2_stack_pad_passes_the_kit_deck(tech, tmp_path):
     draw.centred("Metal2.drawing", 5000, 0, side, side)
     layout.write(str(tmp_path / "pads.gds"))
 
-    # density rules judge a whole chip, so they are left out on a test cell
-    deck = kit_folder("ihp-sg13g2") / "drc" / "run_drc.py"
-    command = [sys.executable, str(deck), f"--path={tmp_path / 'pads.gds'}", "--topcell=pads", "--no_density",
-               f"--run_dir={tmp_path / 'drc'}"]
-    run = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    reports = list((tmp_path / "drc").glob("*_full.lyrdb"))
-    assert len(reports) == 1, run.stdout[-2000:] + run.stderr[-2000:]
-    items = ElementTree.parse(reports[0]).getroot().find("items")
-    found = [(item.find("category").text.strip("'"), item.find("values")[0].text) for item in items]
+    found = kit_drc(tmp_path / "pads.gds", "pads", tmp_path)
     assert len(found) == 1
     rule, place = found[0]
     assert rule == "M2.d"
@@ -187,7 +165,7 @@ def test_metal2_stack_pad_passes_the_kit_deck(tech, tmp_path):
 
 
 def test_smallest_square_of_an_area_rule(tech):
-    draw = Drawer(fresh(tech), None, tech)
+    draw = Drawer(new_layout(tech), None, tech)
     area = tech.rule("Mn.d") / tech.dbu ** 2
     side = draw.area_square("Mn.d")
     assert side * side >= area > (side - 2 * tech.grid) ** 2
@@ -197,7 +175,7 @@ def test_smallest_square_of_an_area_rule(tech):
 def test_stack_pad_without_its_rule_fails(tech):
     rules = {key: value for key, value in tech.rules.items() if key != "Mn_c"}
     changed = dataclasses.replace(tech, rules=rules)
-    layout = fresh(changed)
+    layout = new_layout(changed)
     draw = Drawer(layout, layout.create_cell("pad"), changed)
     draw.stack_pad(0, 0, metal2=False)
     with pytest.raises(TechError, match=r"rule Mn\.c is not in"):
@@ -205,14 +183,14 @@ def test_stack_pad_without_its_rule_fails(tech):
 
 
 def test_off_grid_shape_fails(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     draw = Drawer(layout, layout.create_cell("bad"), tech)
     with pytest.raises(TechError, match="grid"):
         draw.box("Metal1.drawing", 0, 0, 163, 300)
 
 
 def test_unknown_device_kind_fails(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     with pytest.raises(TechError):
         mos(layout, "x", tech, "jfet", 300, 130)
 
@@ -222,7 +200,7 @@ def test_unknown_device_kind_fails(tech):
 # ----------------------------------------------------------------------
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(tech, table):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, *_ = tcam_cell.build(layout, tech, table)
     found = set()
     for metal in ("Metal1", "Metal2"):
@@ -244,7 +222,7 @@ def test_a_wider_compare_device_widens_the_drawn_strip(tech, table):
     wider = {"cell": {key: dict(value) for key, value in table["cell"].items()}}
     wider["cell"]["compare_data"]["w"] = 0.5
     wider["cell"]["compare_search"]["w"] = 0.5
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, rows, *_ = tcam_cell.build(layout, tech, wider)
     activ = db.Region(cell.begin_shapes_rec(layout.layer(1, 0))).merged()
     heights = {polygon.bbox().height() for polygon in activ.each() if polygon.bbox().center().y == rows.compare}
@@ -255,4 +233,4 @@ def test_unequal_poly_lengths_are_refused(tech, table):
     changed = {"cell": {key: dict(value) for key, value in table["cell"].items()}}
     changed["cell"]["pull_up"]["l"] = 0.2
     with pytest.raises(TechError, match="share one poly line"):
-        tcam_cell.build(fresh(tech), tech, changed)
+        tcam_cell.build(new_layout(tech), tech, changed)

@@ -5,34 +5,20 @@
 import copy
 import dataclasses
 import re
-import subprocess
-import sys
-import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 import pytest
 
 from abbmatch import netlist, sizes
 from abbmatch.layout import search_bias
-from abbmatch.layout.primitives import Drawer
+from abbmatch.layout.primitives import Drawer, new_layout
 from abbmatch.layout.resistor import body_size, rhigh
-from abbmatch.layout.tech import TechError, kit_folder, technology
-
-
-@pytest.fixture(scope="module")
-def tech():
-    return technology("ihp-sg13g2")
+from abbmatch.layout.tech import TechError
 
 
 @pytest.fixture(scope="module")
 def table():
     return sizes.read("design/sizes.toml")
-
-
-def fresh(tech):
-    layout = db.Layout()
-    layout.dbu = tech.dbu
-    return layout
 
 
 def bodies(layout, cell, tech):
@@ -71,7 +57,7 @@ def resized(table, group, device, **values):
 # ----------------------------------------------------------------------
 
 def test_resistor_body_follows_its_size(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell = layout.create_cell("r")
     drawn = rhigh(Drawer(layout, cell, tech), 0, 0, *body_size(tech, 0.5, 25.0))
     assert (drawn.body.width(), drawn.body.height()) == (500, 25000)
@@ -81,19 +67,19 @@ def test_resistor_body_follows_its_size(tech):
 
 
 def test_block_resistors_follow_the_sizes_record(tech, table):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, _ = search_bias.build(layout, tech, table)
     expected = sorted((round(entry["w"] * 1000), round(entry["l"] * 1000)) for entry in table["resistor"].values())
     assert bodies(layout, cell, tech) == expected
 
     changed = resized(table, "resistor", "core", w=0.8, l=20.0)
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, _ = search_bias.build(layout, tech, changed)
     assert bodies(layout, cell, tech) == sorted([(800, 20000), (500, 12000)])
 
 
 def test_resistor_body_carries_the_layers_of_an_rhigh(tech):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell = layout.create_cell("r")
     drawn = rhigh(Drawer(layout, cell, tech), 0, 0, *body_size(tech, 0.5, 12.0))
 
@@ -120,18 +106,18 @@ def test_resistor_outside_the_kit_range_fails(tech, w, l):
 
 def test_block_with_a_resistor_outside_the_range_fails(tech, table):
     with pytest.raises(TechError, match=r"rhigh w = 0\.3 um is outside"):
-        search_bias.build(fresh(tech), tech, resized(table, "resistor", "reference", w=0.3))
+        search_bias.build(new_layout(tech), tech, resized(table, "resistor", "reference", w=0.3))
 
 
 def test_block_with_a_transistor_outside_the_range_fails(tech, table):
     with pytest.raises(TechError, match=r"s2 l = 12 um is outside"):
-        search_bias.build(fresh(tech), tech, resized(table, "bias", "start_load", l=12.0))
+        search_bias.build(new_layout(tech), tech, resized(table, "bias", "start_load", l=12.0))
 
 
 def test_resistor_rule_the_kit_lacks_fails(tech):
     rules = {key: value for key, value in tech.rules.items() if key != "Rhi_d"}
     changed = dataclasses.replace(tech, rules=rules)
-    layout = fresh(changed)
+    layout = new_layout(changed)
     with pytest.raises(TechError, match=r"rule Rhi\.d is not in the ihp-sg13g2 rule table"):
         rhigh(Drawer(layout, layout.create_cell("r"), changed), 0, 0, 500, 25000)
 
@@ -141,7 +127,7 @@ def test_resistor_rule_the_kit_lacks_fails(tech):
 # ----------------------------------------------------------------------
 
 def test_every_template_device_is_drawn(tech, table):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, _ = search_bias.build(layout, tech, table)
     text = netlist.render("search_bias.sp.j2", table)
     models = re.findall(r"^X\w+ .* (sg13_lv_[np]mos|rhigh) ", text, re.M)
@@ -156,14 +142,14 @@ def test_every_template_device_is_drawn(tech, table):
 
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(tech, table):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, ports = search_bias.build(layout, tech, table)
     assert tuple(ports) == tuple(schematic_ports(table))
     assert port_mismatch(layout, cell, tech, schematic_ports(table)) == []
 
 
 def test_a_label_that_differs_from_the_netlist_is_caught(tech, table):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, _ = search_bias.build(layout, tech, table)
     ports = schematic_ports(table)
     assert port_mismatch(layout, cell, tech, ports + ["VCASC"]) == ["VCASC has no label"]
@@ -175,19 +161,10 @@ def test_a_label_that_differs_from_the_netlist_is_caught(tech, table):
     assert port_mismatch(layout, cell, tech, ports) == ["VREF lies off its metal"]
 
 
-def test_bias_block_passes_the_kit_deck(tech, table, tmp_path):
-    layout = fresh(tech)
+def test_bias_block_passes_the_kit_deck(tech, table, tmp_path, kit_drc):
+    layout = new_layout(tech)
     search_bias.build(layout, tech, table)
     path = tmp_path / "search_bias.gds"
     layout.write(str(path))
 
-    # density rules judge a whole chip, so they are left out on a block
-    deck = kit_folder("ihp-sg13g2") / "drc" / "run_drc.py"
-    command = [sys.executable, str(deck), f"--path={path}", "--topcell=search_bias", "--no_density",
-               f"--run_dir={tmp_path / 'drc'}"]
-    run = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    reports = list((tmp_path / "drc").glob("*_full.lyrdb"))
-    assert len(reports) == 1, run.stdout[-2000:] + run.stderr[-2000:]
-    assert "maximal" in run.stdout + run.stderr
-    items = ElementTree.parse(reports[0]).getroot().find("items")
-    assert [item.find("category").text for item in items] == []
+    assert kit_drc(path, "search_bias", tmp_path) == []

@@ -4,12 +4,11 @@
 
 import copy
 import importlib.util
-import shutil
-from pathlib import Path
 import re
+import shutil
 import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -17,14 +16,10 @@ import pytest
 from abbmatch import netlist, sizes
 from abbmatch.layout import ep_periphery
 from abbmatch.layout.ep_periphery import check_ports, labelled_ports, schematic
-from abbmatch.layout.tech import TechError, kit_folder, technology
+from abbmatch.layout.primitives import new_layout
+from abbmatch.layout.tech import TechError
 
 PORTS = ("VDD", "VSS", "ML", "MLP", "ENB", "RST", "RSTN", "MRST", "WIN", "STB", "VBN", "VBP", "VBT", "VREF", "MATCH")
-
-
-@pytest.fixture(scope="module")
-def tech():
-    return technology("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")
@@ -32,14 +27,8 @@ def table():
     return sizes.read("design/sizes.toml")
 
 
-def fresh(tech):
-    layout = db.Layout()
-    layout.dbu = tech.dbu
-    return layout
-
-
 def drawn(tech, table):
-    layout = fresh(tech)
+    layout = new_layout(tech)
     cell, plan = ep_periphery.build(layout, tech, table)
     return layout, cell, plan
 
@@ -219,20 +208,10 @@ def test_write_gives_the_cell(tmp_path, table):
     assert layout.top_cell().name == "ep_periphery"
 
 
-def test_the_kit_deck_passes_on_the_generated_gds(tmp_path, table):
+def test_the_kit_deck_passes_on_the_generated_gds(tmp_path, table, kit_drc):
     path = ep_periphery.write(table, tmp_path)[0]
 
-    # density rules judge a whole chip, so they are left out on a cell
-    deck = kit_folder("ihp-sg13g2") / "drc" / "run_drc.py"
-    command = [sys.executable, str(deck), f"--path={path}", "--topcell=ep_periphery", "--no_density",
-               f"--run_dir={tmp_path / 'drc'}"]
-    run = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    reports = list((tmp_path / "drc").glob("*_full.lyrdb"))
-    assert len(reports) == 1, run.stdout[-2000:] + run.stderr[-2000:]
-    items = ElementTree.parse(reports[0]).getroot().find("items")
-    assert items is not None
-    found = [item.find("category").text.strip("'") for item in items]
-    assert found == []
+    assert kit_drc(path, "ep_periphery", tmp_path) == []
 
 
 def test_the_planted_fault_patch_removes_the_ring(tech, table, tmp_path):

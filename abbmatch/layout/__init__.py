@@ -4,9 +4,8 @@
 
 from pathlib import Path
 
-import klayout.db as db
-
 from . import ep_periphery, search_bias, tcam_cell
+from .primitives import new_layout
 from .tech import technology
 
 
@@ -14,8 +13,7 @@ def write(sizes, folder, kit="ihp-sg13g2"):
     tech = technology(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = tech.dbu
+    layout = new_layout(tech)
     cell, *_ = tcam_cell.build(layout, tech, sizes)
     path = folder / "tcam_cell.gds"
     layout.write(str(path))

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import netlist
-from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal
+from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal, new_layout
 from .tech import DEVICES, TechError, technology
 
 CELL = "ep_periphery"
@@ -540,8 +540,7 @@ def write(sizes, folder, kit="ihp-sg13g2"):
     tech = technology(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = tech.dbu
+    layout = new_layout(tech)
     cell, _ = build(layout, tech, sizes)
     check_ports(layout, cell, tech, schematic(sizes).ports)
     path = folder / f"{CELL}.gds"

@@ -39,6 +39,13 @@ class Strip:
     box: db.Box = None
 
 
+def new_layout(tech):
+    """An empty layout in the kit's database unit."""
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    return layout
+
+
 class Drawer:
     """Draws rectangles on the kit's layers into one cell, in nm."""
 

@@ -12,7 +12,7 @@ import jinja2
 import klayout.db as db
 
 from .. import netlist
-from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal
+from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal, new_layout
 from .resistor import MODEL as RESISTOR, body_size, end_length, margin, rhigh
 from .tech import DEVICES, TechError, technology
 
@@ -347,8 +347,7 @@ def write(sizes, folder, kit="ihp-sg13g2"):
     tech = technology(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = tech.dbu
+    layout = new_layout(tech)
     build(layout, tech, sizes)
     path = folder / f"{SUBCKT}.gds"
     layout.write(str(path))
