@@ -123,11 +123,11 @@ CI runs `abbmatch model check --corners tt,ss_cold` (make model-check), which re
 | word-ss_hot-miss_c00-ref1p | ref1p | 157.0 |
 | word-ss_hot-wildcard-ref1p | ref1p | 147.9 |
 
-The 28 cases of that run therefore cost about 9.5 core-minutes, and the 35 cases of the present bench, with a second one-bit miss through the cell's other stack, about 12 core-minutes. The whole command on two ngspice processes is given in section 3.
+The 28 cases of that run therefore cost about 9.5 core-minutes. The present bench has 35 cases, with a second one-bit miss through the cell's other stack, and every run also carries one dummy comparator front end multiplied by 15 on the bias. The dummy adds about a quarter to a run's CPU time (22.3 s against 17.8 s a run, averaged over `abbmatch word --cases miss_c00,wildcard` at three and four corners on 2026-12-22), and 15 separate front ends cost half as much again as the multiplied one. The whole command on two ngspice processes is given in section 3.
 
 ### 1.8 Sizer
 
-`abbmatch size` (make size, and make size-check in CI) first computes the start sizes and the hand-model splits in Python, with 15 small ngspice operating points of the bias block, and then runs ten refinement points. Each point is four main runs and four offset runs of the word bench (section 1.7): a one-bit miss and a wildcard match at tt and a one-bit miss at ss_hot and at ss_cold. On 2026-12-22 `abbmatch size --jobs 8` took 6 min 1 s of wall time and 19 min 18 s of CPU time on this machine, and `make size-check JOBS=2` took 11 min 22 s of wall time and 20 min 58 s of CPU time on two ngspice processes, as a 2-core machine would run it, and reproduced design/sizes.toml.
+`abbmatch size` (make size, and make size-check in CI) first computes the start sizes and the hand-model splits in Python, with 15 small ngspice operating points of the bias block, and then runs ten refinement points. Each point is four main runs and four offset runs of the word bench (section 1.7): a one-bit miss and a wildcard match at tt and a one-bit miss at ss_hot and at ss_cold. On 2026-12-22 `abbmatch size --jobs 8` took 9 min 10 s of wall time and 28 min 41 s of CPU time on this machine. In the clean-clone CI run of section 3, confined to two cores, make size-check took 813 s and reproduced design/sizes.toml.
 
 ## 2 Accuracy against the 1 ps reference
 
@@ -175,7 +175,21 @@ At the slowest measured cost of one 5 ns array search with fast+KLU (89.66 s, wo
 
 The 40 mismatch samples of a single corner cost about 60 core-minutes as 5 ns array searches with fast+KLU (89.66 s each, words16-klu-r2), which is three quarters of the allowance. The same 40 samples on the word cost about 4.4 core-minutes at 6.56 s per search (words01-klu).
 
-CI also runs the word bench and the sizer outside signoff (make word-check and make size-check). On 2026-12-21 `abbmatch word --corners all --jobs 2` took 401 s of wall time and 781 s of CPU time on this machine for its 28 cases, on two ngspice processes as a 2-core machine would run it, and its figures were equal to those of an 8-process run of the same commit. On 2026-12-22 the 35 cases took 8 min 47 s of wall time and 16 min 52 s of CPU time on two processes. The sizer's check takes 11 min 22 s on two processes (section 1.8), so the two together take about 20 of CI's 60 minutes on a 2-core machine.
+CI also runs the word bench, the sizer and the antenna deck outside signoff (make word-check, make size-check and make antenna). On 2026-12-21 `abbmatch word --corners all --jobs 2` took 401 s of wall time and 781 s of CPU time on this machine for its 28 cases, on two ngspice processes, and its figures were equal to those of an 8-process run of the same commit.
+
+The whole of .ci/run was run on 2026-12-22 on a clean clone of commit 4796793 with an empty HOME, confined to two cores (`taskset -c 0,1`, so that make's job count was 2). It passed in 1688 s, 28 of CI's 60 minutes, with the stage times below.
+
+| Stage | Time (s) |
+|---|---|
+| install-python | 21 |
+| build | 2 |
+| test | 198 |
+| antenna | 9 |
+| model | 6 |
+| size | 813 |
+| word | 616 |
+| signoff (three cells and the tap-ring fault) | 23 |
+| total | 1688 |
 
 The estimate of "abbmatch-sizer architecture", section 12, of about 100 s per 5 ns with default settings and 75 s with fast settings, for 4,200 PSP devices, was compared with these runs. The default array runs (4,304 devices) took 108 to 112 s, 8 to 12 % above that estimate. The fast runs took 104 to 107 s and do not reach 75 s, because fast changes only the integration method here. Only fast+KLU comes near it, at 87 to 90 s, which is 16 to 20 % above 75 s.
 
@@ -185,5 +199,6 @@ The fourteen runs of sections 1.3 and 1.4 were done, all on the throwaway schema
 
 - A 1 ps reference run of the 16 x 16 array.
 - Array runs at any other corner, supply or temperature, and mismatch runs.
-- Runs on a machine with 2 cores. The figures above come from this 8-core machine with other work on it.
+- Runs on a machine with 2 cores. The figures above come from this 8-core machine with other work on it, and the CI run of section 3 was confined to two of its cores.
+- Runs of the extracted word periphery, bias block or slice, whose seconds per simulated nanosecond and distance from a 1 ps reference are still to be measured.
 - Runs of the design netlist, which contains the design's sense and latch stage and, after extraction, parasitics, and can cost more than these.
