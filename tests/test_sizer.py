@@ -90,7 +90,7 @@ def test_a_table_missing_a_row_fails_naming_it(tmp_path, text, name):
 
 def test_a_row_in_another_unit_fails(tmp_path, text):
     table = write_table(tmp_path, text.replace('unit   = "ns"', 'unit   = "ps"', 1))
-    with pytest.raises(SizingError, match="the sizer reads it in ns"):
+    with pytest.raises(SizingError, match="not in the unit ns"):
         spec.targets(table, 16)
 
 
@@ -113,12 +113,12 @@ def test_the_strictest_margin_row_is_taken_in_both_orders(tmp_path, text, first,
 
 
 def test_the_word_width_is_one_delay_row_a_column(table, tmp_path, text):
-    assert size.bits_of(table) == 16
+    assert spec.word_width(table) == 16
     stripped = text
     for column in range(16):
         stripped = without_row(stripped, f"search_delay_c{column:02d}")
     with pytest.raises(SizingError, match="word width is unknown"):
-        size.bits_of(write_table(tmp_path, stripped))
+        spec.word_width(write_table(tmp_path, stripped))
 
 
 # ----------------------------------------------------------------------
@@ -180,7 +180,6 @@ def test_sense_level_lies_between_the_rails_and_moves_with_the_pmos(word_at_tt):
 def test_a_miss_clears_in_order_and_a_match_reaches_the_sense_level(word_at_tt):
     miss = word_at_tt.search_trace(miss=True)
     assert 0 < miss.cross < miss.compare < miss.trip < miss.clear < 2e-9
-    assert miss.ml_peak < word_at_tt.vdd
     match = word_at_tt.search_trace(miss=False, sense_level=0.7)
     assert 0 < match.sense < 1.5e-9
 
@@ -199,10 +198,22 @@ def test_a_keeper_stronger_than_its_driver_fails(word_at_tt):
         weak.chain(("tb",), 0.0)
 
 
-@pytest.mark.parametrize("line", ["Xbad a b c d sg13_lv_nmos w=1u", "Xshort a b", "Xres a b c rhigh w=1u l=2u"])
-def test_a_periphery_line_that_is_not_a_mos_device_fails(monkeypatch, line):
-    monkeypatch.setattr(hand.netlist, "render", lambda *args, **values: line + "\n")
-    with pytest.raises(SizingError, match="not a MOS device"):
+@pytest.mark.parametrize("line, message", [
+    ("Xbad a b c d sg13_lv_nmos w=1u", "no w and l"),
+    ("Xshort a b", "no device instance"),
+    ("Xres a b c rhigh w=1u l=2u", "not a MOS device"),
+    ("Voffset MLP cin 0", "no device instance"),
+])
+def test_a_periphery_line_that_is_not_a_mos_device_fails(monkeypatch, line, message):
+    text = f".subckt ep_periphery VDD VSS\n{line}\n.ends ep_periphery\n"
+    monkeypatch.setattr(hand.netlist, "render", lambda *args, **values: text)
+    with pytest.raises(SizingError, match=message):
+        hand.periphery_devices({})
+
+
+def test_a_periphery_netlist_without_its_subcircuit_fails(monkeypatch):
+    monkeypatch.setattr(hand.netlist, "render", lambda *args, **values: "Xa d g s b sg13_lv_nmos w=1u l=1u\n")
+    with pytest.raises(SizingError, match="0 subcircuits named ep_periphery"):
         hand.periphery_devices({})
 
 

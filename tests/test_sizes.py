@@ -236,3 +236,26 @@ def test_a_mos_table_keeps_the_mos_range_for_a_long_device(tmp_path):
     record = valid()
     record["bias"]["core"]["l"] = 25.0
     fails(tmp_path, record, r"\[bias\] core\.l = 25")
+
+
+# ----------------------------------------------------------------------
+# Reader of rendered subcircuits
+# ----------------------------------------------------------------------
+
+def test_instances_read_ports_nets_and_sizes():
+    ports, found = netlist.instances(netlist.render("search_bias.sp.j2", sizes.read()), "search_bias")
+    assert ports == ("VDD", "VSS", "VBN", "VBP", "VBT", "VREF")
+    resistor = next(entry for entry in found if entry.name == "r2")
+    assert (resistor.model, resistor.nets, resistor.w, resistor.l) == ("rhigh", ("VREF", "VSS", "VSS"), 0.5, 12.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a X\nXm d g s b sg13_lv_nmos w=1u l=1u\n", "no .ends"),
+    (".subckt a X\n.ends\n.subckt a X\n.ends\n", "2 subcircuits named a"),
+    (".subckt b X\n.ends\n", "0 subcircuits named a"),
+    (".subckt a X\nXm d g s b sg13_lv_nmos w=1 l=1u\n.ends\n", "no w and l in um"),
+    (".subckt a X\nRm d g 1k\n.ends\n", "no device instance"),
+])
+def test_a_garbled_subcircuit_fails(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.instances(text, "a")

@@ -10,6 +10,7 @@ from abbmatch import netlist, pending, sizes
 from abbmatch.model import corners
 from abbmatch.model.spice import SpiceError
 from abbmatch.sizer import bench, word
+from abbmatch.sizer.spec import SizingError
 
 WIRING = {"ML": 1e-15, "MLP": 0.8e-15}
 WIDTH = 16
@@ -311,8 +312,16 @@ def test_limits_come_from_the_rows(table):
 
 def test_a_table_without_the_delay_row_fails(table):
     reduced = dict(table, spec=[row for row in table["spec"] if row["name"] != "search_delay_c00"])
-    with pytest.raises(corners.TableError):
+    with pytest.raises(SizingError, match="no row search_delay_c00"):
         word.limits(reduced)
+
+
+@pytest.mark.parametrize("first, second", [(1.1, 1.2), (1.2, 1.1)])
+def test_the_word_bench_judges_on_the_strictest_delay_row_in_both_orders(table, first, second):
+    bounds = {"search_delay_c00": first, "search_delay_c15": second}
+    changed = dict(table, spec=[dict(row, max=bounds[row["name"]]) if row["name"] in bounds else row
+                                for row in table["spec"]])
+    assert word.limits(changed) == (pytest.approx(1100.0), 100.0)
 
 
 def test_a_clear_just_past_the_delay_row_misses(table):
@@ -456,7 +465,7 @@ def test_energy_row_is_read_with_its_unit(table):
     assert word.energy_row(table) == (6.0, ["tt"])
     changed = dict(table, spec=[dict(row, unit="pJ") if row["name"] == "search_energy" else row
                                 for row in table["spec"]])
-    with pytest.raises(SpiceError, match="unit"):
+    with pytest.raises(SizingError, match="not in the unit fJ/bit/search"):
         word.energy_row(changed)
 
 

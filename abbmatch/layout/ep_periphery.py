@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,10 +25,6 @@ OWN_WELL = ("sa1",)
 
 # Metal layers searched for port labels
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-
-DEVICE_LINE = re.compile(r"X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\w+=\S+)*)\s*")
-PARAMETER = re.compile(r"(\w+)=(\S+)")
-MICRONS = re.compile(r"([0-9.]+(?:[eE][-+]?\d+)?)u")
 
 
 # ----------------------------------------------------------------------
@@ -60,35 +55,20 @@ class Schematic:
 
 def parse(text, cell=CELL):
     """Ports and MOS devices of one subcircuit of a rendered deck."""
-    lines = text.splitlines()
-    header = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line, re.I)]
-    if len(header) != 1:
-        raise TechError(f"the deck holds {len(header)} subcircuits named {cell}, one expected")
-    start = header[0]
-    ports = tuple(lines[start].split()[2:])
+    try:
+        ports, found = netlist.instances(text, cell)
+    except netlist.NetlistError as problem:
+        raise TechError(str(problem)) from problem
     devices = []
-    for line in lines[start + 1:]:
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if re.match(r"\.ends\b", stripped, re.I):
-            return Schematic(ports, devices)
-        found = DEVICE_LINE.fullmatch(stripped)
-        if not found or found.group(6) not in DEVICES:
-            raise TechError(f"{cell}: this line is no 1.2 V MOS device: {stripped}")
-        name, drain, gate, source, bulk, model, rest = found.groups()
-        parameters = dict(PARAMETER.findall(rest))
+    for instance in found:
+        if instance.model not in DEVICES or len(instance.nets) != 4:
+            raise TechError(f"{cell}: device {instance.name} is no 1.2 V MOS device")
         for key in ("ng", "m"):
-            if parameters.get(key, "1") != "1":
-                raise TechError(f"{cell}: device {name} has {key}={parameters[key]}, and only single devices are drawn")
-        values = {}
-        for key in ("w", "l"):
-            value = MICRONS.fullmatch(parameters.get(key, ""))
-            if not value:
-                raise TechError(f"{cell}: device {name} has no {key} in um")
-            values[key] = float(value.group(1))
-        devices.append(Device(name, model, drain, gate, source, bulk, values["w"], values["l"]))
-    raise TechError(f"the subcircuit {cell} has no .ends")
+            if instance.parameters.get(key, "1") != "1":
+                raise TechError(f"{cell}: device {instance.name} has {key}={instance.parameters[key]}, and only "
+                                f"single devices are drawn")
+        devices.append(Device(instance.name, instance.model, *instance.nets, instance.w, instance.l))
+    return Schematic(ports, devices)
 
 
 def schematic(sizes):

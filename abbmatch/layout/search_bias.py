@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,18 +21,6 @@ SUBCKT   = "search_bias"
 # Rail of each transistor row, which also ties the row's body
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 GROUND = RAILS["nmos"]
-
-INSTANCE = re.compile(r"^X(\w+)\s+(.+?)\s+(\w+)((?:\s+\w+=\S+)+)\s*$")
-
-
-@dataclass
-class Device:
-    name: str
-    model: str
-    nets: tuple
-    w: float
-    l: float
-
 
 @dataclass
 class Column:
@@ -57,30 +44,15 @@ def up(value, step):
 def schematic(sizes):
     """Ports and devices of the bias template, rendered from the sizes record."""
     try:
-        text = netlist.render(TEMPLATE, sizes)
+        ports, devices = netlist.instances(netlist.render(TEMPLATE, sizes), SUBCKT)
     except jinja2.UndefinedError as problem:
         raise TechError(f"the sizes record cannot render {TEMPLATE}: {problem}") from problem
-    header = re.search(rf"^\.subckt\s+{SUBCKT}\s+(.*)$", text, re.M)
-    end = text.find(".ends", header.end()) if header else -1
-    if end < 0:
-        raise TechError(f"{TEMPLATE} holds no whole subcircuit {SUBCKT}")
-    devices = []
-    for line in text[header.end():end].splitlines():
-        if not line.startswith("X"):
-            continue
-        found = INSTANCE.match(line)
-        if not found:
-            raise TechError(f"the instance line '{line}' of {TEMPLATE} cannot be read")
-        name, nets, model, values = found.groups()
-        values = dict(item.split("=", 1) for item in values.split())
-        if values.get("ng", "1") != "1" or values.get("m", "1") != "1":
-            raise TechError(f"{name} has an ng or m other than 1, which this generator does not draw")
-        try:
-            w, l = (float(values[key].removesuffix("u")) for key in ("w", "l"))
-        except (KeyError, ValueError) as problem:
-            raise TechError(f"{name} has no w and l in um: {problem}") from problem
-        devices.append(Device(name, model, tuple(nets.split()), w, l))
-    return tuple(header.group(1).split()), devices
+    except netlist.NetlistError as problem:
+        raise TechError(str(problem)) from problem
+    for device in devices:
+        if device.parameters.get("ng", "1") != "1" or device.parameters.get("m", "1") != "1":
+            raise TechError(f"{device.name} has an ng or m other than 1, which this generator does not draw")
+    return ports, devices
 
 
 def check(tech, devices):

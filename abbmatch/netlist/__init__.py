@@ -2,6 +2,8 @@
 # __init__.py  SPICE netlists rendered through Jinja2
 # ----------------------------------------------------------------------
 
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -32,6 +34,52 @@ CELL_NETS = {
     "Q0":   "q0_{}",
     "Q0B":  "q0b_{}",
 }
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One device line of a rendered subcircuit: its nets in order, W and L in um, other parameters."""
+
+    name: str
+    model: str
+    nets: tuple
+    w: float
+    l: float
+    parameters: dict = field(default_factory=dict, compare=False)
+
+
+MICRONS = re.compile(r"([0-9.]+(?:[eE][-+]?\d+)?)u")
+
+
+def instances(text, cell):
+    """Ports and device instances of one subcircuit of a rendered deck; a line that is no instance fails."""
+    lines = text.splitlines()
+    header = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}(\s|$)", line.strip(), re.I)]
+    if len(header) != 1:
+        raise NetlistError(f"the deck holds {len(header)} subcircuits named {cell}, one expected")
+    ports = tuple(lines[header[0]].split()[2:])
+    found = []
+    for line in lines[header[0] + 1:]:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if re.match(r"\.ends\b", stripped, re.I):
+            return ports, found
+        fields = stripped.split()
+        positional = [word for word in fields if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in fields if "=" in word)
+        if fields[0][0] not in "Xx" or len(positional) < 4 or fields[:len(positional)] != positional:
+            raise NetlistError(f"{cell}: this line is no device instance: {stripped}")
+        sizes = {key: MICRONS.fullmatch(parameters.get(key, "")) for key in ("w", "l")}
+        if not all(sizes.values()):
+            raise NetlistError(f"{cell}: device {fields[0][1:]} has no w and l in um: {stripped}")
+        found.append(Instance(fields[0][1:], positional[-1], tuple(positional[1:-1]), float(sizes["w"].group(1)),
+                              float(sizes["l"].group(1)), parameters))
+    raise NetlistError(f"the subcircuit {cell} has no .ends")
 
 
 def cell_nets(column):

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -102,18 +101,31 @@ class Device:
 
 def periphery_devices(sizes):
     """Every MOS device of the word periphery, as the template renders it."""
-    found = {}
-    for line in netlist.render("ep_periphery.sp.j2", sizes).splitlines():
-        fields = line.split()
-        if not fields or not fields[0].startswith("X"):
-            continue
-        size = dict(re.findall(r"(\w+)=([\d.]+)u", line))
-        kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(fields[5]) if len(fields) > 5 else None
-        if kind is None or set(size) != {"w", "l"}:
-            raise SizingError(f"the periphery line '{line}' is not a MOS device the hand model reads")
-        found[fields[0][1:]] = Device(fields[0][1:], kind, fields[1], fields[2], fields[3], float(size["w"]),
-                                      float(size["l"]))
-    return found
+    try:
+        _, found = netlist.instances(netlist.render("ep_periphery.sp.j2", sizes), "ep_periphery")
+    except netlist.NetlistError as problem:
+        raise SizingError(f"the periphery netlist cannot be read as MOS devices: {problem}") from problem
+    devices = {}
+    for instance in found:
+        kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(instance.model)
+        if kind is None or len(instance.nets) != 4:
+            raise SizingError(f"the periphery device {instance.name} is not a MOS device the hand model reads")
+        devices[instance.name] = Device(instance.name, kind, *instance.nets[:3], instance.w, instance.l)
+    return devices
+
+
+def node_capacitance(devices, corner, node):
+    """Capacitance (F) that devices put on a node at a corner: gates, and drains and sources at the
+    mean of their on and off figures."""
+    total = 0.0
+    for device in devices.values():
+        fit = corner.nmos if device.kind == "nmos" else corner.pmos
+        if device.gate == node:
+            total += fit.gate_cap(device.w, device.l)
+        for terminal in (device.drain, device.source):
+            if terminal == node:
+                total += 0.5 * (fit.drain_cap(device.w, device.l, True) + fit.drain_cap(device.w, device.l, False))
+    return total
 
 
 # ----------------------------------------------------------------------
@@ -131,7 +143,6 @@ class Trace:
     clear: float = math.nan
     sense: float = math.nan
     precharge_q: float = 0.0
-    ml_peak: float = 0.0
 
 
 class Word:
@@ -158,17 +169,7 @@ class Word:
         return float(self.fit(device).id(vgs, vds, vsb, device.w, device.l))
 
     def node_cap(self, node):
-        """Capacitance (F) that the periphery's devices put on a node: gates, and drains and sources
-        at the mean of their on and off figures."""
-        total = 0.0
-        for device in self.devices.values():
-            fit = self.fit(device)
-            if device.gate == node:
-                total += fit.gate_cap(device.w, device.l)
-            for terminal in (device.drain, device.source):
-                if terminal == node:
-                    total += 0.5 * (fit.drain_cap(device.w, device.l, True) + fit.drain_cap(device.w, device.l, False))
-        return total
+        return node_capacitance(self.devices, self.composite, node)
 
     # ------------------------------------------------------------------
     # Edges
@@ -218,7 +219,6 @@ class Word:
             trace.precharge_q += into_ml * STEP
             stack = self.composite.stack_current(self.search, ml, mlp, gate=self.rising(time)) if miss else 0.0
             ml += STEP * (into_ml - stack) / self.c_ml
-            trace.ml_peak = max(trace.ml_peak, ml)
             if time < self.timeline.release:
                 mlp = 0.0
             else:
@@ -258,7 +258,6 @@ class Word:
             stack = self.composite.stack_current(self.search, ml, mlp)
             ml += STEP * (into_ml - stack) / self.c_ml
             mlp += STEP * (stack - self.bias.sink(mlp)) / self.c_mlp
-            trace.ml_peak = max(trace.ml_peak, ml)
         return trace
 
     # ------------------------------------------------------------------

@@ -18,7 +18,8 @@ from .start import GRID, WIDEST
 
 VARIABLES = (("word", "precharge"), ("word", "cmp_tail"), ("word", "mlp_sink"))
 EVALUATIONS = 10
-CALLS = 4 * EVALUATIONS
+# Nelder-Mead calls per bench evaluation at most, since snapped points repeat
+CALLS_PER_EVALUATION = 4
 SEED = 1
 SIMPLEX_STEP = 0.2
 DELAY_GUARD = 0.03
@@ -169,7 +170,7 @@ class Refine:
         cost = lambda x: self.evaluate(snapped(np.exp(x), self.least)).cost
         try:
             minimize(cost, start, method="Nelder-Mead",
-                     options={"maxfev": CALLS, "initial_simplex": self.simplex(start), "xatol": 1e-3,
+                     options={"maxfev": CALLS_PER_EVALUATION * self.evaluations, "initial_simplex": self.simplex(start), "xatol": 1e-3,
                               "fatol": 1e-3})
         except Budget:
             pass

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import pending
 from . import bench, hand, refine, start
 from ..sizes import DEVICES
-from .spec import DELAY_ROW, SizingError, targets as read_targets
+from .spec import SizingError, targets as read_targets, word_width
 
 WORDS = 16
 ENERGY_KEY = "unmet:sizer:energy_split"
@@ -31,14 +31,6 @@ class Outcome:
     evaluations: list
     seed: int
     energy_verdict: str
-
-
-def bits_of(table):
-    """The word width: one delay row a column."""
-    rows = [row for row in table.get("spec", []) if DELAY_ROW.fullmatch(str(row.get("name", "")))]
-    if not rows:
-        raise SizingError("the specification table has no search_delay_cNN row, so the word width is unknown")
-    return len(rows)
 
 
 # ----------------------------------------------------------------------
@@ -87,7 +79,7 @@ def hand_misses(delays, margins, margin_mv):
 def size(table, fit, timing, pending_rows, folder, jobs=2, seed=refine.SEED, evaluations=refine.EVALUATIONS,
          progress=True, bench_runner=None, kit="ihp-sg13g2"):
     folder = Path(folder)
-    bits = bits_of(table)
+    bits = word_width(table)
     targets = read_targets(table, bits)
     timeline = bench.Timeline.from_timing(timing)
 
@@ -172,7 +164,7 @@ def prediction_lines(outcome):
               "# the word-bench figures of the chosen refinement point.", ""]
     lines += ["[sizing]", f"seed = {outcome.seed}", f"evaluations = {len(outcome.evaluations)}",
               f"chosen = {outcome.best.index}",
-              f"delay_corners = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in outcome.picked)}]",
+              "delay_corners = [" + ", ".join(f'"{name}"' for name in outcome.picked) + "]",
               f"energy_split = \"{outcome.energy_verdict}\""]
     for split in outcome.delays:
         lines += ["", f"[hand.delay.{split.corner}]"]

@@ -35,7 +35,7 @@ class Targets:
 
 def bound(row, key, unit):
     if row.get("unit") != unit:
-        raise SizingError(f"row {row.get('name')} is in {row.get('unit')!r}, the sizer reads it in {unit}")
+        raise SizingError(f"row {row.get('name')} is in {row.get('unit')!r}, not in the unit {unit}")
     value = row.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizingError(f"row {row.get('name')} has no number as its {key}")
@@ -49,8 +49,17 @@ def required(table, name):
         raise SizingError(f"the specification table has no row {name}, which the sizer needs") from problem
 
 
-def targets(table, bits):
+def word_width(table):
+    """The word width: one delay row a column."""
+    rows = [row for row in table.get("spec", []) if DELAY_ROW.fullmatch(str(row.get("name", "")))]
+    if not rows:
+        raise SizingError("the specification table has no search_delay_cNN row, so the word width is unknown")
+    return len(rows)
+
+
+def targets(table, bits=None):
     """The delay, energy and margin bounds and the corners of a specification table."""
+    bits = word_width(table) if bits is None else bits
     corners = tuple(table_corners.corners(table))
     names = {corner.name for corner in corners}
 

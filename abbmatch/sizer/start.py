@@ -228,19 +228,8 @@ class Start:
             trial = copy.deepcopy(self.sizes)
             trial["word"]["precharge"]["w"] = w
             search = composite.Search.from_sizes(trial)
-            ml = corner.ml_capacitance(search, periphery_ml(trial, corner))
+            ml = corner.ml_capacitance(search, hand.node_capacitance(hand.periphery_devices(trial), corner, "ML"))
             return corner.precharge_time(search, ml, PRECHARGE_LEVEL)
-
-        def periphery_ml(trial, corner):
-            devices = hand.periphery_devices(trial)
-            total = 0.0
-            for device in devices.values():
-                fit = corner.nmos if device.kind == "nmos" else corner.pmos
-                if device.gate == "ML":
-                    total += fit.gate_cap(device.w, device.l)
-                if "ML" in (device.drain, device.source):
-                    total += 0.5 * (fit.drain_cap(device.w, device.l, True) + fit.drain_cap(device.w, device.l, False))
-            return total
 
         check = lambda w: all(rise(w, corner) <= deadline for corner in corners)
         w = smallest(check, self.least_w, WIDEST["precharge"],

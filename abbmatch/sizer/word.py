@@ -8,7 +8,7 @@ from pathlib import Path
 from ..model import composite
 from ..model import corners as table_corners
 from ..model.spice import SpiceError, run_all
-from . import bench
+from . import bench, spec
 
 FOLDER = Path("build/sizer/word")
 HIGH = 0.8
@@ -201,12 +201,9 @@ def stepped(sizes, table, corner_names, wiring, cases, folder=FOLDER, jobs=2, ti
 # ----------------------------------------------------------------------
 
 def limits(table):
-    """The delay (ps) and margin (mV) bounds of the word bench, from the specification's rows."""
-    delay = table_corners.row(table, "search_delay_c00")
-    margin = table_corners.row(table, "sense_margin")
-    if delay.get("unit") != "ns" or margin.get("unit") != "mV":
-        raise SpiceError("the delay and margin rows are not in the units the word bench reads")
-    return 1e3 * float(delay["max"]), float(margin["min"])
+    """The delay (ps) and margin (mV) bounds of the word bench, the strictest of their rows."""
+    found = spec.targets(table)
+    return found.delay_ps, found.margin_mv
 
 
 def misses(results, table):
@@ -344,10 +341,8 @@ def estimates(results, model, sizes):
 
 def energy_row(table):
     """The energy row's bound (fJ per bit) and its corners."""
-    row = table_corners.row(table, "search_energy")
-    if row.get("unit") != "fJ/bit/search":
-        raise SpiceError("the energy row is not in the unit the estimate gives")
-    return float(row["max"]), list(row.get("corners", []))
+    found = spec.targets(table)
+    return found.energy_fj, list(found.energy_corners)
 
 
 # ----------------------------------------------------------------------
