@@ -24,7 +24,8 @@ $(VENV)/.installed: pyproject.toml
 # Views built from source
 # ----------------------------------------------------------------------
 
-LAYOUTS := build/gds/tcam_cell.gds build/gds/ep_periphery.gds build/gds/search_bias.gds
+LAYOUTS := build/gds/tcam_cell.gds build/gds/ep_periphery.gds build/gds/search_bias.gds build/gds/tcam_column.gds build/gds/tcam_load.gds build/gds/ep_dummy.gds \
+           build/gds/tcam_slice4.gds
 
 netlists: $(VENV)/.installed build/spice/tcam_cell.spice
 layouts: $(VENV)/.installed $(LAYOUTS)

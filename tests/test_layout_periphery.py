@@ -235,3 +235,75 @@ def test_the_planted_fault_patch_removes_the_ring(tech, table, tmp_path):
     wells, island = own_well(layout, cell, tech, plan)
     assert n_taps(layout, cell, tech, island).is_empty()
     assert not n_taps(layout, cell, tech, wells - island).is_empty()
+
+
+# ----------------------------------------------------------------------
+# Dummy comparator front end
+# ----------------------------------------------------------------------
+
+DUMMY = "ep_dummy"
+DUMMY_PORTS = ("VDD", "VSS", "ENB", "RST", "MRST", "WIN", "VBN", "VBT", "VREF")
+
+
+def drawn_dummy(tech, table):
+    template, own_well = ep_periphery.CELLS[DUMMY]
+    layout = new_layout(tech)
+    cell, plan = ep_periphery.build(layout, tech, table, DUMMY, template, own_well)
+    return layout, cell, plan
+
+
+def dummy_schematic(table):
+    return schematic(table, DUMMY, ep_periphery.CELLS[DUMMY][0])
+
+
+def test_every_dummy_port_is_labelled_on_metal_in_the_top_cell(tech, table):
+    layout, cell, _ = drawn_dummy(tech, table)
+    ports = dummy_schematic(table).ports
+    assert ports == DUMMY_PORTS
+    check_ports(layout, cell, tech, ports)
+    assert labelled_ports(layout, cell, tech) == {port: True for port in ports}
+
+
+def test_a_changed_dummy_label_fails_the_port_check(tech, table):
+    layout, cell, _ = drawn_dummy(tech, table)
+    layer = layout.layer(*tech.layer("Metal2.text"))
+    for shape in list(cell.shapes(layer).each()):
+        if shape.text.string == "VBT":
+            shape.text = db.Text("VBP", shape.text.trans)
+    with pytest.raises(TechError, match="ports without a label: VBT; labels of no port: VBP"):
+        check_ports(layout, cell, tech, dummy_schematic(table).ports)
+
+
+def test_every_dummy_device_is_drawn_at_its_size(tech, table):
+    layout, cell, _ = drawn_dummy(tech, table)
+    text = netlist.render("ep_dummy.sp.j2", table)
+    expected = sorted((round(device.w * 1000), round(device.l * 1000)) for device in dummy_schematic(table).devices)
+    assert len(expected) == len(re.findall(r"^X", text, re.M))
+    assert gates(layout, cell, tech) == expected
+
+
+def test_the_dummy_has_no_own_well_and_is_no_taller_than_the_periphery(tech, table):
+    _, _, plan = drawn_dummy(tech, table)
+    _, _, periphery = drawn(tech, table)
+    assert plan.islands == []
+    assert plan.height <= periphery.height
+    assert plan.width < periphery.width
+
+
+def test_write_gives_the_dummy(tmp_path, table):
+    paths = ep_periphery.write(table, tmp_path, name=DUMMY)
+    assert [path.name for path in paths] == ["ep_dummy.gds"]
+    layout = db.Layout()
+    layout.read(str(paths[0]))
+    assert layout.top_cell().name == DUMMY
+
+
+def test_a_cell_the_generator_does_not_draw_fails(tmp_path, table):
+    with pytest.raises(TechError, match="not ep_nothing"):
+        ep_periphery.write(table, tmp_path, name="ep_nothing")
+
+
+def test_the_kit_deck_passes_on_the_dummy(tmp_path, table, kit_drc):
+    path = ep_periphery.write(table, tmp_path, name=DUMMY)[0]
+
+    assert kit_drc(path, DUMMY, tmp_path) == []

@@ -23,6 +23,12 @@ RAILS = {"nmos": "VSS", "pmos": "VDD"}
 # Devices drawn in an n-well of their own, tied only by their tap ring
 OWN_WELL = ("sa1",)
 
+# Template and own-well devices of every cell this generator draws
+CELLS = {
+    CELL:       (TEMPLATE, OWN_WELL),
+    "ep_dummy": ("ep_dummy.sp.j2", ()),
+}
+
 # Metal layers searched for port labels
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
@@ -71,8 +77,8 @@ def parse(text, cell=CELL):
     return Schematic(ports, devices)
 
 
-def schematic(sizes):
-    return parse(netlist.render(TEMPLATE, sizes))
+def schematic(sizes, name=CELL, template=TEMPLATE):
+    return parse(netlist.render(template, sizes), name)
 
 
 # ----------------------------------------------------------------------
@@ -116,13 +122,13 @@ class Plan:
     rows: dict
 
 
-def chain_devices(devices):
+def chain_devices(devices, own_well=OWN_WELL):
     """Consecutive devices of one kind share a strip where one's right net is the next one's drain or source."""
     chains = []
     for index, device in enumerate(devices):
         last = chains[-1] if chains else None
-        joins = (last is not None and last.kind == device.kind and device.name not in OWN_WELL
-                 and last.devices[-1].device.name not in OWN_WELL
+        joins = (last is not None and last.kind == device.kind and device.name not in own_well
+                 and last.devices[-1].device.name not in own_well
                  and last.devices[-1].right in (device.drain, device.source))
         if joins:
             left = last.devices[-1].right
@@ -131,8 +137,8 @@ def chain_devices(devices):
             continue
         left, right = device.drain, device.source
         following = devices[index + 1] if index + 1 < len(devices) else None
-        if (following is not None and following.kind == device.kind and device.name not in OWN_WELL
-                and following.name not in OWN_WELL and right not in (following.drain, following.source)
+        if (following is not None and following.kind == device.kind and device.name not in own_well
+                and following.name not in own_well and right not in (following.drain, following.source)
                 and left in (following.drain, following.source)):
             left, right = right, left
         chains.append(Chain(device.kind, [Placed(device, left, right)]))
@@ -204,7 +210,7 @@ class Spacing:
         )
 
 
-def place(chains, draw, spacing):
+def place(chains, draw, spacing, own_well=OWN_WELL):
     """Columns of every strip; returns the last column, the shared n-well segments and the own-well spans."""
     tech = draw.tech
     rule = tech.nm
@@ -216,7 +222,7 @@ def place(chains, draw, spacing):
     segments = [[]]
     islands = []
     for chain in chains:
-        own = chain.devices[0].device.name in OWN_WELL
+        own = chain.devices[0].device.name in own_well
         if previous is not None:
             column += 2 if previous == chain.kind else 1
         if chain.kind == "pmos":
@@ -277,25 +283,25 @@ def pack(spans, space):
     return track_of, len(ends)
 
 
-def build(layout, tech, sizes, name=CELL):
+def build(layout, tech, sizes, name=CELL, template=TEMPLATE, own_well=OWN_WELL):
     cell = layout.create_cell(name)
     draw = Drawer(layout, cell, tech)
     rule = tech.nm
     grid = tech.grid
     spacing = Spacing.of(tech)
     region = spacing.region
-    circuit = schematic(sizes)
+    circuit = schematic(sizes, name, template)
     for device in circuit.devices:
         check_terminals(device)
 
     # ------------------------------------------------------------------
     # Columns
     # ------------------------------------------------------------------
-    chains = chain_devices(circuit.devices)
+    chains = chain_devices(circuit.devices, own_well)
     for chain in chains:
         for placed in chain.devices:
             placed.w, placed.l = drawn_size(placed.device, tech)
-    last_column, segments, islands = place(chains, draw, spacing)
+    last_column, segments, islands = place(chains, draw, spacing, own_well)
     heights = {kind: max((max(placed.w, region) // 2 for chain in chains if chain.kind == kind
                           for placed in chain.devices), default=region // 2) for kind in RAILS}
 
@@ -516,14 +522,17 @@ def check_ports(layout, cell, tech, ports):
 # GDS
 # ----------------------------------------------------------------------
 
-def write(sizes, folder, kit="ihp-sg13g2"):
+def write(sizes, folder, kit="ihp-sg13g2", name=CELL):
+    if name not in CELLS:
+        raise TechError(f"this generator draws {', '.join(CELLS)}, not {name}")
+    template, own_well = CELLS[name]
     tech = technology(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     layout = new_layout(tech)
-    cell, _ = build(layout, tech, sizes)
-    check_ports(layout, cell, tech, schematic(sizes).ports)
-    path = folder / f"{CELL}.gds"
+    cell, _ = build(layout, tech, sizes, name, template, own_well)
+    check_ports(layout, cell, tech, schematic(sizes, name, template).ports)
+    path = folder / f"{name}.gds"
     layout.write(str(path))
     return [path]
 
@@ -536,12 +545,13 @@ def main(argv=None):
     parser.add_argument("--sizes", default="design/sizes.toml")
     parser.add_argument("--out", default="build/h_periphery/gds")
     parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--cell", default=CELL, choices=tuple(CELLS))
     arguments = parser.parse_args(argv)
     try:
-        for path in write(read(arguments.sizes, arguments.kit), arguments.out, arguments.kit):
+        for path in write(read(arguments.sizes, arguments.kit), arguments.out, arguments.kit, arguments.cell):
             print(f"wrote {path}")
     except (SizesError, TechError) as problem:
-        print(f"ep_periphery: {problem}", file=sys.stderr)
+        print(f"{arguments.cell}: {problem}", file=sys.stderr)
         return 1
     return 0
 

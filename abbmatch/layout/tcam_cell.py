@@ -154,7 +154,14 @@ def build(layout, tech, sizes, name="tcam_cell"):
             return items if sign > 0 else items[::-1]
 
         draw.strip("nmos", nmos_y, inverter_items("VSS", "pull_down"), order)
-        draw.strip("pmos", pmos_y, inverter_items("VDD", "pull_up"), order)
+        strip = draw.strip("pmos", pmos_y, inverter_items("VDD", "pull_up"), order)
+
+        # the implant runs on to the side edge, so that abutted cells leave no pSD gap
+        implant = db.Region(cell.shapes(draw.index("pSD.drawing"))).interacting(db.Region(strip.box)).bbox()
+        if sign > 0:
+            draw.box("pSD.drawing", 0, implant.bottom, implant.left, implant.top)
+        else:
+            draw.box("pSD.drawing", implant.right, implant.bottom, width, implant.top)
 
         # gate lines through both strips, the Q gate on up to the compare strip
         low = nmos_bottom - rule("Gat.c")

@@ -111,9 +111,11 @@ def write(sizes, folder):
         written["search_bias.spice"] = render("search_bias.sp.j2", sizes)
         written["tcam_word.spice"] = render("tcam_word.sp.j2", sizes, bits=sizes["array"]["bits"])
         written["ep_dummy.spice"] = render("ep_dummy.sp.j2", sizes)
-        written["tcam_load_row.spice"] = render("tcam_load_row.sp.j2", sizes, bits=sizes["array"]["bits"])
+        written["tcam_load.spice"] = render("tcam_load.sp.j2", sizes)
         written["tcam_slice4.spice"] = render("tcam_slice4.sp.j2", sizes, bits=sizes["array"]["bits"],
                                               words=SLICE_WORDS, loads=SLICE_LOADS)
+    if "column" in sizes:
+        written["tcam_column.spice"] = render("tcam_column.sp.j2", sizes)
     paths = []
     for name, text in written.items():
         (folder / name).write_text(text)

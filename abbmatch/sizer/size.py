@@ -130,7 +130,7 @@ def size_lines(sizes, steps):
     lines += ["# Devices marked 'rule' are set by the sizer's rules, the others by an",
               "# equation of the hand model and, where marked 'refined', by word-bench runs.", ""]
     lines += ["[array]", f"words = {sizes['array']['words']}", f"bits  = {sizes['array']['bits']}"]
-    for table in ("cell", "word", "bias", "resistor"):
+    for table in ("cell", "word", "bias", "resistor", "column"):
         lines += ["", f"[{table}]"]
         width = max(len(device) for device in sizes[table])
         for device, entry in sizes[table].items():

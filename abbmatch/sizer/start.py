@@ -8,6 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq
 
 from ..layout.tech import TechError, technology
@@ -24,7 +25,11 @@ SINK_RATIO = 10.0
 HAND_GUARD = 0.25
 SIZING_CORNERS = 2
 PLACEHOLDER = 0.15
-WIDEST = {"precharge": 4.0, "cmp_tail": 8.0, "mlp_sink": 2.0, "access": 1.0, "sense_p": 2.0}
+WIDEST = {"precharge": 4.0, "cmp_tail": 8.0, "mlp_sink": 2.0, "access": 1.0, "sense_p": 2.0, "drive": 20.0,
+          "write": 4.0}
+FANOUT = 4
+LINE_SWING = (0.1, 0.9)
+BIT_LINE_DROOP = 0.1
 
 # Devices set by rule: logic at the kit's least width with PMOS twice as wide, keepers long, the
 # controller study's comparator, trip latch and bias, and decoupling capacitors as large as one
@@ -76,6 +81,14 @@ RULES = {
         "core":      (0.50, 25.00),
         "reference": (0.50, 12.00),
     },
+    "column": {
+        "logic_p": (0.30, 0.13),
+        "logic_n": (0.15, 0.13),
+        "pass_p":  (0.30, 0.13),
+        "pass_n":  (0.15, 0.13),
+        "nor_p":   (0.60, 0.13),
+        "nor_n":   (0.15, 0.13),
+    },
 }
 
 # Lengths of the devices sized by equation
@@ -83,6 +96,8 @@ LENGTHS = {
     ("cell", "pull_down"): 0.13, ("cell", "pull_up"): 0.13, ("cell", "access"): 0.13,
     ("word", "precharge"): 0.13, ("word", "sense_p"): 0.13, ("word", "sense_n"): 0.13,
     ("word", "cmp_tail"): 0.50, ("word", "mlp_sink"): 2.00,
+    ("column", "pre_p"): 0.13, ("column", "pre_n"): 0.13, ("column", "drive_p"): 0.13, ("column", "drive_n"): 0.13,
+    ("column", "write_p"): 0.13, ("column", "write_n"): 0.13,
 }
 
 
@@ -284,10 +299,62 @@ class Start:
                                         f"{100 * HAND_GUARD:.0f} % inside the row")
         return picked
 
+    # ------------------------------------------------------------------
+    # Column drivers
+    # ------------------------------------------------------------------
+    def line_edge(self, corner, w_n, w_p, rising):
+        """The search line's 10 to 90 % edge (s) from the final driver with a step at its input: the
+        line load of every word and the driver's own drains, charged by the fitted device current."""
+        search = composite.Search.from_sizes(self.sizes)
+        length = LENGTHS[("column", "drive_n")]
+        drains = sum(0.5 * (fit.drain_cap(w, length, True) + fit.drain_cap(w, length, False))
+                     for fit, w in ((corner.nmos, w_n), (corner.pmos, w_p)))
+        load = corner.search_line_load(search, words=self.sizes["array"]["words"]) + drains
+        fit, w = (corner.pmos, w_p) if rising else (corner.nmos, w_n)
+        low, high = (corner.vdd * fraction for fraction in LINE_SWING)
+        levels = np.linspace(low, high, 200)
+        across = levels if rising else corner.vdd - levels
+        currents = np.array([fit.id(corner.vdd, corner.vdd - level, 0.0, w, length) for level in across])
+        return float(np.trapezoid(load / currents, levels))
+
+    def column(self):
+        """Search-line drivers for the bench's edge at every corner, a fanout of FANOUT before them,
+        and bit-line drivers that hold a line near its rail against one access device."""
+        corners = [self.corner(entry.name) for entry in self.targets.corners]
+        edge = self.timeline.ramp * (LINE_SWING[1] - LINE_SWING[0])
+        w_n = smallest(lambda w: all(self.line_edge(corner, w, 2 * w, False) <= edge for corner in corners),
+                       self.least_w, WIDEST["drive"], f"a search-line fall within {1e12 * edge:.0f} ps")
+        w_p = smallest(lambda w: all(self.line_edge(corner, w_n, w, True) <= edge for corner in corners),
+                       self.least_w, WIDEST["drive"], f"a search-line rise within {1e12 * edge:.0f} ps")
+        edges = {corner.name: max(self.line_edge(corner, w_n, w_p, rising) for rising in (True, False))
+                 for corner in corners}
+        name, slowest_edge = composite.worst(edges)
+        self.set("column", "drive_n", w_n, f"search line falls 90 to 10 % within {1e12 * edge:.0f} ps at every corner")
+        self.set("column", "drive_p", w_p, f"search line rises 10 to 90 % within {1e12 * edge:.0f} ps at every corner "
+                                            f"(slowest {1e12 * slowest_edge:.0f} ps at {name})")
+        self.set("column", "pre_n", max(self.least_w, on_grid(w_n / FANOUT)), f"a fanout of {FANOUT} into the driver")
+        self.set("column", "pre_p", max(self.least_w, on_grid(w_p / FANOUT)), f"a fanout of {FANOUT} into the driver")
+
+        access = self.sizes["cell"]["access"]
+        length = LENGTHS[("column", "write_n")]
+        for device, kind in (("write_n", "nmos"), ("write_p", "pmos")):
+            def holds(w, kind=kind):
+                for corner in corners:
+                    fit = corner.nmos if kind == "nmos" else corner.pmos
+                    cell = corner.nmos.id(corner.vdd, corner.vdd, 0.0, access["w"], access["l"])
+                    if fit.id(corner.vdd, BIT_LINE_DROOP * corner.vdd, 0.0, w, length) < cell:
+                        return False
+                return True
+            w = smallest(holds, self.least_w, WIDEST["write"],
+                         f"a bit line within {100 * BIT_LINE_DROOP:.0f} % of its rail against an access device")
+            self.set("column", device, w, f"holds a bit line within {100 * BIT_LINE_DROOP:.0f} % of its rail "
+                                          f"against one access device's current at every corner")
+
     def run(self):
         self.storage()
         self.sense()
         self.precharge()
         self.sink()
+        self.column()
         picked = self.tail()
         return self.sizes, self.steps, picked

@@ -1,0 +1,590 @@
+# ----------------------------------------------------------------------
+# tcam_slice4.py  Layout of the trimmed four-word slice
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import netlist
+from . import ep_periphery, search_bias, tcam_cell, tcam_column, tcam_load
+from .primitives import METAL2_ENDCAP, Drawer, new_layout
+from .tech import TechError, technology
+
+CELL = "tcam_slice4"
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+
+# Array rows, bottom to top: each word is followed by three load rows, so
+# that its periphery and the three dummies beside the load rows each take
+# two rows of height.
+ROWS_PER_WORD = 4
+DUMMIES_PER_WORD = 3
+
+# Nets that run on Metal3 trunks over the periphery column
+JOG_STEPS = 12
+
+# Diffusion of an antenna tie (um2); the kit's antenna deck counts a diode above 0.16 um2
+ANTENNA_TIE_AREA = 0.36
+CONTROLS = ("ENB", "RST", "RSTN", "MRST", "WIN", "STB")
+BIASES = ("VBN", "VBP", "VBT", "VREF")
+
+
+class SliceError(TechError):
+    pass
+
+
+@dataclass
+class Pin:
+    net: str
+    metal: str
+    box: db.Box
+
+
+def up(value, step):
+    return value + (-value % step)
+
+
+# ----------------------------------------------------------------------
+# Pins of a drawn subcell
+# ----------------------------------------------------------------------
+
+def cell_pins(layout, cell, tech, metals=METALS):
+    """Every label of the cell with the box of its own metal under it, by net; a label off metal fails."""
+    found = {}
+    for metal in metals:
+        drawn = layout.layer(*tech.layer(f"{metal}.drawing"))
+        text_layer = layout.layer(*tech.layer(f"{metal}.text"))
+        boxes = [shape.bbox() for shape in cell.shapes(drawn).each()]
+        for shape in cell.shapes(text_layer).each():
+            if not shape.is_text():
+                continue
+            point = db.Point(shape.text.x, shape.text.y)
+            under = [box for box in boxes if box.contains(point)]
+            if not under:
+                raise SliceError(f"{cell.name}: label {shape.text.string} lies off {metal}")
+            box = max(under, key=lambda candidate: candidate.area())
+            found.setdefault(shape.text.string, []).append(Pin(shape.text.string, metal, box))
+    return found
+
+
+def strip_labels(layout, cell, tech):
+    """Drops the labels and pin shapes of a subcell, so that only the slice's own labels name nets."""
+    for name in tech.layers:
+        if name.endswith((".text", ".pin", ".label")):
+            layer, datatype = tech.layer(name)
+            index = layout.find_layer(layer, datatype)
+            if index is not None:
+                cell.shapes(index).clear()
+
+
+# ----------------------------------------------------------------------
+# Routing shapes
+# ----------------------------------------------------------------------
+
+class Wiring:
+    """Draws the slice's own wires and vias. It keeps the Metal3 and Metal4 shapes of every net, because
+    the slice alone routes on those layers, and fails when two nets come closer than the spacing rule."""
+
+    def __init__(self, draw):
+        self.draw = draw
+        self.tech = draw.tech
+        rule = self.tech.nm
+        grid = self.tech.grid
+        self.via = rule("Vn.a")
+        self.line = rule("Mn.a")
+        self.endcap = self.via // 2 + max(rule("Vn.c1"), round(METAL2_ENDCAP / self.tech.dbu))
+        self.pad = up(max(self.draw.area_square("Mn.d"), 2 * self.endcap), 2 * grid)
+        # a line landing that meets the area rule, one line wide
+        self.landing = up(-(-round(self.tech.rule("Mn.d") / self.tech.dbu ** 2) // self.line), 2 * grid)
+        self.space, self.wide_space, self.wide = rule("Mn.b"), rule("Mn.e"), rule("Mn.e_w")
+        self.shapes = {"Metal3": [], "Metal4": []}
+
+    def spacing(self, first, second):
+        wide = min(first.width(), first.height()) > self.wide or min(second.width(), second.height()) > self.wide
+        return self.wide_space if wide else self.space
+
+    def box(self, metal, net, box):
+        if metal in self.shapes:
+            for other_net, other in self.shapes[metal]:
+                if other_net == net:
+                    continue
+                space = self.spacing(box, other)
+                if box.enlarged(space - 1, space - 1).overlaps(other):
+                    raise SliceError(f"{net} on {metal} at {box} comes too near {other_net} at {other}")
+            self.shapes[metal].append((net, box))
+        return self.draw.box(f"{metal}.drawing", box.left, box.bottom, box.right, box.top)
+
+    def reserve(self, metal, net, box):
+        """Keeps room for a wire that is drawn later."""
+        self.shapes[metal].append((net, box))
+
+    def free(self, metal, net, box):
+        """Whether a box of `net` on `metal` keeps its spacing to every other net's shape."""
+        for other_net, other in self.shapes[metal]:
+            if other_net != net and box.enlarged(self.spacing(box, other) - 1, self.spacing(box, other) - 1).overlaps(other):
+                return False
+        return True
+
+    def vertical(self, metal, net, x, bottom, top, cap=None):
+        half, cap = self.line // 2, self.endcap if cap is None else cap
+        return self.box(metal, net, db.Box(x - half, min(bottom, top) - cap, x + half, max(bottom, top) + cap))
+
+    def horizontal(self, metal, net, y, left, right, cap=None):
+        half, cap = self.line // 2, self.endcap if cap is None else cap
+        return self.box(metal, net, db.Box(min(left, right) - cap, y - half, max(left, right) + cap, y + half))
+
+    def cut(self, level, x, y):
+        size = self.tech.nm("V1.a") if level == 1 else self.via
+        self.draw.centred(f"Via{level}.drawing", x, y, size, size)
+
+    def stack(self, net, x, y, low, high):
+        """Vias and square landing pads from metal `low` up to metal `high` (1 to 4) at (x, y)."""
+        half = self.pad // 2
+        for level in range(low, high + 1):
+            if level == 1:
+                self.draw.metal1_pad(x, y, self.pad, self.pad)
+            else:
+                self.box(f"Metal{level}", net, db.Box(x - half, y - half, x + half, y + half))
+            if level < high:
+                self.cut(level, x, y)
+
+    def flat_landing(self, metal, net, x, y):
+        """A landing one line tall and long enough for the area rule, centred on (x, y)."""
+        half = self.landing // 2
+        return self.box(metal, net, db.Box(x - half, y - self.line // 2, x + half, y + self.line // 2))
+
+
+# ----------------------------------------------------------------------
+# Trunks over the periphery column
+# ----------------------------------------------------------------------
+
+def via_range(track, wiring):
+    """The x range on a Metal2 track where a Via2 keeps its end enclosure."""
+    return track.left + wiring.endcap, track.right - wiring.endcap
+
+
+def trunk_xs(tracks, wiring, grid):
+    """One x for each trunk net inside its own track's via range, nets at least a landing and a space
+    apart, narrow tracks chosen first."""
+    pitch = wiring.landing // 2 + wiring.line // 2 + wiring.wide_space
+    chosen = {}
+    for net in sorted(tracks, key=lambda name: tracks[name].width()):
+        low, high = via_range(tracks[net], wiring)
+        middle = (low + high) // 2
+        candidates = sorted(range(low - low % grid + grid, high - high % grid + 1, grid), key=lambda x: abs(x - middle))
+        for x in candidates:
+            if all(abs(x - other) >= pitch for other in chosen.values()):
+                chosen[net] = x
+                break
+        else:
+            raise SliceError(f"no trunk place on the {net} track from {low} to {high} nm")
+    return chosen
+
+
+def drop_xs(track, avoid, wiring, grid, reach=None):
+    """The x positions in a track's via range, nearest its centre first, that keep `reach` from every x
+    in `avoid` (by default a line and a space)."""
+    low, high = via_range(track, wiring)
+    reach = wiring.line + wiring.space if reach is None else reach
+    middle = (low + high) // 2
+    for x in sorted(range(low - low % grid + grid, high + 1, grid), key=lambda x: abs(x - middle)):
+        if all(abs(x - other) >= reach for other in avoid):
+            yield x
+
+
+def drop_x(track, avoid, wiring, grid):
+    """A drop for a via stack with square landings, a landing and a wide space from every x in `avoid`."""
+    for x in drop_xs(track, avoid, wiring, grid, wiring.pad // 2 + wiring.landing // 2 + wiring.wide_space):
+        return x
+    low, high = via_range(track, wiring)
+    raise SliceError(f"no drop place on the track from {low} to {high} nm")
+
+
+# ----------------------------------------------------------------------
+# Slice
+# ----------------------------------------------------------------------
+
+@dataclass
+class Plan:
+    width: int
+    height: int
+    row_pitch: int
+    rows: list
+    labels: list
+
+
+def build(layout, tech, sizes, name=CELL):
+    rule = tech.nm
+    grid = tech.grid
+    bits = sizes["array"]["bits"]
+    words = netlist.SLICE_WORDS
+    loads = netlist.SLICE_LOADS
+    if loads != (ROWS_PER_WORD - 1) * words or loads != DUMMIES_PER_WORD * words:
+        raise SliceError(f"{loads} load rows do not fill {words} words of {ROWS_PER_WORD} rows")
+
+    # ------------------------------------------------------------------
+    # Subcells and their pins
+    # ------------------------------------------------------------------
+    cell, _, pitch, top = tcam_cell.build(layout, tech, sizes)
+    load = tcam_load.build(layout, tech, sizes)
+    load = load[0] if isinstance(load, tuple) else load
+    column, column_plan = tcam_column.build(layout, tech, sizes)
+    periphery, _ = ep_periphery.build(layout, tech, sizes)
+    dummy, _ = ep_periphery.build(layout, tech, sizes, name="ep_dummy", template="ep_dummy.sp.j2", own_well=())
+    bias, _ = search_bias.build(layout, tech, sizes)
+    pins = {sub.name: cell_pins(layout, sub, tech) for sub in (cell, column, periphery, dummy, bias)}
+    outlines = {sub.name: sub.bbox() for sub in (cell, load, column, periphery, dummy, bias)}
+    for sub in (cell, load, column, periphery, dummy, bias):
+        strip_labels(layout, sub, tech)
+
+    def one(cell_name, net):
+        found = pins[cell_name].get(net)
+        if not found:
+            raise SliceError(f"{cell_name} has no labelled {net}")
+        return found[0].box
+
+    top_cell = layout.create_cell(name)
+    draw = Drawer(layout, top_cell, tech)
+    wiring = Wiring(draw)
+    labels = []
+
+    def label(metal, net, x, y):
+        draw.label(metal, net, x, y)
+        labels.append((net, metal, x, y))
+
+    def place(sub, x, y):
+        draw.on_grid(x, y)
+        top_cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(x, y)))
+
+    # ------------------------------------------------------------------
+    # Floorplan
+    # ------------------------------------------------------------------
+    # The cell's match-line rail ends at its top edge and its VSS rail starts
+    # just above its bottom, so rows keep a Metal1 space between them.
+    gap = up(max(rule("M1.b") - one("tcam_cell", "VSS").bottom - (top - one("tcam_cell", "ML").top), grid), 2 * grid)
+    row_pitch = top + gap
+    column_height = up(column_plan.height, 2 * grid)
+    # the first word's periphery rail starts at the row's bottom, a Metal1 space over the drivers
+    array_bottom = column_height + up(max(gap, rule("M1.b")), 2 * grid)
+    array_right = bits * pitch
+    row_y = [array_bottom + row * row_pitch for row in range(ROWS_PER_WORD * words)]
+    array_top = row_y[-1] + top
+
+    strap = up(2 * wiring.wide, 2 * grid)
+    clear = up(2 * wiring.wide_space + wiring.pad, 2 * grid)
+    vss_x = up(array_right + clear + strap // 2, 2 * grid)
+    vdd_x = vss_x + strap + clear
+    riser_x = up(vdd_x + strap // 2 + clear + wiring.pad // 2, 2 * grid)
+    periphery_x = up(riser_x + wiring.pad // 2 + clear - outlines["ep_periphery"].left, 2 * grid)
+    well_clear = max(rule("NW.d"), rule("NW.c"), rule("pSD.j"), rule("Act.b"), rule("M1.b"))
+
+    # ------------------------------------------------------------------
+    # Column drivers, array rows and the lines between them
+    # ------------------------------------------------------------------
+    for c in range(bits):
+        place(column, c * pitch, 0)
+    line_nets = ("SL", "SLB", "BL1", "BL1B", "BL0", "BL0B")
+    line_xs = {net: one("tcam_cell", net).center().x for net in line_nets}
+    rows = []
+    for row, y in enumerate(row_y):
+        kind = "word" if row % ROWS_PER_WORD == 0 else "load"
+        rows.append((kind, y))
+        for c in range(bits):
+            place(cell if kind == "word" else load, c * pitch, y)
+    for bottom, upper in zip([column_plan.height] + [y + top for y in row_y[:-1]], row_y):
+        for c in range(bits):
+            for x in line_xs.values():
+                draw.box("Metal2.drawing", c * pitch + x - rule("Mn.a") // 2, bottom,
+                         c * pitch + x + rule("Mn.a") // 2, upper)
+
+    # ------------------------------------------------------------------
+    # Trunks
+    # ------------------------------------------------------------------
+    tracks = {net: one("ep_periphery", net) for net in CONTROLS + BIASES}
+    trunk_x = {net: periphery_x + x for net, x in trunk_xs(tracks, wiring, grid).items()}
+    reach = {net: [] for net in trunk_x}
+    for net, x in trunk_x.items():
+        wiring.reserve("Metal3", net, db.Box(x - wiring.line // 2, 0, x + wiring.line // 2, 10 ** 9))
+
+    def land(net, track, x0, y0):
+        """Joins the trunk of `net` to a Metal2 track of a subcell placed at (x0, y0): straight down where
+        the trunk crosses the track, else by a Metal4 jog to a drop clear of every trunk."""
+        track = track.moved(x0, y0)
+        y = track.center().y
+        x = trunk_x[net]
+        low, high = via_range(track, wiring)
+        if low <= x <= high:
+            wiring.cut(2, x, y)
+            reach[net].append(y)
+            return
+        step = wiring.line + wiring.space
+        for target in drop_xs(track, [t for other, t in trunk_x.items() if other != net], wiring, grid):
+            for offset in sorted(range(-JOG_STEPS * step, (JOG_STEPS + 1) * step, step), key=abs):
+                jog = y + offset
+                length = max(abs(offset), wiring.landing - 2 * wiring.endcap) // 2
+                middle = (y + jog) // 2
+                drop = db.Box(target - wiring.line // 2, min(middle - length, y, jog) - wiring.endcap,
+                              target + wiring.line // 2, max(middle + length, y, jog) + wiring.endcap)
+                if offset == 0:
+                    drop = db.Box(target - wiring.landing // 2, y - wiring.line // 2, target + wiring.landing // 2,
+                                  y + wiring.line // 2)
+                across = db.Box(min(x, target) - wiring.endcap, jog - wiring.line // 2,
+                                max(x, target) + wiring.endcap, jog + wiring.line // 2)
+                if wiring.free("Metal4", net, across) and wiring.free("Metal3", net, drop):
+                    wiring.box("Metal4", net, across)
+                    wiring.box("Metal3", net, drop)
+                    wiring.cut(3, x, jog)
+                    wiring.cut(3, target, jog)
+                    wiring.cut(2, target, y)
+                    reach[net].append(jog)
+                    return
+        raise SliceError(f"no jog from the {net} trunk reaches its track at {track}")
+
+    # ------------------------------------------------------------------
+    # Word peripheries, match lines and dummies
+    # ------------------------------------------------------------------
+    ties = {"VSS": [], "VDD": []}
+    ml_rail, mlp_rail = one("tcam_cell", "ML"), one("tcam_cell", "MLP")
+    drops = set(trunk_x.values())
+    dummy_box = outlines["ep_dummy"]
+    dummy_nets = ("ENB", "RST", "MRST", "WIN", "VBN", "VBT", "VREF")
+
+    def reachable(x):
+        """Whether every track of a dummy placed at x lies under its trunk or has a drop clear of the others."""
+        for net in dummy_nets:
+            track = one("ep_dummy", net).moved(x, 0)
+            low, high = via_range(track, wiring)
+            others = [t for other, t in trunk_x.items() if other != net]
+            if not low <= trunk_x[net] <= high and next(drop_xs(track, others, wiring, grid), None) is None:
+                return False
+        return True
+
+    # the dummies of every band share one set of places, each past the last and clear of the trunks
+    dummy_xs = []
+    x = periphery_x - dummy_box.left
+    for k in range(DUMMIES_PER_WORD):
+        while not reachable(x):
+            x += 2 * grid
+        dummy_xs.append(x)
+        x = up(x + dummy_box.width() + 2 * well_clear, 2 * grid)
+    bands = []
+    for w in range(words):
+        y = row_y[ROWS_PER_WORD * w]
+        place(periphery, periphery_x, y)
+        for net in CONTROLS + BIASES:
+            land(net, one("ep_periphery", net), periphery_x, y)
+
+        # match lines rise on the riser column and drop onto the periphery's tracks
+        for net, rail in (("ML", ml_rail), ("MLP", mlp_rail)):
+            centre = y + (rail.bottom + rail.top) // 2
+            centre -= centre % grid
+            draw.box("Metal1.drawing", array_right, y + rail.bottom, riser_x, y + rail.top)
+            wiring.stack(f"{net}{w}", riser_x, centre, 1, 4)
+            track = one("ep_periphery", net).moved(periphery_x, y)
+            target = drop_x(track, drops, wiring, grid)
+            drops.add(target)
+            wiring.horizontal("Metal4", f"{net}{w}", centre, riser_x, target)
+            wiring.stack(f"{net}{w}", target, centre, 3, 4)
+            wiring.vertical("Metal3", f"{net}{w}", target, track.center().y, centre)
+            wiring.cut(2, target, track.center().y)
+            wiring.flat_landing("Metal3", f"{net}{w}", target, track.center().y)
+
+        # the three dummies above the periphery, beside the word's load rows
+        low = y + outlines["ep_periphery"].top + well_clear - dummy_box.bottom
+        low = up(max(low, row_y[ROWS_PER_WORD * w + 2]), 2 * grid)
+        high = low + dummy_box.height()
+        bands.append((low, high))
+        for x in dummy_xs:
+            place(dummy, x, low)
+            for net in dummy_nets:
+                land(net, one("ep_dummy", net), x, low)
+        right = dummy_xs[-1] + dummy_box.right
+        for net in ("VSS", "VDD"):
+            box = one("ep_dummy", net)
+            draw.box("Metal1.drawing", (vss_x if net == "VSS" else vdd_x) - strap // 2, low + box.bottom,
+                     right, low + box.top)
+            ties[net].append((low + box.bottom, low + box.top))
+            box = one("ep_periphery", net)
+            draw.box("Metal1.drawing", (vss_x if net == "VSS" else vdd_x) - strap // 2, y + box.bottom,
+                     periphery_x + box.left, y + box.top)
+            ties[net].append((y + box.bottom, y + box.top))
+    for (_, high), (low, _) in zip(bands, bands[1:]):
+        if high + well_clear > low:
+            raise SliceError("the dummies do not fit between two word peripheries")
+    periphery_bottoms = [row_y[ROWS_PER_WORD * w] + outlines["ep_periphery"].bottom for w in range(1, words)]
+    for (_, high), bottom in zip(bands, periphery_bottoms):
+        if high + well_clear > bottom:
+            raise SliceError(f"the dummies end at {high} nm, too near the next periphery at {bottom} nm")
+
+    # ------------------------------------------------------------------
+    # Bias block on top
+    # ------------------------------------------------------------------
+    bias_y = up(max(array_top, bands[-1][1]) + well_clear - outlines["search_bias"].bottom, 2 * grid)
+    place(bias, periphery_x, bias_y)
+    for net in BIASES:
+        land(net, one("search_bias", net), periphery_x, bias_y)
+    for net in ("VSS", "VDD"):
+        box = one("search_bias", net)
+        draw.box("Metal1.drawing", (vss_x if net == "VSS" else vdd_x) - strap // 2, bias_y + box.bottom,
+                 periphery_x + box.left, bias_y + box.top)
+        ties[net].append((bias_y + box.bottom, bias_y + box.top))
+
+    # ------------------------------------------------------------------
+    # Antenna ties
+    # ------------------------------------------------------------------
+    # The control inputs reach only gates, and their trunks and jogs hold
+    # more than the kit's antenna ratio of metal. Each gets a small n+
+    # diffusion under the first periphery, reverse biased at every level
+    # of the net, which the antenna rules count as a protection diode.
+    tie_side = up(max(rule("Cnt.a") + 2 * rule("Cnt.c"), round(ANTENNA_TIE_AREA ** 0.5 / tech.dbu)), 2 * grid)
+    tie_y = row_y[0] + outlines["ep_periphery"].bottom - well_clear - tie_side // 2 - wiring.pad
+    tie_y -= tie_y % grid
+    if tie_y - tie_side // 2 < 0:
+        raise SliceError("no room for the antenna ties under the first periphery")
+    for net in CONTROLS:
+        x = trunk_x[net]
+        draw.centred("Activ.drawing", x, tie_y, tie_side, tie_side)
+        draw.contact(x, tie_y)
+        wiring.stack(net, x, tie_y, 1, 3)
+        reach[net].append(tie_y)
+
+    # ------------------------------------------------------------------
+    # Trunk lines and their labels
+    # ------------------------------------------------------------------
+    for net, x in trunk_x.items():
+        low, high = min(reach[net]), max(reach[net])
+        draw.box("Metal3.drawing", x - wiring.line // 2, low - wiring.endcap, x + wiring.line // 2, high + wiring.endcap)
+        label("Metal3", net, x, high)
+
+    # ------------------------------------------------------------------
+    # Supply rails and straps
+    # ------------------------------------------------------------------
+    vss_rail, vdd_rail = one("tcam_cell", "VSS"), one("tcam_cell", "VDD")
+    for kind, y in rows:
+        draw.box("Metal1.drawing", array_right, y + vss_rail.bottom, vss_x + strap // 2, y + vss_rail.top)
+        ties["VSS"].append((y + vss_rail.bottom, y + vss_rail.top))
+        if kind == "word":
+            draw.box("Metal1.drawing", array_right, y + vdd_rail.bottom, vdd_x + strap // 2, y + vdd_rail.top)
+            ties["VDD"].append((y + vdd_rail.bottom, y + vdd_rail.top))
+    for net in ("VSS", "VDD"):
+        for found in pins["tcam_column"][net]:
+            box = found.box
+            draw.box("Metal1.drawing", array_right, box.bottom, (vss_x if net == "VSS" else vdd_x) + strap // 2,
+                     box.top)
+            ties[net].append((box.bottom, box.top))
+    height = bias_y + outlines["search_bias"].top
+    for net, x in (("VSS", vss_x), ("VDD", vdd_x)):
+        low = min(bottom for bottom, _ in ties[net])
+        high = max(top_ for _, top_ in ties[net])
+        wiring.box("Metal3", net, db.Box(x - strap // 2, low, x + strap // 2, high))
+        for bottom, top_ in ties[net]:
+            middle = (bottom + top_) // 2
+            middle -= middle % grid
+            # the via sits on the rail itself, because a square landing would reach the next rail
+            wiring.cut(1, x, middle)
+            draw.centred("Metal2.drawing", x, middle, wiring.pad, wiring.pad)
+            wiring.cut(2, x, middle)
+        label("Metal3", net, x, high - wiring.pad)
+
+    # ------------------------------------------------------------------
+    # Port labels
+    # ------------------------------------------------------------------
+    words_y = [y for kind, y in rows if kind == "word"]
+    for c in range(bits):
+        x0 = c * pitch
+        for net in ("KEY", "KMASK", "WD", "WM"):
+            box = one("tcam_column", net)
+            label("Metal2", f"{net}{c}", x0 + box.center().x, box.center().y)
+        for net in ("SL", "SLB"):
+            label("Metal2", f"{net}{c}", x0 + line_xs[net], array_top - top // 2)
+    srch = one("tcam_column", "SRCH")
+    label(pins["tcam_column"]["SRCH"][0].metal, "SRCH", srch.center().x, srch.center().y)
+    for w, y in enumerate(words_y):
+        wl = one("tcam_cell", "WL")
+        label("Metal1", f"WL{w}", wl.center().x, y + wl.center().y)
+        label("Metal1", f"ML{w}", pitch // 2, y + ml_rail.center().y)
+        label("Metal1", f"MLP{w}", pitch // 2, y + mlp_rail.center().y)
+        match = one("ep_periphery", "MATCH")
+        label("Metal2", f"MATCH{w}", periphery_x + match.center().x, y + match.center().y)
+        for c in range(bits):
+            for net in ("Q1", "Q1B", "Q0", "Q0B"):
+                box = one("tcam_cell", net)
+                label("Metal1", f"{net}_{w}_{c}", c * pitch + box.center().x, y + box.center().y)
+
+    width = max(top_cell.bbox().right, periphery_x + outlines["search_bias"].right)
+    return top_cell, Plan(width, height, row_pitch, rows, labels)
+
+
+# ----------------------------------------------------------------------
+# Port check
+# ----------------------------------------------------------------------
+
+def check_ports(layout, cell, tech, ports):
+    """Fails unless the top cell's labels are exactly the schematic's ports, each on metal of any level."""
+    problems = []
+    labelled = {}
+    for metal in METALS:
+        drawn = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(f"{metal}.drawing"))))
+        for shape in cell.shapes(layout.layer(*tech.layer(f"{metal}.text"))).each():
+            if not shape.is_text():
+                continue
+            point = db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1)
+            on = not drawn.interacting(db.Region(point)).is_empty()
+            labelled[shape.text.string] = labelled.get(shape.text.string, False) or on
+    for what, names in (("ports without a label", set(ports) - set(labelled)),
+                        ("labels off metal", {text for text, on in labelled.items() if not on}),
+                        ("labels of no port", set(labelled) - set(ports))):
+        if names:
+            problems.append(f"{what}: {', '.join(sorted(names)[:8])}" + (" ..." if len(names) > 8 else ""))
+    if problems:
+        raise SliceError(f"{cell.name}: " + "; ".join(problems))
+
+
+def ports(sizes):
+    text = netlist.render("tcam_slice4.sp.j2", sizes, bits=sizes["array"]["bits"], words=netlist.SLICE_WORDS,
+                          loads=netlist.SLICE_LOADS)
+    for line in text.splitlines():
+        if line.startswith(".subckt tcam_slice4"):
+            return tuple(line.split()[2:])
+    raise SliceError("the slice template holds no tcam_slice4 subcircuit")
+
+
+# ----------------------------------------------------------------------
+# GDS
+# ----------------------------------------------------------------------
+
+def write(sizes, folder, kit="ihp-sg13g2"):
+    tech = technology(kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = new_layout(tech)
+    cell, _ = build(layout, tech, sizes)
+    check_ports(layout, cell, tech, ports(sizes))
+    path = folder / f"{CELL}.gds"
+    layout.write(str(path))
+    return [path]
+
+
+def main(arguments=None):
+    from .. import sizes
+
+    parser = argparse.ArgumentParser(prog="python -m abbmatch.layout.tcam_slice4",
+                                     description="Writes the GDS of the trimmed slice.")
+    parser.add_argument("--sizes", default="design/sizes.toml")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    arguments = parser.parse_args(arguments)
+    try:
+        paths = write(sizes.read(arguments.sizes, arguments.kit), arguments.out, arguments.kit)
+    except (TechError, sizes.SizesError) as problem:
+        print(f"tcam_slice4: {problem}", file=sys.stderr)
+        return 1
+    print(f"wrote {paths[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

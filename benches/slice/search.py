@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# search.py  Searches of tcam_slice4 through its own drivers
+# ----------------------------------------------------------------------
+# Runs tcam_slice4 with its column drivers, either as rendered from the
+# templates (--netlist schematic) or as signoff extracted it (--netlist
+# extracted, build/signoff/tcam/netlists/tcam_slice4.spice). The words hold
+# the cases of a set, the first search loads the complement key through
+# SRCH so that every search line switches, and the second is measured.
+# SRCH leads the edge of design/timing.toml by the drivers' delay, taken
+# from a run of one column into its line load at the same corner, and the
+# run reports where the lines really crossed. The run folders are
+# build/slice/<netlist>-<set>-<corner>/.
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from abbmatch import netlist, sizes  # noqa: E402
+from abbmatch.model import corners, store  # noqa: E402
+from abbmatch.model.spice import Run, library_path, run_all  # noqa: E402
+from abbmatch.sizer import bench  # noqa: E402
+
+BUILD = ROOT / "build" / "slice"
+EXTRACTED = ROOT / "build" / "signoff" / "tcam" / "netlists" / "tcam_slice4.spice"
+TEMPLATES = ("tcam_cell", "ep_periphery", "search_bias", "ep_dummy", "tcam_load", "tcam_column", "tcam_slice4")
+SETS = {"a": ("match", "wildcard", 0, 15), "b": (2, 5, 10, 13)}
+LEAD = 200e-12
+MARGIN = 100e-12
+
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
+
+def entries(width, chosen):
+    """The stored entry of each word, and the column it misses in (None for a match)."""
+    key = bench.bits(bench.STORED, width)
+    found = []
+    for item in chosen:
+        if item == "match":
+            found.append(("match", key, None))
+        elif item == "wildcard":
+            found.append(("wildcard", tuple("x" if (bench.WILD >> c) & 1 else bit for c, bit in enumerate(key)), None))
+        else:
+            found.append((f"miss_c{item:02d}", bench.flip(key, {item}), item))
+    return found
+
+
+def node(kind, word, name):
+    """A net inside word periphery `word`, as the netlist kind names it."""
+    return f"xs.xp{word}.{name}" if kind == "schematic" else f"xs.xp{word}_{name}"
+
+
+# ----------------------------------------------------------------------
+# Driver delay
+# ----------------------------------------------------------------------
+
+def driver_deck(corner, record, wiring):
+    words = record["array"]["words"]
+    search = record["cell"]["compare_search"]
+    vdd = corner.vdd
+    lines = [f"* one column's drivers into the line load at {corner.name}",
+             f".lib {library_path()} {corner.section}",
+             f".temp {corner.temp}",
+             ".include cells.spice",
+             f"Vdd VDD 0 {vdd}",
+             f"Vsrch SRCH 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 1.5n 0 1.55n {vdd})",
+             f"Vkey KEY 0 PWL(0 0 1n 0 1.05n {vdd})",
+             "Xc VDD 0 SRCH KEY 0 0 0 SL SLB bl1 bl1b bl0 bl0b tcam_column"]
+    for k in range(words):
+        for line in ("SL", "SLB"):
+            lines.append(f"Xg{line}{k} 0 {line} 0 0 sg13_lv_nmos w={search['w']:.3f}u l={search['l']:.3f}u ng=1 m=1")
+    half = vdd / 2
+    lines += [f"Cwsl SL 0 {wiring['SL'] * words:.4e}", f"Cwslb SLB 0 {wiring['SLB'] * words:.4e}",
+              ".options reltol=1e-3 method=gear", ".tran 2p 3n", ".control", "set num_threads=1", "run",
+              f"meas tran rise TRIG v(SRCH) VAL={half} RISE=1 TD=1n TARG v(SL) VAL={half} RISE=1 TD=1n",
+              f"meas tran fall TRIG v(SRCH) VAL={half} RISE=1 TD=1n TARG v(SLB) VAL={half} FALL=1 TD=1n",
+              f"meas tran rise_edge TRIG v(SL) VAL={0.1 * vdd} RISE=1 TD=1n TARG v(SL) VAL={0.9 * vdd} RISE=1 TD=1n",
+              f"meas tran fall_edge TRIG v(SLB) VAL={0.9 * vdd} FALL=1 TD=1n TARG v(SLB) VAL={0.1 * vdd} FALL=1 TD=1n",
+              'echo "MODEL RUN FINISHED"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Slice deck
+# ----------------------------------------------------------------------
+
+def slice_deck(corner, record, timeline, kind, chosen, delay):
+    width = record["array"]["bits"]
+    words = netlist.SLICE_WORDS
+    vdd = corner.vdd
+    half = vdd / 2
+    key = bench.bits(bench.STORED, width)
+    keys = (bench.invert(key), key)
+    edge, close, latched = timeline.edge(1), timeline.close(1), timeline.latched(1)
+    ramp = timeline.ramp
+
+    lines = [f"* tcam_slice4 ({kind}) at {corner.name}",
+             f".lib {library_path()} {corner.section}",
+             f".lib {library_path().with_name('cornerRES.lib')} res_typ",
+             f".temp {corner.temp}",
+             ".include slice.spice",
+             f"Vdd VDD 0 {vdd}"]
+
+    # SRCH is open at the start, so that the latches and lines hold the first key, closes with the first
+    # window and opens again one driver delay ahead of the measured edge; KEY moves while it is closed
+    fall, rise = close - timeline.cycle, edge - delay
+    lines.append(f"Vsrch SRCH 0 PWL(0 {vdd} {fall - ramp / 2:.6e} {vdd} {fall + ramp / 2:.6e} 0 "
+                 f"{rise - ramp / 2:.6e} 0 {rise + ramp / 2:.6e} {vdd})")
+    for c in range(width):
+        steps = [((fall + rise) / 2, vdd if keys[1][c] else 0.0)]
+        lines.append(f"Vkey{c} KEY{c} 0 PWL({bench.pwl(vdd if keys[0][c] else 0.0, steps, ramp)})")
+    signals = bench.waveforms(bench.Case("slice", key, keys, keys[0]), timeline, vdd)
+    for name in bench.CONTROLS:
+        initial, steps = signals[name]
+        lines.append(f"V{name} {name} 0 PWL({bench.pwl(initial, steps, ramp)})")
+
+    ports = (["VDD", "0", "SRCH"] + [f"KEY{c}" for c in range(width)] + ["0"] * (3 * width) + ["0"] * words
+             + ["ENB", "RST", "RSTN", "MRST", "WIN", "STB"] + [f"MATCH{w}" for w in range(words)]
+             + [f"{line}{c}" for c in range(width) for line in ("SL", "SLB")]
+             + [f"{net}{w}" for w in range(words) for net in ("ML", "MLP")] + ["VBN", "VBP", "VBT", "VREF"]
+             + [f"{net}_{w}_{c}" for w in range(words) for c in range(width) for net in ("Q1", "Q1B", "Q0", "Q0B")])
+    lines.append("Xs " + " ".join(ports) + " tcam_slice4")
+
+    stored = []
+    for w, (_, entry, _) in enumerate(entries(width, chosen)):
+        for c, value in enumerate(entry):
+            q1, q0 = (1, 0) if value == 1 else (0, 1) if value == 0 else (0, 0)
+            for net, level in (("Q1", q1), ("Q1B", 1 - q1), ("Q0", q0), ("Q0B", 1 - q0)):
+                stored.append(f"v({net}_{w}_{c})={vdd if level else 0}")
+    lines.append(".ic " + " ".join(stored))
+    # The load rows' inner stack nodes sit between two devices that are off, and at ss_cold their
+    # leakage leaves them nearly floating, which slowed the run about sixfold; rshunt ties every
+    # node to ground through 1 Tohm (1.2 pA at the supply).
+    lines += [".options reltol=1e-3 method=gear rshunt=1e12", f".tran 5p {latched + 100e-12:.6e} 0 10p", ".control",
+              "set num_threads=1", "run"]
+
+    # where the lines crossed, and how far the falling ones still stood when MLp was released
+    release = edge + timeline.release
+    for c in range(width):
+        rising = f"SL{c}" if keys[1][c] else f"SLB{c}"
+        falling = f"SLB{c}" if keys[1][c] else f"SL{c}"
+        lines += [f"meas tran cross_{c} WHEN v({rising})={half} RISE=1 TD={edge - 3 * LEAD:.6e}",
+                  f"meas tran edge_{c} TRIG v({rising}) VAL={0.1 * vdd} RISE=1 TD={edge - 3 * LEAD:.6e} "
+                  f"TARG v({rising}) VAL={0.9 * vdd} RISE=1 TD={edge - 3 * LEAD:.6e}",
+                  f"meas tran fell_{c} WHEN v({falling})={0.1 * vdd} FALL=1 TD={edge - 3 * LEAD:.6e}",
+                  f"meas tran held_{c} FIND v({falling}) AT={release:.6e}"]
+    lines.append(f"meas tran released WHEN v(MRST)={half} FALL=1 TD={edge - LEAD:.6e}")
+    for w, (name, _, column) in enumerate(entries(width, chosen)):
+        lines.append(f"meas tran match_{w} FIND v(MATCH{w}) AT={latched:.6e}")
+        lines.append(f"meas tran trip_{w} FIND v({node(kind, w, 'trip')}) AT={close:.6e}")
+        if column is None:
+            for net, extreme in (("cy", "MAX"), ("tb", "MIN"), ("trip", "MAX")):
+                lines.append(f"meas tran {net}_{w} {extreme} v({node(kind, w, net)}) FROM={edge:.6e} TO={close:.6e}")
+            lines += [f"let room_{w} = v(VREF) - v(MLP{w})",
+                      f"meas tran headroom_{w} MIN room_{w} FROM={release:.6e} TO={close:.6e}"]
+        else:
+            rising = f"SL{column}" if keys[1][column] else f"SLB{column}"
+            lines.append(f"meas tran delay_{w} TRIG v({rising}) VAL={half} RISE=1 TD={edge - 3 * LEAD:.6e} "
+                         f"TARG v(MATCH{w}) VAL={half} FALL=1 TD={edge - LEAD:.6e}")
+    for net in ("VREF", "VBT", "VBN"):
+        lines += [f"meas tran {net.lower()}_idle FIND v({net}) AT={edge - timeline.lead - 10e-12:.6e}",
+                  f"meas tran {net.lower()}_max MAX v({net}) FROM={edge - timeline.lead:.6e} TO={close:.6e}",
+                  f"meas tran {net.lower()}_min MIN v({net}) FROM={edge - timeline.lead:.6e} TO={close:.6e}"]
+    lines += ['echo "MODEL RUN FINISHED"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def report(corner, record, chosen, found, timeline, delay):
+    width = record["array"]["bits"]
+    vdd = corner.vdd
+    edge = timeline.edge(1)
+    crosses = [found[f"cross_{c}"] for c in range(width)]
+    held = max(found[f"held_{c}"] for c in range(width))
+    fell = max(found[f"fell_{c}"] for c in range(width))
+    rows = [f"{corner.name:<9}lines cross {1e12 * (min(crosses) - edge):+.0f} to {1e12 * (max(crosses) - edge):+.0f} ps "
+            f"from the edge (driver delay {1e12 * delay:.0f} ps), slowest rise "
+            f"{1e12 * max(found[f'edge_{c}'] for c in range(width)):.0f} ps; MLp released "
+            f"{1e12 * (found['released'] - edge):.0f} ps after the edge, falling lines at most "
+            f"{100 * held / vdd:.1f} % of VDD then, all below 10 % at {1e12 * (fell - edge):+.0f} ps"]
+    correct = True
+    for w, (name, _, column) in enumerate(entries(width, chosen)):
+        matched = column is None
+        ok = (found[f"match_{w}"] > 0.8 * vdd) == matched and (found[f"trip_{w}"] > vdd / 2) != matched
+        correct &= ok
+        row = f"{corner.name:<9}{name:<10}{'yes' if ok else 'NO':>4}"
+        if matched:
+            row += (f"  comparator {100 * found[f'cy_{w}'] / vdd:.1f} %, trip latch {100 * (1 - found[f'tb_{w}'] / vdd):.1f} %,"
+                    f" trip {100 * found[f'trip_{w}'] / vdd:.1f} % of VDD, headroom {1e3 * found[f'headroom_{w}']:.0f} mV")
+        else:
+            value = found.get(f"delay_{w}")
+            row += f"  clears {1e12 * value:.0f} ps after its line" if value is not None else "  never clears"
+        rows.append(row)
+    moves = "  ".join(f"{net} {1e3 * found[net + '_idle']:.1f} mV (+{1e3 * (found[net + '_max'] - found[net + '_idle']):.1f}/"
+                      f"{1e3 * (found[net + '_min'] - found[net + '_idle']):.1f})" for net in ("vref", "vbt", "vbn"))
+    rows.append(f"{corner.name:<9}bias {moves}")
+    return correct, rows
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Searches of tcam_slice4 through its own drivers.")
+    parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
+    parser.add_argument("--corners", default="tt,ss_hot,ss_cold")
+    parser.add_argument("--sets", default="a,b")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--step", type=float, default=None, help="maximum step in ps (a reference run)")
+    arguments = parser.parse_args(arguments)
+
+    table = corners.read_table(ROOT / "signoff" / "tcam.limits.toml")
+    record = sizes.read(ROOT / "design" / "sizes.toml")
+    fit = store.read(ROOT / "design" / "model.toml")
+    timeline = bench.Timeline.from_timing(bench.read_timing(ROOT / "design" / "timing.toml"))
+    width = record["array"]["bits"]
+    rendered = "\n".join(netlist.render_cell(record) if name == "tcam_cell" else
+                         netlist.render(f"{name}.sp.j2", record, bits=width, words=netlist.SLICE_WORDS,
+                                        loads=netlist.SLICE_LOADS) for name in TEMPLATES)
+    if arguments.netlist == "extracted":
+        if not EXTRACTED.is_file():
+            raise SystemExit(f"{EXTRACTED} is missing; run signoff on signoff/tcam.toml first")
+        slice_text = EXTRACTED.read_text()
+    else:
+        slice_text = rendered
+    chosen_corners = [corners.corner(table, name) for name in arguments.corners.split(",")]
+
+    drivers = []
+    for corner in chosen_corners:
+        folder = BUILD / f"driver-{corner.name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(rendered)
+        drivers.append(Run(f"{corner.name} driver", folder, driver_deck(corner, record, fit.wiring)))
+    run_all(drivers, jobs=arguments.jobs)
+    delays = {}
+    for corner, run in zip(chosen_corners, drivers):
+        found = bench.require(bench.printed(bench.read_log(run.folder)), ("rise", "fall", "rise_edge", "fall_edge"),
+                              run.folder)
+        delays[corner.name] = found["rise"]
+        print(f"{corner.name:<9}driver: SRCH to SL rise {1e12 * found['rise']:.0f} ps, to SLB fall "
+              f"{1e12 * found['fall']:.0f} ps, edges {1e12 * found['rise_edge']:.0f} / {1e12 * found['fall_edge']:.0f} ps")
+
+    runs = []
+    for corner in chosen_corners:
+        for name in arguments.sets.split(","):
+            folder = BUILD / f"{arguments.netlist}-{name}-{corner.name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "slice.spice").write_text(slice_text)
+            deck = slice_deck(corner, record, timeline, arguments.netlist, SETS[name], delays[corner.name])
+            if arguments.step:
+                deck = deck.replace(" 0 10p\n", f" 0 {arguments.step}p\n")
+            runs.append((corner, name, Run(f"{corner.name} {arguments.netlist} set {name}", folder, deck)))
+    run_all([run for _, _, run in runs], jobs=arguments.jobs)
+
+    failed = False
+    for corner, name, run in runs:
+        found = bench.printed(bench.read_log(run.folder))
+        correct, rows = report(corner, record, SETS[name], found, timeline, delays[corner.name])
+        failed |= not correct
+        print(f"set {name}")
+        print("\n".join(rows))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
