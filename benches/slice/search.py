@@ -10,7 +10,9 @@
 # SRCH leads the edge of design/timing.toml by the drivers' delay, taken
 # from a run of one column into its line load at the same corner, and the
 # run reports where the lines really crossed. The run folders are
-# build/slice/<netlist>-<set>-<corner>/.
+# build/slice/<netlist>-<set>-<corner>/ and the drivers' build/slice/driver-<netlist>-<corner>/.
+# The schematic carries the hand model's per-cell wiring on ML, MLP and
+# the search lines, as the word bench does.
 
 import argparse
 import sys
@@ -89,7 +91,7 @@ def driver_deck(corner, record, wiring):
 # Slice deck
 # ----------------------------------------------------------------------
 
-def slice_deck(corner, record, timeline, kind, chosen, delay):
+def slice_deck(corner, record, timeline, wiring, kind, chosen, delay):
     width = record["array"]["bits"]
     words = netlist.SLICE_WORDS
     vdd = corner.vdd
@@ -125,6 +127,11 @@ def slice_deck(corner, record, timeline, kind, chosen, delay):
              + [f"{net}{w}" for w in range(words) for net in ("ML", "MLP")] + ["VBN", "VBP", "VBT", "VREF"]
              + [f"{net}_{w}_{c}" for w in range(words) for c in range(width) for net in ("Q1", "Q1B", "Q0", "Q0B")])
     lines.append("Xs " + " ".join(ports) + " tcam_slice4")
+    if kind == "schematic":
+        # the schematic has no wiring, so the model's per-cell wiring of the cell layout stands in
+        rows = netlist.SLICE_WORDS + netlist.SLICE_LOADS
+        lines += [f"Cw{net}{w} {net}{w} 0 {wiring[net] * width:.4e}" for w in range(words) for net in ("ML", "MLP")]
+        lines += [f"Cw{net}{c} {net}{c} 0 {wiring[net] * rows:.4e}" for c in range(width) for net in ("SL", "SLB")]
 
     stored = []
     for w, (_, entry, _) in enumerate(entries(width, chosen)):
@@ -137,7 +144,7 @@ def slice_deck(corner, record, timeline, kind, chosen, delay):
     # leakage leaves them nearly floating, which slowed the run about sixfold; rshunt ties every
     # node to ground through 1 Tohm (1.2 pA at the supply).
     lines += [".options reltol=1e-3 method=gear rshunt=1e12", f".tran 5p {latched + 100e-12:.6e} 0 10p", ".control",
-              "set num_threads=1", "run"]
+              "set num_threads=1", "run", "rusage all"]
 
     # where the lines crossed, and how far the falling ones still stood when MLp was released
     release = edge + timeline.release
@@ -155,7 +162,7 @@ def slice_deck(corner, record, timeline, kind, chosen, delay):
         lines.append(f"meas tran trip_{w} FIND v({node(kind, w, 'trip')}) AT={close:.6e}")
         if column is None:
             for net, extreme in (("cy", "MAX"), ("tb", "MIN"), ("trip", "MAX")):
-                lines.append(f"meas tran {net}_{w} {extreme} v({node(kind, w, net)}) FROM={edge:.6e} TO={close:.6e}")
+                lines.append(f"meas tran {net}_peak_{w} {extreme} v({node(kind, w, net)}) FROM={edge:.6e} TO={close:.6e}")
             lines += [f"let room_{w} = v(VREF) - v(MLP{w})",
                       f"meas tran headroom_{w} MIN room_{w} FROM={release:.6e} TO={close:.6e}"]
         else:
@@ -174,9 +181,21 @@ def slice_deck(corner, record, timeline, kind, chosen, delay):
 # Figures
 # ----------------------------------------------------------------------
 
-def report(corner, record, chosen, found, timeline, delay):
+def names(width, chosen):
+    """Every figure a slice run must print; a miss's delay is left out, because a miss that never clears
+    prints none and is judged by its MATCH and trip levels."""
+    found = [f"{kind}_{c}" for c in range(width) for kind in ("cross", "edge", "fell", "held")] + ["released"]
+    for w, (_, _, column) in enumerate(entries(width, chosen)):
+        found += [f"match_{w}", f"trip_{w}"]
+        if column is None:
+            found += [f"{net}_peak_{w}" for net in ("cy", "tb", "trip")] + [f"headroom_{w}"]
+    return found + [f"{net}_{kind}" for net in ("vref", "vbt", "vbn") for kind in ("idle", "max", "min")]
+
+
+def report(corner, record, chosen, found, timeline, delay, where="slice run"):
     width = record["array"]["bits"]
     vdd = corner.vdd
+    bench.require(found, names(width, chosen), where)
     edge = timeline.edge(1)
     crosses = [found[f"cross_{c}"] for c in range(width)]
     held = max(found[f"held_{c}"] for c in range(width))
@@ -193,8 +212,9 @@ def report(corner, record, chosen, found, timeline, delay):
         correct &= ok
         row = f"{corner.name:<9}{name:<10}{'yes' if ok else 'NO':>4}"
         if matched:
-            row += (f"  comparator {100 * found[f'cy_{w}'] / vdd:.1f} %, trip latch {100 * (1 - found[f'tb_{w}'] / vdd):.1f} %,"
-                    f" trip {100 * found[f'trip_{w}'] / vdd:.1f} % of VDD, headroom {1e3 * found[f'headroom_{w}']:.0f} mV")
+            row += (f"  comparator {100 * found[f'cy_peak_{w}'] / vdd:.1f} %, trip latch "
+                    f"{100 * (1 - found[f'tb_peak_{w}'] / vdd):.1f} %, trip {100 * found[f'trip_peak_{w}'] / vdd:.1f} % of VDD, "
+                    f"headroom {1e3 * found[f'headroom_{w}']:.0f} mV")
         else:
             value = found.get(f"delay_{w}")
             row += f"  clears {1e12 * value:.0f} ps after its line" if value is not None else "  never clears"
@@ -211,13 +231,17 @@ def main(arguments=None):
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold")
     parser.add_argument("--sets", default="a,b")
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--step", type=float, default=None, help="maximum step in ps (a reference run)")
+    parser.add_argument("--reference", action="store_true",
+                        help="ngspice's default integration at a 1 ps maximum step, the reference of the bench's settings")
+    parser.add_argument("--timing", default=str(ROOT / "design" / "timing.toml"))
+    parser.add_argument("--sizes", default=str(ROOT / "design" / "sizes.toml"))
+    parser.add_argument("--tag", default="", help="added to the run folders' names")
     arguments = parser.parse_args(arguments)
 
     table = corners.read_table(ROOT / "signoff" / "tcam.limits.toml")
-    record = sizes.read(ROOT / "design" / "sizes.toml")
+    record = sizes.read(arguments.sizes)
     fit = store.read(ROOT / "design" / "model.toml")
-    timeline = bench.Timeline.from_timing(bench.read_timing(ROOT / "design" / "timing.toml"))
+    timeline = bench.Timeline.from_timing(bench.read_timing(arguments.timing))
     width = record["array"]["bits"]
     rendered = "\n".join(netlist.render_cell(record) if name == "tcam_cell" else
                          netlist.render(f"{name}.sp.j2", record, bits=width, words=netlist.SLICE_WORDS,
@@ -232,7 +256,7 @@ def main(arguments=None):
 
     drivers = []
     for corner in chosen_corners:
-        folder = BUILD / f"driver-{corner.name}"
+        folder = BUILD / f"driver-{arguments.netlist}{arguments.tag}-{corner.name}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cells.spice").write_text(rendered)
         drivers.append(Run(f"{corner.name} driver", folder, driver_deck(corner, record, fit.wiring)))
@@ -248,19 +272,19 @@ def main(arguments=None):
     runs = []
     for corner in chosen_corners:
         for name in arguments.sets.split(","):
-            folder = BUILD / f"{arguments.netlist}-{name}-{corner.name}"
+            folder = BUILD / f"{arguments.netlist}{arguments.tag}-{name}-{corner.name}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "slice.spice").write_text(slice_text)
-            deck = slice_deck(corner, record, timeline, arguments.netlist, SETS[name], delays[corner.name])
-            if arguments.step:
-                deck = deck.replace(" 0 10p\n", f" 0 {arguments.step}p\n")
+            deck = slice_deck(corner, record, timeline, fit.wiring, arguments.netlist, SETS[name], delays[corner.name])
+            if arguments.reference:
+                deck = deck.replace(" 0 10p\n", " 0 1p\n").replace(" reltol=1e-3 method=gear", "")
             runs.append((corner, name, Run(f"{corner.name} {arguments.netlist} set {name}", folder, deck)))
     run_all([run for _, _, run in runs], jobs=arguments.jobs)
 
     failed = False
     for corner, name, run in runs:
         found = bench.printed(bench.read_log(run.folder))
-        correct, rows = report(corner, record, SETS[name], found, timeline, delays[corner.name])
+        correct, rows = report(corner, record, SETS[name], found, timeline, delays[corner.name], run.folder)
         failed |= not correct
         print(f"set {name}")
         print("\n".join(rows))

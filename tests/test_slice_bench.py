@@ -1,0 +1,137 @@
+# ----------------------------------------------------------------------
+# test_slice_bench.py  Figures of the slice searches
+# ----------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from abbmatch import sizes
+from abbmatch.model import corners
+from abbmatch.model.spice import SpiceError
+from abbmatch.sizer import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def search():
+    spec = importlib.util.spec_from_file_location("slice_search", ROOT / "benches" / "slice" / "search.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def setting():
+    table = corners.read_table(ROOT / "signoff" / "tcam.limits.toml")
+    record = sizes.read(ROOT / "design" / "sizes.toml")
+    timeline = bench.Timeline.from_timing(bench.read_timing(ROOT / "design" / "timing.toml"))
+    return corners.corner(table, "tt"), record, timeline
+
+
+def figures(search, setting, chosen):
+    """A clean run: lines crossing at the edge, every miss cleared and every match held."""
+    corner, record, timeline = setting
+    vdd, edge = corner.vdd, timeline.edge(1)
+    width = record["array"]["bits"]
+    found = {}
+    for c in range(width):
+        found.update({f"cross_{c}": edge, f"edge_{c}": 60e-12, f"fell_{c}": edge + 30e-12, f"held_{c}": 0.001})
+    found["released"] = edge + timeline.release
+    for w, (_, _, column) in enumerate(search.entries(width, chosen)):
+        if column is None:
+            found.update({f"match_{w}": vdd, f"trip_{w}": 0.0, f"cy_peak_{w}": 0.001, f"tb_peak_{w}": vdd,
+                          f"trip_peak_{w}": 0.01, f"headroom_{w}": 0.05})
+        else:
+            found.update({f"match_{w}": 0.0, f"trip_{w}": vdd, f"delay_{w}": 700e-12})
+    for net in ("vref", "vbt", "vbn"):
+        found.update({f"{net}_idle": 0.5, f"{net}_max": 0.51, f"{net}_min": 0.49})
+    return found
+
+
+def judged(search, setting, found, chosen):
+    corner, record, timeline = setting
+    return search.report(corner, record, chosen, found, timeline, 300e-12)
+
+
+def test_a_clean_run_is_correct(search, setting):
+    chosen = search.SETS["a"]
+    correct, rows = judged(search, setting, figures(search, setting, chosen), chosen)
+    assert correct
+    assert len(rows) == 2 + len(chosen)
+
+
+def test_match_just_above_and_below_its_level(search, setting):
+    chosen = search.SETS["a"]
+    vdd = setting[0].vdd
+    found = figures(search, setting, chosen)
+    found["match_0"] = 0.81 * vdd
+    assert judged(search, setting, found, chosen)[0]
+    found["match_0"] = 0.79 * vdd
+    assert not judged(search, setting, found, chosen)[0]
+
+
+def test_trip_just_either_side_of_half_the_supply(search, setting):
+    chosen = search.SETS["a"]
+    vdd = setting[0].vdd
+    found = figures(search, setting, chosen)
+    found["trip_2"] = 0.51 * vdd
+    assert judged(search, setting, found, chosen)[0]
+    found["trip_2"] = 0.49 * vdd
+    assert not judged(search, setting, found, chosen)[0]
+    found = figures(search, setting, chosen)
+    found["trip_0"] = 0.51 * vdd
+    assert not judged(search, setting, found, chosen)[0]
+
+
+@pytest.mark.parametrize("order", [(0.002, 0.3), (0.3, 0.002)])
+def test_the_highest_falling_line_is_reported_in_either_order(search, setting, order):
+    chosen = search.SETS["b"]
+    found = figures(search, setting, chosen)
+    found["held_3"], found["held_9"] = order
+    _, rows = judged(search, setting, found, chosen)
+    assert f"at most {100 * 0.3 / setting[0].vdd:.1f} % of VDD" in rows[0]
+
+
+@pytest.mark.parametrize("order", [(-5e-12, 25e-12), (25e-12, -5e-12)])
+def test_the_crossing_spread_is_reported_in_either_order(search, setting, order):
+    chosen = search.SETS["b"]
+    found = figures(search, setting, chosen)
+    edge = setting[2].edge(1)
+    found["cross_1"], found["cross_14"] = (edge + value for value in order)
+    _, rows = judged(search, setting, found, chosen)
+    assert "lines cross -5 to +25 ps" in rows[0]
+
+
+def test_a_miss_that_never_clears_is_reported(search, setting):
+    chosen = search.SETS["a"]
+    found = figures(search, setting, chosen)
+    del found["delay_3"]
+    correct, rows = judged(search, setting, found, chosen)
+    assert correct
+    assert "never clears" in rows[4]
+
+
+def test_a_missing_figure_fails(search, setting):
+    chosen = search.SETS["a"]
+    found = figures(search, setting, chosen)
+    del found["headroom_1"]
+    with pytest.raises(SpiceError, match="headroom_1"):
+        judged(search, setting, found, chosen)
+
+
+def test_a_garbled_figure_fails():
+    with pytest.raises(SpiceError, match="not a number"):
+        bench.printed("match_0 = 1.2e+0x\n")
+
+
+def test_the_deck_probes_every_labelled_line(search, setting):
+    corner, record, timeline = setting
+    deck = search.slice_deck(corner, record, timeline, {"ML": 1e-15, "MLP": 1e-15, "SL": 1e-16, "SLB": 1e-16},
+                             "extracted", search.SETS["a"], 300e-12)
+    for c in range(record["array"]["bits"]):
+        assert f"cross_{c} " in deck and f"held_{c} " in deck
+    assert "Cw" not in deck
+    assert "xs.xp0_trip" in deck

@@ -9,12 +9,12 @@ Each finding of "Design review of the architecture" (R1 to R18) is listed below 
 | R1 | ss_cold missing from the corners | covered for the cell | The locked table holds ss_cold, and `signoff run signoff/tcam.toml` of 2026-12-21 ran hold_snm there (486.96 mV) and listed it under the spec check's corners item. The sizer takes its corners and bounds from the table alone (abbmatch/sizer/spec.py), tested by tests/test_sizer.py (test_targets_come_from_the_table, test_a_table_missing_a_row_fails_naming_it). |
 | R2 | threshold-type controller fails at ss_cold | started | The hand model puts the MLp ceiling of one stack at 0.448 V at ss_cold (a DC sweep gives 0.457 V), below the sensing threshold. The word periphery holds MLp near ground with a biased sink and compares it with a reference, and the word bench (`abbmatch word`, run in CI) trips on a one-bit miss at every corner, 962 ps after the search line's edge at ss_cold for the sized word with the array's other comparators on the bias (`abbmatch word --corners all` of 2026-12-22). The sizer's delay split closes at ss_hot and ss_cold (897 and 836 ps from the hand model at the start sizes); its energy split does not close (unmet:sizer:energy_split), and the bench's estimate misses its row (unmet:word_bench:energy_estimate). |
 | R3 | delay rows timed the strobe | started | In the word periphery the trip clears the output latch and the strobe only confirms matches, and the word bench measures the clear from the search line's crossing to MATCH's (1160 ps at ss_hot, the slowest corner, for the sized word in `abbmatch word --corners all` of 2026-12-22). The fault long_pulldown with its own command check needs the array (unbuilt:tcam_array, unbuilt:fault:long_pulldown). |
-| R4 | planted layout faults voided their runs | covered for the cell | Every net that a bench probes or sets in tcam_cell (storage nodes, bit lines, SL, SLB, ML, MLP) is a port labelled on metal in the top cell, tested by tests/test_layout.py (test_every_port_is_labelled_on_metal_in_the_top_cell). The slice, the array and the faults with their builds are open (unbuilt:tcam_slice4, unbuilt:tcam_array, unbuilt:fault:*). |
+| R4 | planted layout faults voided their runs | covered for the cell and the slice | Every net that a bench probes or sets is a port labelled on metal in the top cell: in tcam_cell the storage nodes, bit lines, SL, SLB, ML and MLP (tests/test_layout.py, test_every_port_is_labelled_on_metal_in_the_top_cell), and in tcam_slice4 SL and SLB of every column, ML and MLp of every word, the four storage nodes of every cell of its four words and the bias lines, with no label left in a subcell (tests/test_layout_slice.py, test_labels_are_the_schematic_ports, test_every_probed_net_is_a_port, test_subcells_carry_no_labels). The fault missing_tap_ring names its build (make layouts). The array and the other faults are open (unbuilt:tcam_array, unbuilt:fault:*). |
 | R5 | margin judged against another amplifier | open | The second analysis against each word's own amplifier in search_mc (unbuilt:bench:search_mc). |
 | R6 | mismatch only at tt, no margin at corners | open | The rows are in the lock. The search_mc bench will run them (unbuilt:bench:search_mc). |
-| R7 | slice's search lines lighter than the array's | open | The 12 load rows of tcam_slice4 (unbuilt:tcam_slice4). |
+| R7 | slice's search lines lighter than the array's | covered | tcam_slice4 carries 12 load rows of tcam_load, the cell's compare stacks and search-line wiring with their data gates on VSS, on every search line, and signoff's lvs of 2026-12-22 matched them. The slice document gives the line edges. |
 | R8 | open items under a foreign key | covered | signoff/pending lists each open spec row as tcam:spec:ROW, and the rest under unbuilt:, and signoff ends SIGNOFF OPEN on it. `make release` refuses while the list holds a row. |
-| R9 | CI budget twice the limit | started | The costs of the extracted cell, a schematic word and a 16 x 16 schematic search are measured in the budget document. The costs of the slice and the array after extraction are open (unbuilt:tcam_slice4, unbuilt:tcam_array). |
+| R9 | CI budget twice the limit | started | The costs of the extracted cell, a schematic word, a 16 x 16 schematic search and the schematic and extracted slice are measured in the budget document. The extracted array is open (unbuilt:tcam_array). |
 | R10 | 32-cycle co-simulation is one serial job | open | The co-simulation (unbuilt:cosim). |
 | R11 | Liberty rebuild and models check had no budget | open | The Liberty views (unbuilt:view:liberty). |
 | R12 | wake row measured the bench's timing | open | design/timing.toml, read by the RTL and the bench generator (unbuilt:rtl, unbuilt:bench:search). |

@@ -2,7 +2,7 @@
 
 ## 1 Sizer
 
-`abbmatch size` (make size) sizes the 16T cell, the precharge, the early-predict controller and the sense amplifier of one word. It takes its bounds and corners from the specification table alone, and reads the fitted hand model (design/model.toml) and the search timing (design/timing.toml). It writes design/sizes.toml, design/predictions.toml and the netlists in build/spice. Both TOML files say that they are generated and by what, and CI regenerates them (make size-check) and fails when design/sizes.toml is not reproduced.
+`abbmatch size` (make size) sizes the 16T cell, the precharge, the early-predict controller and the sense amplifier of one word, and the column drivers. It takes its bounds and corners from the specification table alone, and reads the fitted hand model (design/model.toml) and the search timing (design/timing.toml). It writes design/sizes.toml, design/predictions.toml and the netlists in build/spice. Both TOML files say that they are generated and by what, and CI regenerates them (make size-check) and fails when design/sizes.toml is not reproduced.
 
 The bounds below are read from the table. The word width is the count of search_delay_cNN rows (16). The word count (16) is the proof block's and is not a figure of the table.
 
@@ -36,6 +36,17 @@ The devices below are sized by an equation of the hand model. The figures come f
 | precharge, both devices | 0.95 | 0.13 | a matched ML reaches 90 % of the supply within half the strobe time at every corner (740 ps at ss_hot, against 750 ps) |
 | MLp sink | 0.15 | 2.00 | at half the reference it carries at least 10 times a matched word's leakage at every corner |
 | comparator tail | 4.10 | 0.50 | the hand-model delay is at most 900 ps, 25 % inside the row, at the two slowest corners (ss_hot and ss_cold) |
+
+The column drivers are sized by the equations below. The search-line driver is a transmission-gate latch on KEY and on KMASK, open while SRCH is high, a NOR for each line and two inverters, so that the lines hold the key between searches and move only at SRCH's rising edge. The write driver inverts WD and WM into the four bit lines of the column, and the word line alone decides which word is written.
+
+| Device | W (um) | L (um) | Equation |
+|---|---|---|---|
+| search-line driver NMOS | 4.85 | 0.13 | with a step at its gate, the line falls from 90 to 10 % of the supply within the bench's 50 ps edge at every corner, into the gates and wiring of 16 words and its own drains |
+| search-line driver PMOS | 9.65 | 0.13 | the same for the rise (50 ps at ss_hot, the slowest) |
+| pre-driver | 1.25 / 2.45 | 0.13 | a fanout of 4 into the driver |
+| bit-line driver | 0.95 / 2.15 | 0.13 | holds a bit line within 10 % of its rail against one access device's current at every corner |
+
+The step-input equation is optimistic, because the pre-driver's edge is not a step. A run of one column into its line load (`python3 benches/slice/search.py` of 2026-12-22, the driver runs) gave 10 to 90 % edges of 63 ps rising and 51 ps falling at tt, 97 and 80 ps at ss_hot and 86 and 71 ps at ss_cold, and a delay from SRCH to the line's 50 % point of 321 ps at tt, 502 to 517 ps at ss_hot and 511 to 515 ps at ss_cold. The slice document gives what these edges do to the words.
 
 The 25 % guard of the tail covers the hand model's error against the word bench, whose delay it underestimates by 18 to 22 % with the array's other comparators on the bias (section 7). The storage devices come out at the drawn cell's sizes, so the cell's layout and its sign-off are unchanged.
 
@@ -130,9 +141,9 @@ The word bench carries the array's other 15 words as one dummy comparator front 
 
 The miss margin is the smaller of ML's distance at the strobe from the word's own sense level and the controller offset that turns the miss into a match, and the offset sets it at every corner. The VREF kick is the largest rise of VREF above its idle level while the window is open. The estimate at tt, 11.91 fJ/bit, stays unmet against the 6 fJ/bit row (unmet:word_bench:energy_estimate).
 
-The dummies were added after a schematic run of tcam_slice4 (four words, 12 load rows of comparison devices on every search line and 12 dummy front ends on the bias, `python3 benches/sizing/slice_schematic.py` of 2026-12-22) with the sizes of the sizer's first run (precharge 0.95 um, tail 1.70 um) and 4/4 um decoupling capacitors. The single-word bench had cleared those sizes at 1160 ps (ss_hot) and 1127 ps (ss_cold), but in the slice the 16 comparators enabling together lifted VREF by 24 to 79 mV and VBT by 72 to 126 mV, and the misses cleared at 1290 ps (ss_hot) and 1334 ps (ss_cold). With 10/10 um capacitors the same sizes cleared at 1185 and 1164 ps, still outside the sizer's guard, so the refinement was run again with the dummies and gave the sizes above.
+The dummies were added after a schematic run of tcam_slice4 (four words, 12 load rows of comparison devices on every search line and 12 dummy front ends on the bias, search lines from ideal sources, run by benches/sizing/slice_schematic.py of commit f6f109f on 2026-12-22, since replaced by benches/slice/search.py) with the sizes of the sizer's first run (precharge 0.95 um, tail 1.70 um) and 4/4 um decoupling capacitors. The single-word bench had cleared those sizes at 1160 ps (ss_hot) and 1127 ps (ss_cold), but in the slice the 16 comparators enabling together lifted VREF by 24 to 79 mV and VBT by 72 to 126 mV, and the misses cleared at 1290 ps (ss_hot) and 1334 ps (ss_cold). With 10/10 um capacitors the same sizes cleared at 1185 and 1164 ps, still outside the sizer's guard, so the refinement was run again with the dummies and gave the sizes above.
 
-The slice run on the committed sizes is given below (same script and date). Each word is correct at every corner, the misses clear within 1 ps of the word bench with its dummy, and a matched word's comparator output stays at 0.1 % and its trip under 1 % of VDD.
+The slice run on the committed sizes with ideal search lines is given below (same script, commit and date). Each word is correct at every corner, the misses clear within 1 ps of the word bench with its dummy, and a matched word's comparator output stays at 0.1 % and its trip under 1 % of VDD.
 
 | Corner | Miss delay, columns 0 and 15 (ps) | VREF kick (mV) | VBT kick (mV) | VBN kick (mV) |
 |---|---|---|---|---|
@@ -144,7 +155,7 @@ The slice run on the committed sizes is given below (same script and date). Each
 | sf_hot | 907 | 6.6 | 54.3 | 5.3 |
 | fs_hot | 959 | 5.4 | 50.7 | 4.9 |
 
-The slice's search lines still come from ideal sources, because the column drivers are not built (unbuilt:column_periphery).
+The slice with its own column drivers, before and after extraction, is reported in the slice document.
 
 ## 7 Hand model against the word bench
 
@@ -183,4 +194,4 @@ The rows below stay in signoff/pending.
 | unbuilt:sizer:compare_stack | the compare stacks are held at the drawn cell |
 | unbuilt:prediction | the predictions are not yet compared with extraction |
 
-The baseline NOR array is sized by the same tool once it exists (unbuilt:nor_array). The column drivers are not sized yet (unbuilt:column_periphery).
+The baseline NOR array is sized by the same tool once it exists (unbuilt:nor_array).

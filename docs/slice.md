@@ -1,0 +1,86 @@
+# Trimmed slice tcam_slice4
+
+## 1 Design
+
+tcam_slice4 holds four early-predict words of 16 cells with their periphery, the 16 column drivers, 12 load rows of comparison devices on every search line, 12 dummy comparator front ends on the shared bias and the bias block. Its search lines therefore carry the gates and wiring of 16 rows, as in the array, and its bias carries 16 comparators. It is drawn by abbmatch/layout/tcam_slice4.py from the same sizes record as its netlist (abbmatch/netlist/templates/tcam_slice4.sp.j2), and signoff signs it off with wire resistance (parasitics = "rc").
+
+The parts are placed as below, from the bottom. The slice measures 149.83 by 160.74 um (24,088 um² in signoff's area figure).
+
+| Part | Cell | Size (um) | Place |
+|---|---|---|---|
+| column drivers | tcam_column, 16 abutted | 4.69 x 41.345 each | bottom, one under each column |
+| array rows | tcam_cell (words) and tcam_load (load rows) | 4.69 x 5.47 each, rows 5.63 apart | above the drivers, word w in row 4w and load rows in the three rows above it |
+| supply straps | Metal3, 0.8 um wide | full height | in a channel right of the array |
+| word periphery | ep_periphery | 62.79 x 10.905 | right of each word's row and the row above it |
+| dummy front ends | ep_dummy, three a word | 22.55 x 9.235 | above each periphery, beside the load rows |
+| bias block | search_bias | 67.72 x 28.98 | top of the periphery column |
+
+The rows leave 160 nm between a cell's match-line rail and the next row's VSS rail, the least Metal1 space, and every search line and bit line crosses the gap on Metal2. The load cell keeps the cell's footprint, search-line gates, pads and Metal2 lines, ties its data gates and stack ends to VSS and carries the four bit lines through as wires. The cell's pSD over its pull-up strips runs on to its side edges, because the implants of two abutted cells stood 0.26 um apart, under pSD.b.
+
+ML and MLp of each word rise from the array's Metal1 rails through a via stack in the channel and cross to the periphery's tracks on Metal4. The control lines (ENB, RST, RSTN, MRST, WIN, STB) and the bias lines (VBN, VBP, VBT, VREF) run on vertical Metal3 trunks over the periphery column, each placed inside its track in the periphery so that it lands there with one Via2. The dummies' tracks take a short Metal4 jog to their trunk where the trunk does not cross them.
+
+The control lines reach only gates, and their trunks and jogs hold more metal than the kit's antenna ratio of 200 allows. Each gets an n+ diffusion tie of 0.6 by 0.6 um to the substrate below the first periphery, which the antenna deck counts as a protection diode. The tie is reverse biased at every level of its line, and Magic extracts it as no device, so it adds only its junction to the line.
+
+Every port of the schematic is labelled on metal in the top cell, and the subcells carry no labels of their own. The ports include every net that a bench probes or sets: SL and SLB of each column (labelled at the top of the array, the far end from the drivers), ML and MLp of each word, the four storage nodes of every cell of the four words and the bias lines.
+
+## 2 Sign-off
+
+`signoff run signoff/tcam.toml` of 2026-12-22 passed drc, lvs and pex for the seven cells below and caught the fault missing_tap_ring in lvs of ep_periphery (faults: 1 of 1). `make antenna` of the same day found no antenna violation in any of them (31 rules each).
+
+| Cell | Devices in the schematic | Area (um²) | Wiring (fF) |
+|---|---|---|---|
+| tcam_cell | 16 | 26.125 | 9.16 |
+| tcam_load | 4 | 26.125 | 4.02 |
+| tcam_column | 56 (60 drawn, the two final drivers in two fingers each) | 196.39 | 91.12 |
+| ep_periphery | 42 | 684.72 | 82.76 |
+| ep_dummy | 13 | 209.48 | 18.35 |
+| search_bias | 16, and 2 rhigh resistors | 1962.5 | 124.80 |
+| tcam_slice4 | 3,028, and 2 rhigh resistors | 24,088 | 3,948 |
+
+The slice's extracted netlist (build/signoff/tcam/netlists/tcam_slice4.spice) holds 3,092 transistors (the drivers' fingers counted apart), the 2 rhigh resistors, 22,349 wire resistors and 39,058 capacitors.
+
+## 3 Searches through the column drivers
+
+benches/slice/search.py runs the slice with its own drivers, either as rendered from the templates (with the hand model's per-cell wiring on ML, MLp and the search lines, as in the word bench) or as signoff extracted it. The words hold the cases of a set. Set a holds a match, a wildcard match and one-bit misses in columns 0 and 15, and set b one-bit misses in columns 2, 5, 10 and 13. SRCH is open at the start, so that the latches and the lines hold the complement of the key, and the first search runs on that key. SRCH then closes, KEY moves, and SRCH opens again one driver delay ahead of the measured edge of design/timing.toml. The driver delay is taken from a run of one column into its line load at the same corner. The bench reports where the lines really crossed, the level of the falling lines when the MLp reset is released, each word's result and delay, and how far VREF, VBT and VBN moved.
+
+The schematic runs below were made by `python3 benches/slice/search.py --netlist schematic --corners tt,ss_hot,ss_cold --sets a,b` on 2026-12-22. The lines crossed 3 to 31 ps after the edge, the columns whose SLB rises about 20 ps after those whose SL rises, because the SLB path of the driver passes one more inverter of the key latch. The falling lines stood at 1.6 % of the supply or less when the MLp reset was released, so the old lines had fallen in time.
+
+| Corner | Slowest rise (ps) | Match and wildcard | Least headroom (mV) | Miss delay, SL columns 2 and 5 (ps) | Miss delay, SLB columns 0, 10, 13 and 15 (ps) | VREF kick (mV) |
+|---|---|---|---|---|---|---|
+| tt | 65 | kept | -9 | 694 | 709 | 8.2 |
+| ss_hot | 99 | kept | 1 | 1000 | 1024 | 5.8 |
+| ss_cold | 88 | both trip | -49 | 932 | 957 | 8.3 |
+
+Every miss cleared, but at ss_cold the matched and the wildcard word tripped.
+
+## 4 Matched words at ss_cold
+
+The headroom is the least of VREF less the word's MLp between the MLp release and the window's close, so a negative figure means that MLp rose above the reference. The bias does not cause it, because VREF rose by only 8 mV. The new search lines do. In a matched column the rising line's stack device has its data device off, but its gate overlaps the MLp diffusion, and 16 such edges lift MLp by tens of millivolts. With the ideal edges of the word bench the lines have settled 31 ps after the edge, while MLp is still held, and the reset removes the charge. The real lines cross up to 31 ps late and reach 90 % another 40 to 60 ps later, so part of their swing lands after the release at 80 ps. The sink then drains it slowly, least so at ss_cold, where it carries 0.52 uA and VREF sits only 50 mV above ground. The same lift shortens the misses, which clear 60 to 190 ps earlier than in the word bench.
+
+The runs below test that reading. The word bench (`abbmatch word --cases match,wildcard,miss_c00 --timing T`) was run with slower ideal edges centred on the edge, and the slice (set a) and the word bench with a later MLp release, each with a copy of design/timing.toml changed in that one value (build/release_study/).
+
+| Change | Least match headroom at ss_cold (mV) | Slice at ss_cold | Word-bench miss delay at ss_hot (ps) | Slice miss delay at ss_hot (ps) |
+|---|---|---|---|---|
+| none (50 ps edges, release at 80 ps) | 59 (word bench) | both trip | 1160 | 1024 |
+| word bench at 100 ps edges | 35 | | 1140 | |
+| word bench at 150 ps edges | 27 | | 1129 | |
+| release at 120 ps | -10 (slice) | kept | 1170 | 1075 |
+| release at 160 ps | 21 (slice) | kept | 1178 | 1112 |
+
+A release at 160 ps keeps every word of the slice at the three corners, with a least headroom of 53 mV at tt, 49 mV at ss_hot and 21 mV at ss_cold. It costs the word bench 18 ps at ss_hot, which leaves 1178 ps against the 1200 ps row and outside the refinement's 3 % guard. `abbmatch size` with that release stopped as infeasible, because no comparator tail up to 8 um brings the hand-model delay within 900 ps, 25 % inside the row. At the refined sizes the hand model gives 941 ps at ss_hot with an 8 um tail (923 ps at a 120 ps release, 909 ps at 80 ps). design/timing.toml therefore keeps the 80 ps release, and the failure stands as unmet:slice:matched_word_ss_cold.
+
+Two changes of the circuit would remove the cause instead of waiting for it. The first is a cell whose stacks put the data device next to MLp, so that a matched column's rising line couples only into ML and the inner node. The second is a search-line driver with equal paths to SL and SLB and edges that settle before the release. Both change the cell or the driver and the sizer's inputs together, and neither was tried here.
+
+## 5 Extracted slice
+
+EXTRACTED
+
+## 6 Open items
+
+The rows below stay in signoff/pending.
+
+| Row | Reason |
+|---|---|
+| unbuilt:klayout_pex | the slice is extracted by signoff's Magic only |
+| unbuilt:array_periphery | word-line drivers, strobe delay line and power-gate header are not drawn, so the slice's word lines and control lines are ports |
+| unbuilt:bench:pattern | no bench writes a word through the write drivers yet |
