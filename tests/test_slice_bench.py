@@ -135,3 +135,14 @@ def test_the_deck_probes_every_labelled_line(search, setting):
         assert f"cross_{c} " in deck and f"held_{c} " in deck
     assert "Cw" not in deck
     assert "xs.xp0_trip" in deck
+
+
+def test_an_extracted_run_without_its_netlist_fails(search, tmp_path):
+    with pytest.raises(SystemExit, match="is missing"):
+        search.main(["--netlist", "extracted", "--extracted", str(tmp_path / "tcam_slice4.spice"), "--corners", "tt"])
+
+
+def test_an_extracted_run_without_its_column_fails(search, tmp_path):
+    (tmp_path / "tcam_slice4.spice").write_text(".subckt tcam_slice4 VDD VSS\n.ends\n")
+    with pytest.raises(SystemExit, match="tcam_column.spice is missing"):
+        search.main(["--netlist", "extracted", "--extracted", str(tmp_path / "tcam_slice4.spice"), "--corners", "tt"])

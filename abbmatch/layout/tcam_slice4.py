@@ -24,12 +24,14 @@ ROWS_PER_WORD = 4
 DUMMIES_PER_WORD = 3
 
 # Nets that run on Metal3 trunks over the periphery column
+CONTROLS = ("ENB", "RST", "RSTN", "MRST", "WIN", "STB")
+BIASES   = ("VBN", "VBP", "VBT", "VREF")
+
+# Track pitches a dummy's Metal4 jog may move off its track
 JOG_STEPS = 12
 
 # Diffusion of an antenna tie (um2); the kit's antenna deck counts a diode above 0.16 um2
 ANTENNA_TIE_AREA = 0.36
-CONTROLS = ("ENB", "RST", "RSTN", "MRST", "WIN", "STB")
-BIASES = ("VBN", "VBP", "VBT", "VREF")
 
 
 class SliceError(TechError):

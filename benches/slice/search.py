@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 from abbmatch import netlist, sizes  # noqa: E402
 from abbmatch.model import corners, store  # noqa: E402
-from abbmatch.model.spice import Run, library_path, run_all  # noqa: E402
+from abbmatch.model.spice import Run, SpiceError, library_path, run_all  # noqa: E402
 from abbmatch.sizer import bench  # noqa: E402
 
 BUILD = ROOT / "build" / "slice"
@@ -233,8 +233,11 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--reference", action="store_true",
                         help="ngspice's default integration at a 1 ps maximum step, the reference of the bench's settings")
+    parser.add_argument("--klu", action="store_true", help="the KLU solver in the slice runs")
+    parser.add_argument("--report-only", action="store_true", help="judge the runs already in the run folders")
     parser.add_argument("--timing", default=str(ROOT / "design" / "timing.toml"))
     parser.add_argument("--sizes", default=str(ROOT / "design" / "sizes.toml"))
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="the extracted netlist of --netlist extracted")
     parser.add_argument("--tag", default="", help="added to the run folders' names")
     arguments = parser.parse_args(arguments)
 
@@ -247,18 +250,26 @@ def main(arguments=None):
                          netlist.render(f"{name}.sp.j2", record, bits=width, words=netlist.SLICE_WORDS,
                                         loads=netlist.SLICE_LOADS) for name in TEMPLATES)
     if arguments.netlist == "extracted":
-        if not EXTRACTED.is_file():
-            raise SystemExit(f"{EXTRACTED} is missing; run signoff on signoff/tcam.toml first")
-        slice_text = EXTRACTED.read_text()
+        extracted = Path(arguments.extracted)
+        if not extracted.is_file():
+            raise SystemExit(f"{extracted} is missing; run signoff on signoff/tcam.toml first")
+        slice_text = extracted.read_text()
     else:
         slice_text = rendered
     chosen_corners = [corners.corner(table, name) for name in arguments.corners.split(",")]
 
+    # the extracted slice is timed by its own extracted drivers, whose wiring slows the key latch
+    driver_text = rendered
+    if arguments.netlist == "extracted":
+        column = Path(arguments.extracted).with_name("tcam_column.spice")
+        if not column.is_file():
+            raise SystemExit(f"{column} is missing; the extracted slice needs its extracted column beside it")
+        driver_text = column.read_text()
     drivers = []
     for corner in chosen_corners:
         folder = BUILD / f"driver-{arguments.netlist}{arguments.tag}-{corner.name}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(rendered)
+        (folder / "cells.spice").write_text(driver_text)
         drivers.append(Run(f"{corner.name} driver", folder, driver_deck(corner, record, fit.wiring)))
     run_all(drivers, jobs=arguments.jobs)
     delays = {}
@@ -276,14 +287,24 @@ def main(arguments=None):
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "slice.spice").write_text(slice_text)
             deck = slice_deck(corner, record, timeline, fit.wiring, arguments.netlist, SETS[name], delays[corner.name])
+            if arguments.klu:
+                deck = deck.replace(" rshunt=1e12\n", " rshunt=1e12 klu\n")
             if arguments.reference:
                 deck = deck.replace(" 0 10p\n", " 0 1p\n").replace(" reltol=1e-3 method=gear", "")
             runs.append((corner, name, Run(f"{corner.name} {arguments.netlist} set {name}", folder, deck)))
-    run_all([run for _, _, run in runs], jobs=arguments.jobs)
+    if not arguments.report_only:
+        try:
+            run_all([run for _, _, run in runs], jobs=arguments.jobs)
+        except SpiceError as problem:
+            # a miss that never clears fails its delay measure; the figures are still judged below
+            print(f"slice: {problem}", file=sys.stderr)
 
     failed = False
     for corner, name, run in runs:
-        found = bench.printed(bench.read_log(run.folder))
+        log = bench.read_log(run.folder)
+        if "MODEL RUN FINISHED" not in log:
+            raise SystemExit(f"{run.folder}: the run did not finish")
+        found = bench.printed(log)
         correct, rows = report(corner, record, SETS[name], found, timeline, delays[corner.name], run.folder)
         failed |= not correct
         print(f"set {name}")

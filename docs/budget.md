@@ -129,6 +129,20 @@ The 28 cases of that run therefore cost about 9.5 core-minutes. The present benc
 
 `abbmatch size` (make size, and make size-check in CI) first computes the start sizes and the hand-model splits in Python, with 15 small ngspice operating points of the bias block, and then runs ten refinement points. Each point is four main runs and four offset runs of the word bench (section 1.7): a one-bit miss and a wildcard match at tt and a one-bit miss at ss_hot and at ss_cold. On 2026-12-22 `abbmatch size --jobs 8` took 9 min 10 s of wall time and 28 min 41 s of CPU time on this machine. In the clean-clone CI run of section 3, confined to two cores, make size-check took 813 s and reproduced design/sizes.toml.
 
+### 1.9 Slice
+
+benches/slice/search.py runs one 7.5 ns transient of tcam_slice4 a corner and set of cases (two searches, the second measured), with `.options reltol=1e-3 method=gear rshunt=1e12` at a 10 ps maximum step, after a 3 ns run of one column's drivers. The 1 Tohm shunt on every node was added because the load rows' inner stack nodes, between two devices that are off, left the first schematic run at ss_cold six times slower than at tt. The runs below were made on 2026-12-22 on this 8-core machine, with five to eight ngspice processes running at once, so their wall times are upper bounds. Wall s is the time from the deck's writing to the log's last line.
+
+| Netlist | Devices and parasitics | Runs | Wall s a run | Wall s per ns |
+|---|---|---|---|---|
+| schematic | 3,028 MOS, 2 rhigh, the model's wiring on ML, MLp and the lines | 6 (sets a and b at tt, ss_hot, ss_cold) | 140 to 186 | 19 to 25 |
+| schematic, 1 ps reference | as above, default integration at a 1 ps step | 1 (set a at tt) | 775 | 103 |
+| extracted, capacitance only | 3,092 MOS, 2 rhigh, 11,668 capacitors | 6 (sets a and b at tt, ss_hot, ss_cold) | 182 to 252 | 24 to 34 |
+| extracted with wire resistance | 3,092 MOS, 2 rhigh, 22,349 resistors, 39,058 capacitors | 3 (set a at tt, ss_hot, ss_cold) | more than 5,880, stopped unfinished | more than 780 |
+
+The runs with wire resistance were stopped after 98 minutes without a result, and runs started again later with the KLU solver are reported in the slice document if they finished. ngspice warned of a singular matrix at the load cells' inner nodes and stepped gmin in their operating point even with the shunt. A slice with wire resistance therefore does not fit in CI as it stands, while the capacitance-only extraction costs about 1.3 times the schematic.
+
+
 ## 2 Accuracy against the 1 ps reference
 
 Every bench must keep its figures within 2 % of a 1 ps reference run. The figure checked here is tdis_ml0, the time from the 50 % point of the rising search line of column 0 to the 50 % fall of ML on word 0, a one-bit miss. The deviations of the word runs from words01-ref1p are given below.
@@ -167,6 +181,10 @@ The word bench's settings (`.options reltol=1e-3 method=gear`, a 10 ps maximum s
 
 Every figure lies within 1 % of the reference. The one exception is the matched word's highest comparator output, a level under 1.3 mV that moves by 0.14 to 0.16 mV (11 to 16 % of itself), about 0.1 % of its 10 % limit.
 
+### 2.2 Slice
+
+The slice bench's settings were compared with ngspice's default integration at a 1 ps maximum step on the schematic slice, set a at tt (`python3 benches/slice/search.py --netlist schematic --corners tt --sets a --reference` of 2026-12-22). The miss delays agree to the picosecond (709 ps in both), the slowest rise lies 1.5 % off (65 against 64 ps), the lines' crossings within 2 ps, the matched words' least headroom 1 mV off (-9 against -8 mV) and the VREF kick 0.2 mV off (8.2 against 8.4 mV). A 1 ps reference of the extracted slice was not run to its end, for the cost given in section 1.9.
+
 ## 3 CI budget
 
 CI must end within 60 minutes on a machine that may have only 2 cores. Signoff's own work must therefore stay under about 100 core-minutes, with its longest single job well under 60 minutes, and every figure in the budget keeps at least 20 % margin. This leaves 80 core-minutes (4,800 s) for all signoff runs and 48 minutes for the longest one.
@@ -200,5 +218,5 @@ The fourteen runs of sections 1.3 and 1.4 were done, all on the throwaway schema
 - A 1 ps reference run of the 16 x 16 array.
 - Array runs at any other corner, supply or temperature, and mismatch runs.
 - Runs on a machine with 2 cores. The figures above come from this 8-core machine with other work on it, and the CI run of section 3 was confined to two of its cores.
-- Runs of the extracted word periphery, bias block or slice, whose seconds per simulated nanosecond and distance from a 1 ps reference are still to be measured.
+- A finished run of the slice extracted with wire resistance, and a 1 ps reference of any extracted slice.
 - Runs of the design netlist, which contains the design's sense and latch stage and, after extraction, parasitics, and can cost more than these.

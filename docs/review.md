@@ -18,11 +18,11 @@ Each finding of "Design review of the architecture" (R1 to R18) is listed below 
 | R10 | 32-cycle co-simulation is one serial job | open | The co-simulation (unbuilt:cosim). |
 | R11 | Liberty rebuild and models check had no budget | open | The Liberty views (unbuilt:view:liberty). |
 | R12 | wake row measured the bench's timing | open | design/timing.toml, read by the RTL and the bench generator (unbuilt:rtl, unbuilt:bench:search). |
-| R13 | tap-ring fault could pass | covered for the word periphery | The sense amplifier's PMOS sits in an n-well of its own that only its tap ring ties to VDD, and the fault missing_tap_ring (tests/faults/missing_tap_ring.patch) removes the ring; `signoff run signoff/tcam.toml` of 2026-12-22 caught it in lvs of ep_periphery (faults: 1 of 1). tests/test_layout_periphery.py checks that the patch still applies and leaves the well without a tap. |
+| R13 | tap-ring fault could pass | covered for the word periphery | The sense amplifier's PMOS sits in an n-well of its own that only its tap ring ties to VDD, and the fault missing_tap_ring (tests/faults/missing_tap_ring.patch) removes the ring; `signoff run signoff/tcam.toml` of 2026-12-22 caught it in lvs of ep_periphery (faults: 1 of 1), and so did the run of the same day with the column drivers, the dummy, the load cell and tcam_slice4 listed beside it. tests/test_layout_periphery.py checks that the patch still applies and leaves the well without a tap. |
 | R14 | the first energy budget could not close | open | The word bench counts whole cycles and every line, and its array estimate is 11.91 fJ/bit at tt for the sized word (`abbmatch word --corners all` of 2026-12-22), against 12.33 fJ/bit with the controller study's sizes and one word on the bias. The sizer's hand-model split (2850 fJ against 1536 fJ at tt) shows that the terms that do not scale with the misses already take 1364 fJ, so sizing alone cannot close it; the sizing document, sections 4 and 8, records the analysis and three attempts (unmet:sizer:energy_split, unmet:word_bench:energy_estimate). |
 | R15 | the strong-precharge fault cannot move the margin at the strobe | open | The word bench's miss margin is the smaller of the ML distance and the controller offset, and the controller offset sets it at every corner. The fault is not built (unbuilt:fault:strong_precharge). |
 | R16 | matched words would cap the margin near 100 mV | covered in the word bench | The margin is taken over one-bit misses only, and a matched word's controller offset is printed as its headroom (43 to 82 mV for the sized word) and gates nothing; tests/test_word_bench.py test_headroom_is_printed_for_a_match_and_gates_nothing. The mismatch bench is open (unbuilt:bench:search_mc). |
-| R17 | a shared, undecoupled bias is kicked by the words and starts late | started | The kick was real: in a schematic tcam_slice4 with 12 dummy front ends, 4/4 um capacitors let VREF rise by up to 79 mV and the misses clear at 1334 ps at ss_cold. The capacitors are now 10/10 um, the word bench and the sizer's refinement carry the other 15 words as a dummy front end on the bias, and the slice and the word bench agree within 1 ps at every corner, with VREF kicks of 5 to 18 mV (sizing document, section 6). The laid-out slice and the start from 0 V in the wake bench are open (unbuilt:tcam_slice4, unbuilt:bench:search). |
+| R17 | a shared, undecoupled bias is kicked by the words and starts late | started | The kick was real: in a schematic tcam_slice4 with 12 dummy front ends, 4/4 um capacitors let VREF rise by up to 79 mV and the misses clear at 1334 ps at ss_cold. The capacitors are now 10/10 um, the word bench and the sizer's refinement carry the other 15 words as a dummy front end on the bias, and the laid-out slice carries the 12 dummies. With its own drivers the schematic slice kicks VREF by 5.8 to 8.3 mV (slice document, section 3), but the capacitance-only extraction, whose old search lines fall late, switches all 16 comparators together and dips VREF by 58 to 61 mV (slice document, section 5; unmet:slice:extracted_search). The start from 0 V in the wake bench is open (unbuilt:bench:search). |
 | R18 | the energy window undercounted | covered in the word bench | Energy is integrated between the quiet instants 2.5 ns after two search edges, with the end states checked, the bias on its own supply and every ideal source counted by the charge it delivers; tests test_energy_is_integrated_between_the_quiet_instants and test_an_energy_cycle_that_does_not_close_misses. The energy bench on the array is open (unbuilt:bench:energy). |
 
 ## 2 Cases of the second review

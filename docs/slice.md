@@ -69,11 +69,44 @@ The runs below test that reading. The word bench (`abbmatch word --cases match,w
 
 A release at 160 ps keeps every word of the slice at the three corners, with a least headroom of 53 mV at tt, 49 mV at ss_hot and 21 mV at ss_cold. It costs the word bench 18 ps at ss_hot, which leaves 1178 ps against the 1200 ps row and outside the refinement's 3 % guard. `abbmatch size` with that release stopped as infeasible, because no comparator tail up to 8 um brings the hand-model delay within 900 ps, 25 % inside the row. At the refined sizes the hand model gives 941 ps at ss_hot with an 8 um tail (923 ps at a 120 ps release, 909 ps at 80 ps). design/timing.toml therefore keeps the 80 ps release, and the failure stands as unmet:slice:matched_word_ss_cold.
 
-Two changes of the circuit would remove the cause instead of waiting for it. The first is a cell whose stacks put the data device next to MLp, so that a matched column's rising line couples only into ML and the inner node. The second is a search-line driver with equal paths to SL and SLB and edges that settle before the release. Both change the cell or the driver and the sizer's inputs together, and neither was tried here.
+Drivers that settle before the release were tried next, on the schematic slice only (set a, release at 80 ps, five variants of the column template and its [column] sizes in a scratch copy, build/h_driver/, on 2026-12-22). The variants are summarized below. Balanced means that SL and SLB are taken at the same depth from two key latches fed by equal inverters, and the final PMOS of the balanced variants is two devices in parallel.
+
+| Variant | Driver | Least headroom, tt / ss_hot / ss_cold (mV) | Miss delay at ss_hot (ps) | Gate capacitance switched per line |
+|---|---|---|---|---|
+| committed | as in design/sizes.toml | -9 / 1 / -49 (both trip at ss_cold) | 1024 | 28.9 fF |
+| balanced | balanced, sizes as committed | -16 / -15 / -48 (trip at ss_hot and ss_cold) | 989 | |
+| balanced, sharp | balanced, NOR 2.0/0.6, pre-driver 6.0/3.0, final 2 x 7.5 / 4.0 um | 39 / 46 / 14 | 1125 | |
+| balanced, late fall | as above with a 5.0 um pre-driver PMOS and a 2.5 um final NMOS | 78 / 73 / 48 | 1160 | 42.0 fF |
+
+Balancing alone made it worse, because the committed driver's late SLB fall had kept half of the columns' falling stacks on while the rising ones injected their charge, which tied MLp to the still low ML. Sharper rising edges kept every word at the three corners. The best variant also lets the falling line cross 50 to 70 ps after the rising one on purpose, and it stood at 35 % of the supply at ss_hot when MLp was released, which the old lines were meant never to do. It costs 13 fF more gate capacitance per line (about 0.7 pJ more a search for 16 columns at tt) and 136 ps of the miss delay at ss_hot. None was adopted, because each changes the column template, its layout and the sizer's column equations together, and the extracted slice was not run with any of them.
+
+A cell whose stacks put the data device next to MLp would remove the cause itself, because a matched column's rising line would then couple only into ML and the inner node. It changes the cell, the extracted wiring and the fit, and it was not tried.
 
 ## 5 Extracted slice
 
-EXTRACTED
+The extracted runs were made on 2026-12-22 by `python3 benches/slice/search.py --netlist extracted` on two extractions of the same layout. The first is signoff's own netlist with wire resistance, from `signoff run signoff/tcam.toml` (build/signoff/tcam/netlists/tcam_slice4.spice). The second was extracted with capacitance only (parasitics "c", a private configuration, `signoff run build/h_slicec/slice_c.toml --only pex`), because the first runs with resistance had not finished after 98 minutes. In the extracted runs SRCH is placed by a run of signoff's extracted tcam_column into its line load, not by the schematic column.
+
+The extracted column is much slower than its schematic, and its two lines are no longer alike. The table below gives the single-column runs.
+
+| Corner | SRCH to SL rise, schematic (ps) | SRCH to SL rise, extracted (ps) | SRCH to SLB fall, extracted (ps) | Edges, extracted, rise / fall (ps) |
+|---|---|---|---|---|
+| tt | 321 | 522 | 620 | 63 / 53 |
+| ss_hot | 502 | 859 | 1035 | 97 / 83 |
+| ss_cold | 515 | 883 | 1038 | 85 / 73 |
+
+The edges themselves are unchanged, so the delay is lost in the key latch, the NORs and the pre-drivers. These are drawn at or near the kit's least width, and in the pitch-matched column they drive wires that run up to 40 um between its eight rows (the column's extracted wiring is 91 fF). Every path to SLB is slower than the path to SL, by 98 ps at tt and 155 to 176 ps at the slow corners.
+
+In the slice (capacitance only, `--extracted build/signoff/slice_c/netlists/tcam_slice4.spice --corners tt,ss_hot,ss_cold --sets a,b`), the columns whose SL rises cross at the edge, and their SLB falls 133 to 145 ps after it at tt. The falling lines of those columns still stood at the supply, up to 10 % above it through the coupling of the rising neighbour, when the MLp reset was released. The results are given below.
+
+| Corner | Lines cross (ps) | All falling lines below 10 % (ps) | Match and wildcard | Misses | VREF move (mV) | VBN move (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 to +70 | +146 | kept, trip latch at 10.8 % of VDD | clear 1548 to 1619 ps after their line | +2 / -61 | -47 |
+| ss_hot | -1 to +112 | +252 | both read as misses | MATCH low, but never seen to fall | +2 / -59 | -42 |
+| ss_cold | +3 to +122 | +229 | both read as misses | MATCH low, but never seen to fall | +2 / -58 | -43 |
+
+With its old lines still high, every word's old stacks carry current into MLp at the release, because the key before the measured one mismatched every column. The matched words' trip node rose to 75 to 84 % of the supply within 5 ps of the edge at the slow corners, and every word's MATCH was low at the latch instant, so every word read as a miss. The misses' MATCH never rose after the preset, so no clear and no delay were measured for them. At tt the misses cleared 900 ps later than in the schematic and the matched words held. VREF and VBN dipped by 42 to 61 mV, against a few millivolts in the schematic, most likely because the comparators of every word and dummy switched together, but that was not isolated. The extracted slice therefore fails the search at ss_hot and ss_cold, and the failure lies in the column driver's layout and sizing, ahead of the matched-word coupling of section 4. It stands as unmet:slice:extracted_search.
+
+The runs on signoff's extraction with wire resistance (set a at tt, ss_hot and ss_cold, started before the bench took its SRCH delay from the extracted column) were stopped after 98 minutes without a result. They were started again at tt and ss_cold with the KLU solver and at tt without it, timed by the extracted column (build/slice/extracted-rc-*). None had finished when this was written, so the slice has no search result with wire resistance (unbuilt:bench:extracted_slice_rc).
 
 ## 6 Open items
 
@@ -81,6 +114,12 @@ The rows below stay in signoff/pending.
 
 | Row | Reason |
 |---|---|
+| unmet:column:extracted_delay | the extracted column driver is 200 to 370 ps slower than its schematic and skews SLB against SL by up to 176 ps (section 5) |
+| unmet:slice:extracted_search | the extracted slice fails its search at ss_hot and ss_cold (section 5) |
+| unmet:slice:matched_word_ss_cold | the schematic slice trips its matched words at ss_cold through the lines' coupling into MLp (section 4) |
+| unbuilt:bench:extracted_slice_rc | the runs on signoff's extraction with wire resistance did not finish (section 5) |
 | unbuilt:klayout_pex | the slice is extracted by signoff's Magic only |
 | unbuilt:array_periphery | word-line drivers, strobe delay line and power-gate header are not drawn, so the slice's word lines and control lines are ports |
 | unbuilt:bench:pattern | no bench writes a word through the write drivers yet |
+
+The column driver needs the next turn: its key latch, NORs and pre-drivers sized for the wires of the pitch-matched layout, SL and SLB paths of equal depth and length, and sharp rising edges (section 4), re-extracted and run again in the slice before the mismatch bench is built on it.
