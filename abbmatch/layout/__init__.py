@@ -23,7 +23,7 @@ def write(sizes, folder, kit="ihp-sg13g2"):
         paths += ep_periphery.write(sizes, folder, kit, "ep_dummy")
         paths += tcam_load.write(sizes, folder, kit)
     if "bias" in sizes:
-        paths.append(search_bias.write(sizes, folder, kit))
+        paths += search_bias.write(sizes, folder, kit)
     if "column" in sizes:
         paths += tcam_column.write(sizes, folder, kit)
     if all(table in sizes for table in ("word", "bias", "column")):

@@ -2,17 +2,16 @@
 # ep_periphery.py  Layout generator of the early-predict word periphery
 # ----------------------------------------------------------------------
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import netlist
-from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal, new_layout
-from .tech import DEVICES, TechError, technology
+from . import command
+from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal
+from .tech import DEVICES, TechError
 
 CELL = "ep_periphery"
 TEMPLATE = "ep_periphery.sp.j2"
@@ -526,35 +525,14 @@ def write(sizes, folder, kit="ihp-sg13g2", name=CELL):
     if name not in CELLS:
         raise TechError(f"this generator draws {', '.join(CELLS)}, not {name}")
     template, own_well = CELLS[name]
-    tech = technology(kit)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = new_layout(tech)
-    cell, _ = build(layout, tech, sizes, name, template, own_well)
-    check_ports(layout, cell, tech, schematic(sizes, name, template).ports)
-    path = folder / f"{name}.gds"
-    layout.write(str(path))
-    return [path]
 
+    def draw(layout, tech):
+        cell, _ = build(layout, tech, sizes, name, template, own_well)
+        check_ports(layout, cell, tech, schematic(sizes, name, template).ports)
+    return command.write_cell(draw, folder, kit, name)
 
 def main(argv=None):
-    # abbmatch.sizes reads the kit through this package, so it is imported here and not at the top
-    from ..sizes import SizesError, read
-
-    parser = argparse.ArgumentParser(prog="python -m abbmatch.layout.ep_periphery")
-    parser.add_argument("--sizes", default="design/sizes.toml")
-    parser.add_argument("--out", default="build/h_periphery/gds")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    parser.add_argument("--cell", default=CELL, choices=tuple(CELLS))
-    arguments = parser.parse_args(argv)
-    try:
-        for path in write(read(arguments.sizes, arguments.kit), arguments.out, arguments.kit, arguments.cell):
-            print(f"wrote {path}")
-    except (SizesError, TechError) as problem:
-        print(f"{arguments.cell}: {problem}", file=sys.stderr)
-        return 1
-    return 0
-
+    return command.main("abbmatch.layout.ep_periphery", write, argv, out="build/h_periphery/gds", cells=tuple(CELLS))
 
 if __name__ == "__main__":
     sys.exit(main())

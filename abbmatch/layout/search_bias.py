@@ -2,18 +2,17 @@
 # search_bias.py  Layout generator of the shared bias block
 # ----------------------------------------------------------------------
 
-import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import jinja2
 import klayout.db as db
 
 from .. import netlist
-from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal, new_layout
+from . import command
+from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal
 from .resistor import MODEL as RESISTOR, body_size, end_length, margin, rhigh
-from .tech import DEVICES, TechError, technology
+from .tech import DEVICES, TechError
 
 TEMPLATE = "search_bias.sp.j2"
 SUBCKT   = "search_bias"
@@ -316,33 +315,10 @@ def build(layout, tech, sizes, name=SUBCKT):
 
 
 def write(sizes, folder, kit="ihp-sg13g2"):
-    tech = technology(kit)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = new_layout(tech)
-    build(layout, tech, sizes)
-    path = folder / f"{SUBCKT}.gds"
-    layout.write(str(path))
-    return path
+    return command.write_cell(lambda layout, tech: build(layout, tech, sizes), folder, kit, SUBCKT)
 
-
-def main(arguments=None):
-    from .. import sizes
-
-    parser = argparse.ArgumentParser(prog="python -m abbmatch.layout.search_bias",
-                                     description="Writes the GDS of the bias block.")
-    parser.add_argument("--sizes", default="design/sizes.toml")
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    arguments = parser.parse_args(arguments)
-    try:
-        path = write(sizes.read(arguments.sizes, arguments.kit), arguments.out, arguments.kit)
-    except (TechError, sizes.SizesError) as problem:
-        print(f"search_bias: {problem}", file=sys.stderr)
-        return 1
-    print(f"wrote {path}")
-    return 0
-
+def main(argv=None):
+    return command.main("abbmatch.layout.search_bias", write, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

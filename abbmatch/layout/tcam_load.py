@@ -2,18 +2,16 @@
 # tcam_load.py  Layout generator of one column of a load row
 # ----------------------------------------------------------------------
 
-import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import netlist
-from . import tcam_cell
 from .ep_periphery import check_ports, drawn_size, parse
+from . import command, tcam_cell
 from .primitives import Drawer, Gate, Terminal, new_layout
-from .tech import TechError, technology
+from .tech import TechError
 
 CELL     = "tcam_load"
 TEMPLATE = "tcam_load.sp.j2"
@@ -180,34 +178,13 @@ def build(layout, tech, sizes, name=CELL):
 # ----------------------------------------------------------------------
 
 def write(sizes, folder, kit="ihp-sg13g2"):
-    tech = technology(kit)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = new_layout(tech)
-    cell, *_ = build(layout, tech, sizes)
-    check_ports(layout, cell, tech, schematic(sizes).ports)
-    path = folder / f"{CELL}.gds"
-    layout.write(str(path))
-    return [path]
-
+    def draw(layout, tech):
+        cell, *_ = build(layout, tech, sizes)
+        check_ports(layout, cell, tech, schematic(sizes).ports)
+    return command.write_cell(draw, folder, kit, CELL)
 
 def main(argv=None):
-    # abbmatch.sizes reads the kit through this package, so it is imported here and not at the top
-    from ..sizes import SizesError, read
-
-    parser = argparse.ArgumentParser(prog="python -m abbmatch.layout.tcam_load")
-    parser.add_argument("--sizes", default="design/sizes.toml")
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    arguments = parser.parse_args(argv)
-    try:
-        for path in write(read(arguments.sizes, arguments.kit), arguments.out, arguments.kit):
-            print(f"wrote {path}")
-    except (SizesError, TechError) as problem:
-        print(f"{CELL}: {problem}", file=sys.stderr)
-        return 1
-    return 0
-
+    return command.main("abbmatch.layout.tcam_load", write, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

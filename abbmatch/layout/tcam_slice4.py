@@ -2,17 +2,15 @@
 # tcam_slice4.py  Layout of the trimmed four-word slice
 # ----------------------------------------------------------------------
 
-import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import netlist
-from . import ep_periphery, search_bias, tcam_cell, tcam_column, tcam_load
-from .primitives import METAL2_ENDCAP, Drawer, new_layout
-from .tech import TechError, technology
+from . import command, ep_periphery, search_bias, tcam_cell, tcam_column, tcam_load
+from .primitives import METAL2_ENDCAP, Drawer
+from .tech import TechError
 
 CELL = "tcam_slice4"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
@@ -231,8 +229,7 @@ def build(layout, tech, sizes, name=CELL):
     # Subcells and their pins
     # ------------------------------------------------------------------
     cell, _, pitch, top = tcam_cell.build(layout, tech, sizes)
-    load = tcam_load.build(layout, tech, sizes)
-    load = load[0] if isinstance(load, tuple) else load
+    load, *_ = tcam_load.build(layout, tech, sizes)
     column, column_plan = tcam_column.build(layout, tech, sizes)
     periphery, _ = ep_periphery.build(layout, tech, sizes)
     dummy, _ = ep_periphery.build(layout, tech, sizes, name="ep_dummy", template="ep_dummy.sp.j2", own_well=())
@@ -559,34 +556,13 @@ def ports(sizes):
 # ----------------------------------------------------------------------
 
 def write(sizes, folder, kit="ihp-sg13g2"):
-    tech = technology(kit)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = new_layout(tech)
-    cell, _ = build(layout, tech, sizes)
-    check_ports(layout, cell, tech, ports(sizes))
-    path = folder / f"{CELL}.gds"
-    layout.write(str(path))
-    return [path]
+    def draw(layout, tech):
+        cell, _ = build(layout, tech, sizes)
+        check_ports(layout, cell, tech, ports(sizes))
+    return command.write_cell(draw, folder, kit, CELL)
 
-
-def main(arguments=None):
-    from .. import sizes
-
-    parser = argparse.ArgumentParser(prog="python -m abbmatch.layout.tcam_slice4",
-                                     description="Writes the GDS of the trimmed slice.")
-    parser.add_argument("--sizes", default="design/sizes.toml")
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    arguments = parser.parse_args(arguments)
-    try:
-        paths = write(sizes.read(arguments.sizes, arguments.kit), arguments.out, arguments.kit)
-    except (TechError, sizes.SizesError) as problem:
-        print(f"tcam_slice4: {problem}", file=sys.stderr)
-        return 1
-    print(f"wrote {paths[0]}")
-    return 0
-
+def main(argv=None):
+    return command.main("abbmatch.layout.tcam_slice4", write, argv)
 
 if __name__ == "__main__":
     sys.exit(main())
