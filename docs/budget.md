@@ -138,9 +138,11 @@ benches/slice/search.py runs one 7.5 ns transient of tcam_slice4 a corner and se
 | schematic | 3,028 MOS, 2 rhigh, the model's wiring on ML, MLp and the lines | 6 (sets a and b at tt, ss_hot, ss_cold) | 140 to 186 | 19 to 25 |
 | schematic, 1 ps reference | as above, default integration at a 1 ps step | 1 (set a at tt) | 775 | 103 |
 | extracted, capacitance only | 3,092 MOS, 2 rhigh, 11,668 capacitors | 6 (sets a and b at tt, ss_hot, ss_cold) | 182 to 252 | 24 to 34 |
+| extracted, capacitance only, 1 ps reference | as above, default integration at a 1 ps step | 1 (set a at tt) | 1,148 | 153 |
 | extracted with wire resistance | 3,092 MOS, 2 rhigh, 22,349 resistors, 39,058 capacitors | 3 (set a at tt, ss_hot, ss_cold) | more than 5,880, stopped unfinished | more than 780 |
+| extracted with wire resistance, KLU | as above, with `.options klu` | 1 of 2 finished (set a at tt) | 3,224 | 430 |
 
-The runs with wire resistance were stopped after 98 minutes without a result, and runs started again later with the KLU solver are reported in the slice document if they finished. ngspice warned of a singular matrix at the load cells' inner nodes and stepped gmin in their operating point even with the shunt. A slice with wire resistance therefore does not fit in CI as it stands, while the capacitance-only extraction costs about 1.3 times the schematic.
+The first runs with wire resistance were stopped after 98 minutes without a result. With the KLU solver the run at tt took 3,224 s, of which ngspice counted 3,162 s as analysis. ngspice warned of a singular matrix at the load cells' inner nodes and stepped gmin in their operating point even with the shunt. The netlist's resistors run from 2 mOhm to 1 POhm, 797 of them above 1 MOhm on pieces of VDD, and a reduction of such a network before simulation was not tried. A slice with wire resistance therefore does not fit in CI as it stands, while the capacitance-only extraction costs about 1.3 times the schematic.
 
 
 ## 2 Accuracy against the 1 ps reference
@@ -183,7 +185,8 @@ Every figure lies within 1 % of the reference. The one exception is the matched 
 
 ### 2.2 Slice
 
-The slice bench's settings were compared with ngspice's default integration at a 1 ps maximum step on the schematic slice, set a at tt (`python3 benches/slice/search.py --netlist schematic --corners tt --sets a --reference` of 2026-12-22). The miss delays agree to the picosecond (709 ps in both), the slowest rise lies 1.5 % off (65 against 64 ps), the lines' crossings within 2 ps, the matched words' least headroom 1 mV off (-9 against -8 mV) and the VREF kick 0.2 mV off (8.2 against 8.4 mV). A 1 ps reference of the extracted slice was not run to its end, for the cost given in section 1.9.
+The slice bench's settings were compared with ngspice's default integration at a 1 ps maximum step on the schematic slice, set a at tt (`python3 benches/slice/search.py --netlist schematic --corners tt --sets a --reference` of 2026-12-22). The miss delays agree to the picosecond (709 ps in both), the slowest rise lies 1.5 % off (65 against 64 ps), the lines' crossings within 2 ps, the matched words' least headroom 1 mV off (-9 against -8 mV) and the VREF kick 0.2 mV off (8.2 against 8.4 mV). The same comparison on the capacitance-only extraction (`--netlist extracted --extracted build/signoff/slice_c/netlists/tcam_slice4.spice --corners tt --sets a --reference` of 2026-12-22) took 1,148 s, 153 s per simulated ns. The misses' delays agree within 0.1 % (1619 and 1615 ps against 1619 and 1614 ps), the slowest rise within 1.5 % (67 against 66 ps), the crossings to the picosecond and the time at which every falling line is below 10 % within 1 ps. The matched words' least headroom lies 1 mV off (-60 against -59 mV) and the VREF dip agrees to 0.1 mV. The matched words' trip-latch and trip levels, which are small in this failing run, differ by 1.0 and 1.6 % of the supply (10.8 against 11.8 % and 3.7 against 5.3 %). A 1 ps reference of the slice with wire resistance was not run, for the cost given in section 1.9.
+
 
 ## 3 CI budget
 

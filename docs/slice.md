@@ -57,9 +57,9 @@ Every miss cleared, but at ss_cold the matched and the wildcard word tripped.
 
 The headroom is the least of VREF less the word's MLp between the MLp release and the window's close, so a negative figure means that MLp rose above the reference. The bias does not cause it, because VREF rose by only 8 mV. The new search lines do. In a matched column the rising line's stack device has its data device off, but its gate overlaps the MLp diffusion, and 16 such edges lift MLp by tens of millivolts. With the ideal edges of the word bench the lines have settled 31 ps after the edge, while MLp is still held, and the reset removes the charge. The real lines cross up to 31 ps late and reach 90 % another 40 to 60 ps later, so part of their swing lands after the release at 80 ps. The sink then drains it slowly, least so at ss_cold, where it carries 0.52 uA and VREF sits only 50 mV above ground. The same lift shortens the misses, which clear 60 to 190 ps earlier than in the word bench.
 
-The runs below test that reading. The word bench (`abbmatch word --cases match,wildcard,miss_c00 --timing T`) was run with slower ideal edges centred on the edge, and the slice (set a) and the word bench with a later MLp release, each with a copy of design/timing.toml changed in that one value (build/release_study/).
+The runs below test that reading. The word bench (`abbmatch word --cases match,wildcard,miss_c00 --timing T`) was run with slower ideal edges centred on the edge, and the slice (set a) and the word bench with a later MLp release, each with a copy of design/timing.toml changed in that one value (build/release_study/). Note that the two benches measure headroom differently. The word bench gives the offset at the controller's input that would flip a matched word, and the slice gives the least of VREF less MLp, so only the trend down each column compares.
 
-| Change | Least match headroom at ss_cold (mV) | Slice at ss_cold | Word-bench miss delay at ss_hot (ps) | Slice miss delay at ss_hot (ps) |
+| Change | Least match headroom at ss_cold (mV), word bench or slice | Slice at ss_cold | Word-bench miss delay at ss_hot (ps) | Slice miss delay at ss_hot (ps) |
 |---|---|---|---|---|
 | none (50 ps edges, release at 80 ps) | 59 (word bench) | both trip | 1160 | 1024 |
 | word bench at 100 ps edges | 35 | | 1140 | |
@@ -106,7 +106,18 @@ In the slice (capacitance only, `--extracted build/signoff/slice_c/netlists/tcam
 
 With its old lines still high, every word's old stacks carry current into MLp at the release, because the key before the measured one mismatched every column. The matched words' trip node rose to 75 to 84 % of the supply within 5 ps of the edge at the slow corners, and every word's MATCH was low at the latch instant, so every word read as a miss. The misses' MATCH never rose after the preset, so no clear and no delay were measured for them. At tt the misses cleared 900 ps later than in the schematic and the matched words held. VREF and VBN dipped by 42 to 61 mV, against a few millivolts in the schematic, most likely because the comparators of every word and dummy switched together, but that was not isolated. The extracted slice therefore fails the search at ss_hot and ss_cold, and the failure lies in the column driver's layout and sizing, ahead of the matched-word coupling of section 4. It stands as unmet:slice:extracted_search.
 
-The runs on signoff's extraction with wire resistance (set a at tt, ss_hot and ss_cold, started before the bench took its SRCH delay from the extracted column) were stopped after 98 minutes without a result. They were started again at tt and ss_cold with the KLU solver and at tt without it, timed by the extracted column (build/slice/extracted-rc-*). None had finished when this was written, so the slice has no search result with wire resistance (unbuilt:bench:extracted_slice_rc).
+The runs on signoff's extraction with wire resistance (set a at tt, ss_hot and ss_cold, started before the bench took its SRCH delay from the extracted column) were stopped after 98 minutes without a result. They were started again, timed by the extracted column, at tt and ss_cold with the KLU solver and at tt without it (build/slice/extracted-rc-*). The run at tt with KLU finished after 3,224 s (`--netlist extracted --corners tt --sets a --klu`, judged again with `--report-only` because ngspice's note of a singular matrix in the operating point stopped the first judgement). Its figures are given below.
+
+| Figure | Capacitance only | With wire resistance |
+|---|---|---|
+| lines cross (ps after the edge) | 0 to +70 | +84 to +199 |
+| slowest rise at the far end (ps) | 67 | 324 |
+| falling lines at the MLp release (% of VDD) | up to 101 | up to 93 |
+| match and wildcard | kept | both trip, MLp up to 163 mV over VREF |
+| misses (ps after their line) | 1548 to 1619 | 1521 to 1547 |
+| VREF dip (mV) | 61 | 121 |
+
+With wire resistance the lines reach the top of the array much later and slower still, so the matched words trip even at tt. Where the 324 ps rise comes from (the Metal2 line over 16 rows, the bridges between rows or the driver's own wiring) was not isolated. The runs at ss_cold with KLU and at tt without it had not finished when this was written (unbuilt:bench:extracted_slice_rc).
 
 ## 6 Open items
 
@@ -115,9 +126,9 @@ The rows below stay in signoff/pending.
 | Row | Reason |
 |---|---|
 | unmet:column:extracted_delay | the extracted column driver is 200 to 370 ps slower than its schematic and skews SLB against SL by up to 176 ps (section 5) |
-| unmet:slice:extracted_search | the extracted slice fails its search at ss_hot and ss_cold (section 5) |
+| unmet:slice:extracted_search | the extracted slice fails its search at ss_hot and ss_cold with capacitance only, and at tt with wire resistance (section 5) |
 | unmet:slice:matched_word_ss_cold | the schematic slice trips its matched words at ss_cold through the lines' coupling into MLp (section 4) |
-| unbuilt:bench:extracted_slice_rc | the runs on signoff's extraction with wire resistance did not finish (section 5) |
+| unbuilt:bench:extracted_slice_rc | of the runs on signoff's extraction with wire resistance only the one at tt finished (section 5) |
 | unbuilt:klayout_pex | the slice is extracted by signoff's Magic only |
 | unbuilt:array_periphery | word-line drivers, strobe delay line and power-gate header are not drawn, so the slice's word lines and control lines are ports |
 | unbuilt:bench:pattern | no bench writes a word through the write drivers yet |
