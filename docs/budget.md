@@ -140,9 +140,10 @@ benches/slice/search.py runs one 7.5 ns transient of tcam_slice4 a corner and se
 | extracted, capacitance only | 3,092 MOS, 2 rhigh, 11,668 capacitors | 6 (sets a and b at tt, ss_hot, ss_cold) | 182 to 252 | 24 to 34 |
 | extracted, capacitance only, 1 ps reference | as above, default integration at a 1 ps step | 1 (set a at tt) | 1,148 | 153 |
 | extracted with wire resistance | 3,092 MOS, 2 rhigh, 22,349 resistors, 39,058 capacitors | 3 (set a at tt, ss_hot, ss_cold) | more than 5,880, stopped unfinished | more than 780 |
-| extracted with wire resistance, KLU | as above, with `.options klu` | 1 of 2 finished (set a at tt) | 3,224 | 430 |
+| extracted with wire resistance, KLU | as above, with `.options klu` | 2 (set a at tt and ss_cold) | 3,224 and 3,237 | 430 and 432 |
+| extracted with wire resistance, no KLU, again | as above, without KLU | 1 (set a at tt) | more than 3,300, stopped unfinished | more than 440 |
 
-The first runs with wire resistance were stopped after 98 minutes without a result. With the KLU solver the run at tt took 3,224 s, of which ngspice counted 3,162 s as analysis. ngspice warned of a singular matrix at the load cells' inner nodes and stepped gmin in their operating point even with the shunt. The netlist's resistors run from 2 mOhm to 1 POhm, 797 of them above 1 MOhm on pieces of VDD, and a reduction of such a network before simulation was not tried. A slice with wire resistance therefore does not fit in CI as it stands, while the capacitance-only extraction costs about 1.3 times the schematic.
+The first runs with wire resistance were stopped after 98 minutes without a result. With the KLU solver the runs at tt and ss_cold took 3,224 and 3,237 s, of which ngspice counted 3,162 and 3,172 s as analysis. ngspice warned of a singular matrix at the load cells' inner nodes and stepped gmin in their operating point even with the shunt. The netlist's resistors run from 2 mOhm to 1 POhm, 797 of them above 1 MOhm on pieces of VDD, and a reduction of such a network before simulation was not tried. A slice with wire resistance therefore does not fit in CI as it stands, while the capacitance-only extraction costs about 1.3 times the schematic.
 
 
 ## 2 Accuracy against the 1 ps reference

@@ -106,18 +106,18 @@ In the slice (capacitance only, `--extracted build/signoff/slice_c/netlists/tcam
 
 With its old lines still high, every word's old stacks carry current into MLp at the release, because the key before the measured one mismatched every column. The matched words' trip node rose to 75 to 84 % of the supply within 5 ps of the edge at the slow corners, and every word's MATCH was low at the latch instant, so every word read as a miss. The misses' MATCH never rose after the preset, so no clear and no delay were measured for them. At tt the misses cleared 900 ps later than in the schematic and the matched words held. VREF and VBN dipped by 42 to 61 mV, against a few millivolts in the schematic, most likely because the comparators of every word and dummy switched together, but that was not isolated. The extracted slice therefore fails the search at ss_hot and ss_cold, and the failure lies in the column driver's layout and sizing, ahead of the matched-word coupling of section 4. It stands as unmet:slice:extracted_search.
 
-The runs on signoff's extraction with wire resistance (set a at tt, ss_hot and ss_cold, started before the bench took its SRCH delay from the extracted column) were stopped after 98 minutes without a result. They were started again, timed by the extracted column, at tt and ss_cold with the KLU solver and at tt without it (build/slice/extracted-rc-*). The run at tt with KLU finished after 3,224 s (`--netlist extracted --corners tt --sets a --klu`, judged again with `--report-only` because ngspice's note of a singular matrix in the operating point stopped the first judgement). Its figures are given below.
+The runs on signoff's extraction with wire resistance (set a at tt, ss_hot and ss_cold, started before the bench took its SRCH delay from the extracted column) were stopped after 98 minutes without a result. They were started again, timed by the extracted column, at tt and ss_cold with the KLU solver and at tt without it (build/slice/extracted-rc-*). The two runs with KLU finished after 3,224 s (tt) and 3,237 s (ss_cold), with `--netlist extracted --corners tt,ss_cold --sets a --klu`, and were judged again with `--report-only`, because ngspice's note of a singular matrix in the operating point had stopped the first judgement. The run without KLU was stopped after 55 minutes. The figures are given below.
 
-| Figure | Capacitance only | With wire resistance |
-|---|---|---|
-| lines cross (ps after the edge) | 0 to +70 | +84 to +199 |
-| slowest rise at the far end (ps) | 67 | 324 |
-| falling lines at the MLp release (% of VDD) | up to 101 | up to 93 |
-| match and wildcard | kept | both trip, MLp up to 163 mV over VREF |
-| misses (ps after their line) | 1548 to 1619 | 1521 to 1547 |
-| VREF dip (mV) | 61 | 121 |
+| Figure | tt, capacitance only | tt, with wire resistance | ss_cold, capacitance only | ss_cold, with wire resistance |
+|---|---|---|---|---|
+| lines cross (ps after the edge) | 0 to +70 | +84 to +199 | +3 to +122 | +128 to +325 |
+| slowest rise at the far end (ps) | 67 | 324 | 91 | 420 |
+| falling lines at the MLp release (% of VDD) | up to 101 | up to 93 | up to 110 | up to 96 |
+| match and wildcard | kept | both trip, MLp up to 163 mV over VREF | both read as misses | both read as misses |
+| misses | clear 1548 to 1619 ps after their line | clear 1521 to 1547 ps after their line | never seen to clear | never seen to clear |
+| VREF dip (mV) | 61 | 121 | 58 | 110 |
 
-With wire resistance the lines reach the top of the array much later and slower still, so the matched words trip even at tt. Where the 324 ps rise comes from (the Metal2 line over 16 rows, the bridges between rows or the driver's own wiring) was not isolated. The runs at ss_cold with KLU and at tt without it had not finished when this was written (unbuilt:bench:extracted_slice_rc).
+With wire resistance the lines reach the top of the array later and slower still, so the matched words trip even at tt. Where the 324 and 420 ps rises come from (the Metal2 line over 16 rows, the bridges between rows or the driver's own wiring) was not isolated. ss_hot was not run with wire resistance (unbuilt:bench:extracted_slice_rc).
 
 ## 6 Open items
 
@@ -128,7 +128,7 @@ The rows below stay in signoff/pending.
 | unmet:column:extracted_delay | the extracted column driver is 200 to 370 ps slower than its schematic and skews SLB against SL by up to 176 ps (section 5) |
 | unmet:slice:extracted_search | the extracted slice fails its search at ss_hot and ss_cold with capacitance only, and at tt with wire resistance (section 5) |
 | unmet:slice:matched_word_ss_cold | the schematic slice trips its matched words at ss_cold through the lines' coupling into MLp (section 4) |
-| unbuilt:bench:extracted_slice_rc | of the runs on signoff's extraction with wire resistance only the one at tt finished (section 5) |
+| unbuilt:bench:extracted_slice_rc | the slice with wire resistance ran at tt and ss_cold (set a) but not at ss_hot (section 5) |
 | unbuilt:klayout_pex | the slice is extracted by signoff's Magic only |
 | unbuilt:array_periphery | word-line drivers, strobe delay line and power-gate header are not drawn, so the slice's word lines and control lines are ports |
 | unbuilt:bench:pattern | no bench writes a word through the write drivers yet |
