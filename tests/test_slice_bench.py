@@ -146,3 +146,47 @@ def test_an_extracted_run_without_its_column_fails(search, tmp_path):
     (tmp_path / "tcam_slice4.spice").write_text(".subckt tcam_slice4 VDD VSS\n.ends\n")
     with pytest.raises(SystemExit, match="tcam_column.spice is missing"):
         search.main(["--netlist", "extracted", "--extracted", str(tmp_path / "tcam_slice4.spice"), "--corners", "tt"])
+
+
+def logged(tmp_path, log, notes=""):
+    (tmp_path / "ngspice.log").write_text(log)
+    (tmp_path / "ngspice.err").write_text(notes)
+    return tmp_path
+
+
+def test_a_finished_run_with_a_failed_delay_measure_is_judged(search, tmp_path):
+    folder = logged(tmp_path, "match_0 = 1.2\nMODEL RUN FINISHED\n",
+                    "Error: measure  delay_2  trig(TARG) : out of interval\n")
+    assert bench.printed(search.check_log(folder)) == {"match_0": 1.2}
+
+
+def test_a_run_that_did_not_finish_fails(search, tmp_path):
+    with pytest.raises(SystemExit, match="did not finish"):
+        search.check_log(logged(tmp_path, "match_0 = 1.2\n"))
+
+
+def test_any_other_error_fails(search, tmp_path):
+    folder = logged(tmp_path, "MODEL RUN FINISHED\n", "Error: measure  headroom_0  out of interval\n")
+    with pytest.raises(SystemExit, match="headroom_0"):
+        search.check_log(folder)
+    folder = logged(tmp_path, "doAnalyses: TRAN:  Timestep too small\nMODEL RUN FINISHED\n")
+    with pytest.raises(SystemExit, match="Timestep too small"):
+        search.check_log(folder)
+
+
+def test_a_singular_matrix_passes_only_once_gmin_stepping_recovers(search, tmp_path):
+    warning = "Warning: singular matrix:  check node xs.net_1\n"
+    assert search.check_log(logged(tmp_path, "MODEL RUN FINISHED\n", warning + "Note: Dynamic gmin stepping completed\n"))
+    with pytest.raises(SystemExit, match="did not recover"):
+        search.check_log(logged(tmp_path, "MODEL RUN FINISHED\n", warning))
+
+
+@pytest.mark.parametrize("reference, klu, options, step", [
+    (False, False, ".options reltol=1e-3 method=gear rshunt=1e12\n", " 0 10p\n"),
+    (True, False, ".options rshunt=1e12\n", " 0 1p\n"),
+    (False, True, ".options reltol=1e-3 method=gear rshunt=1e12 klu\n", " 0 10p\n")])
+def test_the_settings_of_a_run(search, setting, reference, klu, options, step):
+    corner, record, timeline = setting
+    deck = search.slice_deck(corner, record, timeline, {"ML": 1e-15, "MLP": 1e-15, "SL": 1e-16, "SLB": 1e-16},
+                             "extracted", search.SETS["a"], 300e-12, reference, klu)
+    assert options in deck and step in deck

@@ -531,8 +531,10 @@ def write(sizes, folder, kit="ihp-sg13g2", name=CELL):
         check_ports(layout, cell, tech, schematic(sizes, name, template).ports)
     return command.write_cell(draw, folder, kit, name)
 
+
 def main(argv=None):
     return command.main("abbmatch.layout.ep_periphery", write, argv, out="build/h_periphery/gds", cells=tuple(CELLS))
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -317,8 +317,10 @@ def build(layout, tech, sizes, name=SUBCKT):
 def write(sizes, folder, kit="ihp-sg13g2"):
     return command.write_cell(lambda layout, tech: build(layout, tech, sizes), folder, kit, SUBCKT)
 
+
 def main(argv=None):
     return command.main("abbmatch.layout.search_bias", write, argv)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -9,8 +9,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import netlist
-from .ep_periphery import check_ports, check_terminals, parse
 from . import command, tcam_cell
+from .ep_periphery import check_ports, check_terminals, parse
 from .primitives import METAL2_ENDCAP, Drawer, Gate, Terminal, new_layout
 from .tech import TechError
 
@@ -770,8 +770,10 @@ def write(sizes, folder, kit="ihp-sg13g2"):
         check_ports(layout, cell, tech, schematic(sizes).ports)
     return command.write_cell(draw, folder, kit, CELL)
 
+
 def main(argv=None):
     return command.main("abbmatch.layout.tcam_column", write, argv, out="build/h_column/gds")
+
 
 if __name__ == "__main__":
     sys.exit(main())

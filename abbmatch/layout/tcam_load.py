@@ -8,8 +8,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import netlist
-from .ep_periphery import check_ports, drawn_size, parse
 from . import command, tcam_cell
+from .ep_periphery import check_ports, drawn_size, parse
 from .primitives import Drawer, Gate, Terminal, new_layout
 from .tech import TechError
 
@@ -183,8 +183,10 @@ def write(sizes, folder, kit="ihp-sg13g2"):
         check_ports(layout, cell, tech, schematic(sizes).ports)
     return command.write_cell(draw, folder, kit, CELL)
 
+
 def main(argv=None):
     return command.main("abbmatch.layout.tcam_load", write, argv)
+
 
 if __name__ == "__main__":
     sys.exit(main())

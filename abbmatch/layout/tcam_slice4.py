@@ -561,8 +561,10 @@ def write(sizes, folder, kit="ihp-sg13g2"):
         check_ports(layout, cell, tech, ports(sizes))
     return command.write_cell(draw, folder, kit, CELL)
 
+
 def main(argv=None):
     return command.main("abbmatch.layout.tcam_slice4", write, argv)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -15,6 +15,7 @@
 # the search lines, as the word bench does.
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -23,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 
 from abbmatch import netlist, sizes  # noqa: E402
 from abbmatch.model import corners, store  # noqa: E402
-from abbmatch.model.spice import Run, SpiceError, library_path, run_all  # noqa: E402
+from abbmatch.model.spice import ERRORS, Run, SpiceError, library_path, run_all  # noqa: E402
 from abbmatch.sizer import bench  # noqa: E402
 
 BUILD = ROOT / "build" / "slice"
@@ -91,7 +92,7 @@ def driver_deck(corner, record, wiring):
 # Slice deck
 # ----------------------------------------------------------------------
 
-def slice_deck(corner, record, timeline, wiring, kind, chosen, delay):
+def slice_deck(corner, record, timeline, wiring, kind, chosen, delay, reference=False, klu=False):
     width = record["array"]["bits"]
     words = netlist.SLICE_WORDS
     vdd = corner.vdd
@@ -143,7 +144,10 @@ def slice_deck(corner, record, timeline, wiring, kind, chosen, delay):
     # The load rows' inner stack nodes sit between two devices that are off, and at ss_cold their
     # leakage leaves them nearly floating, which slowed the run about sixfold; rshunt ties every
     # node to ground through 1 Tohm (1.2 pA at the supply).
-    lines += [".options reltol=1e-3 method=gear rshunt=1e12", f".tran 5p {latched + 100e-12:.6e} 0 10p", ".control",
+    # The reference run keeps ngspice's default integration at a 1 ps step.
+    options = "rshunt=1e12" if reference else "reltol=1e-3 method=gear rshunt=1e12"
+    options += " klu" if klu else ""
+    lines += [f".options {options}", f".tran 5p {latched + 100e-12:.6e} 0 {'1p' if reference else '10p'}", ".control",
               "set num_threads=1", "run", "rusage all"]
 
     # where the lines crossed, and how far the falling ones still stood when MLp was released
@@ -225,6 +229,28 @@ def report(corner, record, chosen, found, timeline, delay, where="slice run"):
     return correct, rows
 
 
+# A miss that never clears fails its delay measure, and the extracted slice's operating point finds its
+# load cells' inner nodes nearly floating and steps gmin; neither voids the other figures.
+TOLERATED = (re.compile(r"^\s*error: measure\s+delay_\d+\b", re.I),
+             re.compile(r"^\s*warning: singular matrix:", re.I))
+
+
+def check_log(folder):
+    """The log of a finished run whose only reported errors are tolerated ones; anything else fails."""
+    folder = Path(folder)
+    log = bench.read_log(folder)
+    notes = folder / "ngspice.err"
+    text = log + (notes.read_text(errors="replace") if notes.is_file() else "")
+    if "MODEL RUN FINISHED" not in text:
+        raise SystemExit(f"{folder}: the run did not finish")
+    for line in text.splitlines():
+        if ERRORS.search(line) and not any(pattern.search(line) for pattern in TOLERATED):
+            raise SystemExit(f"{folder}: ngspice reported '{line.strip()}'")
+    if "singular matrix" in text.lower() and "gmin stepping completed" not in text.lower():
+        raise SystemExit(f"{folder}: the operating point found a singular matrix and did not recover")
+    return log
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Searches of tcam_slice4 through its own drivers.")
     parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
@@ -286,25 +312,19 @@ def main(arguments=None):
             folder = BUILD / f"{arguments.netlist}{arguments.tag}-{name}-{corner.name}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "slice.spice").write_text(slice_text)
-            deck = slice_deck(corner, record, timeline, fit.wiring, arguments.netlist, SETS[name], delays[corner.name])
-            if arguments.klu:
-                deck = deck.replace(" rshunt=1e12\n", " rshunt=1e12 klu\n")
-            if arguments.reference:
-                deck = deck.replace(" 0 10p\n", " 0 1p\n").replace(" reltol=1e-3 method=gear", "")
+            deck = slice_deck(corner, record, timeline, fit.wiring, arguments.netlist, SETS[name], delays[corner.name],
+                              arguments.reference, arguments.klu)
             runs.append((corner, name, Run(f"{corner.name} {arguments.netlist} set {name}", folder, deck)))
     if not arguments.report_only:
         try:
             run_all([run for _, _, run in runs], jobs=arguments.jobs)
         except SpiceError as problem:
-            # a miss that never clears fails its delay measure; the figures are still judged below
+            # every run has ended here; check_log below decides which reports are acceptable
             print(f"slice: {problem}", file=sys.stderr)
 
     failed = False
     for corner, name, run in runs:
-        log = bench.read_log(run.folder)
-        if "MODEL RUN FINISHED" not in log:
-            raise SystemExit(f"{run.folder}: the run did not finish")
-        found = bench.printed(log)
+        found = bench.printed(check_log(run.folder))
         correct, rows = report(corner, record, SETS[name], found, timeline, delays[corner.name], run.folder)
         failed |= not correct
         print(f"set {name}")
