@@ -234,3 +234,51 @@ def test_unequal_poly_lengths_are_refused(tech, table):
     changed["cell"]["pull_up"]["l"] = 0.2
     with pytest.raises(TechError, match="share one poly line"):
         tcam_cell.build(new_layout(tech), tech, changed)
+
+
+# ----------------------------------------------------------------------
+# The cell: stack order
+# ----------------------------------------------------------------------
+
+def test_each_stack_has_its_data_device_next_to_mlp_in_the_netlist(table):
+    _, devices = netlist.instances(netlist.render_cell(table), "tcam_cell")
+    by_gate = {device.nets[1]: device for device in devices}
+    for data, search in (("Q1", "SLB"), ("Q0", "SL")):
+        inner = set(by_gate[data].nets[::2]) & set(by_gate[search].nets[::2])
+        assert len(inner) == 1 and inner.isdisjoint({"ML", "MLP", "VSS"})
+        assert set(by_gate[data].nets[::2]) == inner | {"MLP"}
+        assert set(by_gate[search].nets[::2]) == inner | {"ML"}
+
+
+def strip_order(layout, cell, rows, tech):
+    """The compare strip left to right: the net of each contacted terminal, 'data' for a gate whose poly
+    comes up from the storage cells below and 'search' for one that rises to its search-line pad."""
+    def merged(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+
+    strip = [polygon for polygon in merged("Activ.drawing").each()
+             if polygon.bbox().bottom < rows.compare < polygon.bbox().top]
+    assert len(strip) == 1
+    strip = db.Region(strip[0])
+    labels = {shape.text.string: db.Point(shape.text.x, shape.text.y)
+              for shape in cell.shapes(layout.layer(*tech.layer("Metal1.text"))).each()}
+    metal = list(merged("Metal1.drawing").each())
+    found = []
+    for contact in (merged("Cont.drawing") & strip).each():
+        centre = contact.bbox().center()
+        piece = next(polygon for polygon in metal if polygon.inside(centre))
+        nets = [net for net in ("ML", "MLP") if piece.inside(labels[net])]
+        assert len(nets) == 1
+        found.append((centre.x, nets[0]))
+    poly = list(merged("GatPoly.drawing").each())
+    for gate in (merged("GatPoly.drawing") & strip).each():
+        centre = gate.bbox().center()
+        line = next(polygon for polygon in poly if polygon.inside(centre))
+        found.append((centre.x, "data" if line.bbox().bottom < rows.pmos else "search"))
+    return [kind for _, kind in sorted(found)]
+
+
+def test_each_stack_has_its_data_device_next_to_mlp_in_the_layout(tech, table):
+    layout = new_layout(tech)
+    cell, rows, *_ = tcam_cell.build(layout, tech, table)
+    assert strip_order(layout, cell, rows, tech) == ["MLP", "data", "search", "ML", "search", "data", "MLP"]

@@ -35,10 +35,10 @@ class Rows:
     wire_high: int
     pmos: int
     vdd: int
-    mlp: int
+    ml: int
     compare: int
     search: int
-    ml: int
+    mlp: int
     top: int
 
 
@@ -79,8 +79,8 @@ def build(layout, tech, sizes, name="tcam_cell"):
     jog -= jog % grid
     m2_line = rule("Mn.a")
     search_space = 2 * rule("Mn.b")
-    mlp_x = up(c1 + 2 * pitch - jog + m2_line + search_space + half, grid)
-    mirror_c3 = 2 * mlp_x - (c1 + 2 * pitch)
+    centre_x = up(c1 + 2 * pitch - jog + m2_line + search_space + half, grid)
+    mirror_c3 = 2 * centre_x - (c1 + 2 * pitch)
     mirror_c1 = mirror_c3 + 2 * pitch
     width = mirror_c1 + region // 2 + well_edge
 
@@ -90,7 +90,7 @@ def build(layout, tech, sizes, name="tcam_cell"):
         "0": dict(q=mirror_c1, g_qb=mirror_c1 - half, rail=mirror_c1 - pitch, g_q=mirror_c1 - pitch - half,
                   qb=mirror_c1 - 2 * pitch, sign=-1),
     }
-    slb_x, sl_x = mlp_x - half, mlp_x + half
+    slb_x, sl_x = centre_x - half, centre_x + half
 
     # cross-coupling contacts sit clear of the far node's Metal1 line
     reach = m1_half + m1_space + m1_half
@@ -119,12 +119,12 @@ def build(layout, tech, sizes, name="tcam_cell"):
     pmos_top = pmos_y + pmos_h // 2
     rail_h = cont + 2 * endcap
     vdd_y = pmos_top - rule("Cnt.c") + endcap + m1_space + rail_h // 2
-    # The MLp rail is a thin wire three spaces from the supply rail, because
-    # its capacitance sets how fast a mismatched stack lifts MLp.
-    mlp_h = rule("M1.a")
-    mlp_y = up(vdd_y + rail_h // 2 + 3 * m1_space + mlp_h // 2, grid)
+    # ML runs on a thin wire three spaces from the supply rail, below the
+    # compare strip, and MLp on the rail along the top edge.
+    ml_h = rule("M1.a")
+    ml_y = up(vdd_y + rail_h // 2 + 3 * m1_space + ml_h // 2, grid)
     compare_h = max(w["compare_data"], w["compare_search"], region)
-    compare_y = mlp_y + mlp_h // 2 + m1_space + endcap - rule("Cnt.c") + compare_h // 2
+    compare_y = ml_y + ml_h // 2 + m1_space + endcap - rule("Cnt.c") + compare_h // 2
     well_top = pmos_top + rule("NW.c")
     compare_y = max(compare_y, well_top + rule("NW.d") + compare_h // 2)
     psd_top = pmos_y + max(pmos_h // 2 + rule("pSD.c"), w["pull_up"] // 2 + rule("pSD.i"))
@@ -132,10 +132,10 @@ def build(layout, tech, sizes, name="tcam_cell"):
     compare_top = compare_y + compare_h // 2
     search_y = up(compare_top + rule("Cnt.e") + cont // 2 + grid, grid)
     search_y = max(search_y, up(compare_top - rule("Cnt.c") + endcap + m1_space + pad // 2, grid))
-    ml_y = up(search_y + pad // 2 + m1_space + rail_h // 2, grid)
-    top = ml_y + rail_h // 2
-    rows = Rows(tap_y, bitline_y, wordline_y, nmos_y, wire_low, wire_high, pmos_y, vdd_y, mlp_y, compare_y,
-                search_y, ml_y, top)
+    mlp_y = up(search_y + pad // 2 + m1_space + rail_h // 2, grid)
+    top = mlp_y + rail_h // 2
+    rows = Rows(tap_y, bitline_y, wordline_y, nmos_y, wire_low, wire_high, pmos_y, vdd_y, ml_y, compare_y,
+                search_y, mlp_y, top)
 
     # ------------------------------------------------------------------
     # Storage cells
@@ -202,9 +202,9 @@ def build(layout, tech, sizes, name="tcam_cell"):
     # Word line, bit-line side
     # ------------------------------------------------------------------
     draw.box("GatPoly.drawing", 0, wordline_y - l["access"] // 2, width, wordline_y + l["access"] // 2)
-    draw.poly_pad(mlp_x, wordline_y)
-    wl_pad = draw.metal1_pad(mlp_x, wordline_y)
-    draw.label("Metal1", "WL", mlp_x, wordline_y, wl_pad)
+    draw.poly_pad(centre_x, wordline_y)
+    wl_pad = draw.metal1_pad(centre_x, wordline_y)
+    draw.label("Metal1", "WL", centre_x, wordline_y, wl_pad)
 
     # substrate tie under the VSS rail
     draw.tap("ptap", 0, 0, width, tap_h)
@@ -216,23 +216,26 @@ def build(layout, tech, sizes, name="tcam_cell"):
     # ------------------------------------------------------------------
     draw.box("NWell.drawing", 0, pmos_bottom - rule("NW.c"), width, pmos_top + rule("NW.c"))
     tie_h = up(max(region, -(-round(tech.rule("Act.d") / tech.dbu ** 2) // region)), 2 * grid)
-    draw.tap("ntap", mlp_x - region // 2, pmos_y - tie_h // 2, mlp_x + region // 2, pmos_y + tie_h // 2)
-    draw.box("Metal1.drawing", mlp_x - m1_half, pmos_y, mlp_x + m1_half, vdd_y)
+    draw.tap("ntap", centre_x - region // 2, pmos_y - tie_h // 2, centre_x + region // 2, pmos_y + tie_h // 2)
+    draw.box("Metal1.drawing", centre_x - m1_half, pmos_y, centre_x + m1_half, vdd_y)
     rail = draw.box("Metal1.drawing", 0, vdd_y - rail_h // 2, width, vdd_y + rail_h // 2)
     draw.label("Metal1", "VDD", width // 2, vdd_y, rail)
 
     # ------------------------------------------------------------------
     # Comparison stacks
     # ------------------------------------------------------------------
-    ml_left, ml_right = cells["1"]["rail"], cells["0"]["rail"]
+    # The data gates come up from the storage cells at the strip's ends, so
+    # the stacks end in MLp there and share their ML terminal in the middle,
+    # under the two search-line pads.
+    mlp_left, mlp_right = cells["1"]["rail"], cells["0"]["rail"]
     items = [
-        Terminal("ML"), Gate("Q1", w["compare_data"], l["compare_data"]), Terminal("N1", contact=False),
-        Gate("SLB", w["compare_search"], l["compare_search"]), Terminal("MLP"),
+        Terminal("MLP"), Gate("Q1", w["compare_data"], l["compare_data"]), Terminal("N1", contact=False),
+        Gate("SLB", w["compare_search"], l["compare_search"]), Terminal("ML"),
         Gate("SL", w["compare_search"], l["compare_search"]), Terminal("N0", contact=False),
-        Gate("Q0", w["compare_data"], l["compare_data"]), Terminal("ML"),
+        Gate("Q0", w["compare_data"], l["compare_data"]), Terminal("MLP"),
     ]
-    xs = [ml_left, cells["1"]["g_q"], (cells["1"]["g_q"] + slb_x) // 2, slb_x, mlp_x, sl_x,
-          (sl_x + cells["0"]["g_q"]) // 2, cells["0"]["g_q"], ml_right]
+    xs = [mlp_left, cells["1"]["g_q"], (cells["1"]["g_q"] + slb_x) // 2, slb_x, centre_x, sl_x,
+          (sl_x + cells["0"]["g_q"]) // 2, cells["0"]["g_q"], mlp_right]
     xs[2] -= xs[2] % grid
     xs[6] -= xs[6] % grid
     if w["compare_data"] != w["compare_search"]:
@@ -247,12 +250,12 @@ def build(layout, tech, sizes, name="tcam_cell"):
         draw.box("Metal2.drawing", line.left, line.bottom, line.right, line.top)
         draw.label("Metal2", net, x, (bitline_y + top) // 2, line)
 
-    draw.box("Metal1.drawing", mlp_x - m1_half, mlp_y, mlp_x + m1_half, compare_y)
-    mlp = draw.box("Metal1.drawing", 0, mlp_y - mlp_h // 2, width, mlp_y + mlp_h // 2)
-    draw.label("Metal1", "MLP", width // 2, mlp_y, mlp)
-    for x in (ml_left, ml_right):
-        draw.box("Metal1.drawing", x - m1_half, compare_y, x + m1_half, ml_y)
-    ml = draw.box("Metal1.drawing", 0, ml_y - rail_h // 2, width, ml_y + rail_h // 2)
+    draw.box("Metal1.drawing", centre_x - m1_half, ml_y, centre_x + m1_half, compare_y)
+    ml = draw.box("Metal1.drawing", 0, ml_y - ml_h // 2, width, ml_y + ml_h // 2)
     draw.label("Metal1", "ML", width // 2, ml_y, ml)
+    for x in (mlp_left, mlp_right):
+        draw.box("Metal1.drawing", x - m1_half, compare_y, x + m1_half, mlp_y)
+    mlp = draw.box("Metal1.drawing", 0, mlp_y - rail_h // 2, width, mlp_y + rail_h // 2)
+    draw.label("Metal1", "MLP", width // 2, mlp_y, mlp)
 
     return cell, rows, width, top
