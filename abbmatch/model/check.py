@@ -274,10 +274,11 @@ class Bench:
 # Capacitances
 # ----------------------------------------------------------------------
 def ml_capacitance(bench):
-    """ML of a word of extracted cells, one per bit, each storing 1 (Q1 high, Q0 low), with SL, SLB, MLP,
-    WL and the bit lines at 0, so no stack conducts. C is the charge of a ramp from 0 to VDD over VDD."""
+    """ML of a word of extracted cells, one per bit, each storing 1 (Q1 high, Q0 low), with the key 1 in every
+    column (SL high, SLB low) and MLP, WL and the bit lines at 0. No stack conducts, because the SL stack has
+    Q0 low and the SLB stack has SLB low. C is the charge of a ramp from 0 to VDD over VDD."""
     cells = [(f"c{column}", 1) for column in range(bench.search.bits)]
-    search_lines = {name: ("0", "0") for name, _ in cells}
+    search_lines = {name: ("vdd", "0") for name, _ in cells}
     body = word_body(cells, "ml", "0", bench.vdd, search_lines)
     deck, names = charge_deck(bench.corner, f"ML capacitance of a word at {bench.corner.name}", "ml", body,
                               cells, bench.extracted)
@@ -288,7 +289,7 @@ def ml_capacitance(bench):
 
 def mlp_capacitance(bench):
     """MLP of a word of extracted cells, one per bit, each storing 1, with ML at 0 and the key 1 in every column
-    (SL high, SLB low). One search gate of each cell is high and no stack conducts, because the SL stack
+    (SL high, SLB low). One data gate of each cell is high and no stack conducts, because the SL stack
     has Q0 low and the SLB stack has SLB low."""
     cells = [(f"c{column}", 1) for column in range(bench.search.bits)]
     search_lines = {name: ("vdd", "0") for name, _ in cells}
@@ -302,7 +303,7 @@ def mlp_capacitance(bench):
 
 def search_line_load(bench, words=16):
     """One SL over a column of 16 extracted cells, one per word, each with its own ML and MLP at 0 and
-    SLB at 0. Every cell stores 0 (Q0 high), so the data device ties the search device's drain to ML and
+    SLB at 0. Every cell stores 0 (Q0 high), so the data device ties the search device's source to MLP and
     the search gate sees its source and drain grounded, as in the gate characterisation."""
     cells = [(f"w{word}", 0) for word in range(words)]
     body = []
@@ -319,12 +320,12 @@ def search_line_load(bench, words=16):
 # Stack
 # ----------------------------------------------------------------------
 def stack_lines(search):
-    return [device("data", "sg13_lv_nmos", "ml", "vdd", "mid", "0", search.data_w, search.data_l),
-            device("search", "sg13_lv_nmos", "mid", "vdd", "mlp", "0", search.search_w, search.search_l)]
+    return [device("search", "sg13_lv_nmos", "ml", "vdd", "mid", "0", *search.ml_side),
+            device("data", "sg13_lv_nmos", "mid", "vdd", "mlp", "0", *search.mlp_side)]
 
 
 def stack_current(bench):
-    """DC current of the data and search devices in series (schematic instances), both gates at VDD,
+    """DC current of the search and data devices in series (schematic instances), both gates at VDD,
     MLp at 0 and ML at VDD and at VDD/2. Gives two comparisons."""
     vdd = bench.vdd
     lines = header(bench.corner, f"Stack current at {bench.corner.name}")
@@ -343,7 +344,7 @@ def stack_current(bench):
 
 def mlp_ceiling(bench):
     """DC sweep of MLp with ML and both gates at VDD. The ceiling is the MLp level where the stack
-    current falls to composite.CEILING_CURRENT_PER_SQUARE times the search device's W/L."""
+    current falls to composite.CEILING_CURRENT_PER_SQUARE times the W/L of the device next to MLp."""
     vdd = bench.vdd
     points = round(vdd / CEILING_STEP) + 1
     lines = header(bench.corner, f"MLp ceiling at {bench.corner.name}")
@@ -351,7 +352,8 @@ def mlp_ceiling(bench):
     lines += control([f"dc vmlp 0 {vdd:g} {CEILING_STEP:g}", "wrdata ceiling.dat i(vml)"], [], [])
     folder = bench.run("mlp_ceiling", "\n".join(lines) + "\n")
     levels, currents = read_sweep(folder / "ceiling.dat", points, 0.0, vdd)
-    target = composite.CEILING_CURRENT_PER_SQUARE * bench.search.search_w / bench.search.search_l
+    width, length = bench.search.mlp_side
+    target = composite.CEILING_CURRENT_PER_SQUARE * width / length
     try:
         simulated = crossing(levels, -currents, target)
     except CheckError as problem:
@@ -428,15 +430,15 @@ def precharge_current(bench):
 
 
 def precharge_time(bench):
-    """Transient of a word of extracted cells, one per bit, each storing 1, with SL, SLB and MLP at 0, so no stack
-    conducts, and the series precharge on ML with both gates at 0. ML starts at 0 by .ic, with the inner
-    node at its operating point, and the time to VDD/2 is measured. The drain of the trip device also
-    loads ML here, which the model's ML capacitance leaves out."""
+    """Transient of a word of extracted cells, one per bit, each storing 1, with the key 1 in every column and
+    MLP at 0, so no stack conducts, and the series precharge on ML with both gates at 0. ML starts at 0 by .ic,
+    with the inner node at its operating point, and the time to VDD/2 is measured. The drain of the trip
+    device also loads ML here, which the model's ML capacitance leaves out."""
     vdd = bench.vdd
     quantities = bench.quantities
     level = PRECHARGE_FRACTION * vdd
     cells = [(f"c{column}", 1) for column in range(bench.search.bits)]
-    search_lines = {name: ("0", "0") for name, _ in cells}
+    search_lines = {name: ("vdd", "0") for name, _ in cells}
 
     deck = header(bench.corner, f"Precharge of a word's ML at {bench.corner.name}")
     deck += [include(bench.extracted), f"Vdd vdd 0 {vdd:g}", *precharge_lines(bench.search, "ml"),

@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 from ..sizes import SizesError
 from .fit import FitError
 
-# Threshold criterion of the MLp ceiling, per square of the search device
+# Threshold criterion of the MLp ceiling, per square of the device next to MLp
 CEILING_CURRENT_PER_SQUARE = 1e-7
 STEPS = 200
 
@@ -21,7 +21,8 @@ class Search:
     """The sizes (um) that set the search path, and the word width in bits.
 
     The precharge is two PMOS of the same size in series, the enable device from VDD and the trip
-    device, whose source is the inner node and whose drain is ML.
+    device, whose source is the inner node and whose drain is ML. In each comparison stack the
+    search-line device sits next to ML and the data device next to MLp.
     """
 
     data_w: float
@@ -45,6 +46,16 @@ class Search:
         }
         values.update(others)
         return cls(**values)
+
+    @property
+    def ml_side(self):
+        """W and L (um) of the stack device whose drain is on ML, the search-line device."""
+        return self.search_w, self.search_l
+
+    @property
+    def mlp_side(self):
+        """W and L (um) of the stack device whose source is on MLp, the data device."""
+        return self.data_w, self.data_l
 
 
 def size(sizes, group, device, key):
@@ -89,10 +100,10 @@ class Corner:
         n = self.nmos
 
         def top(node):
-            return n.id(gate - node, v_ml - node, node, search.data_w, search.data_l)
+            return n.id(gate - node, v_ml - node, node, *search.ml_side)
 
         def bottom(node):
-            return n.id(gate - v_mlp, node - v_mlp, v_mlp, search.search_w, search.search_l)
+            return n.id(gate - v_mlp, node - v_mlp, v_mlp, *search.mlp_side)
 
         difference = lambda node: top(node) - bottom(node)
         low, high = v_mlp, v_ml
@@ -112,21 +123,22 @@ class Corner:
         return float(brentq(excess, 0.0, self.vdd, xtol=1e-5))
 
     def ml_capacitance(self, search, extra=0.0):
-        """ML capacitance (F) of a word with a stored 0 or 1 in every column, search lines low.
+        """ML capacitance (F) of a word that matches its key, with a stored 0 or 1 in every column.
 
-        Each cell puts one data drain that is on and one that is off on ML, and its wiring. The on
-        data device also charges the stack's inner node, which follows ML only up to a threshold
-        below the supply, so that node counts for the share of the swing it follows.
+        Each cell puts one search-device drain that is on and one that is off on ML, and its wiring.
+        The on search device also charges the stack's inner node, whose data device is off, and
+        that node follows ML only up to a threshold below the supply, so it counts for the share
+        of the swing it follows.
         """
-        return search.bits * self.rail_per_cell(search, search.data_w, search.data_l, "ML") + extra
+        return search.bits * self.rail_per_cell(search, *search.ml_side, "ML") + extra
 
     def mlp_capacitance(self, search, extra=0.0):
-        """MLp capacitance (F): each cell's two search-device sources, one gate high, and its wiring.
+        """MLp capacitance (F): each cell's two data-device sources, one gate high, and its wiring.
 
-        The on search device charges the stack's inner node as well, for the share of the swing
+        The on data device charges the stack's inner node as well, for the share of the swing
         that node follows.
         """
-        return search.bits * self.rail_per_cell(search, search.search_w, search.search_l, "MLP") + extra
+        return search.bits * self.rail_per_cell(search, *search.mlp_side, "MLP") + extra
 
     def rail_per_cell(self, search, width, length, net):
         """One cell's share of a rail: the off and the on terminal of its devices on the rail, the
@@ -146,8 +158,10 @@ class Corner:
     # MLp ceiling and rise
     # ------------------------------------------------------------------
     def mlp_ceiling(self, search):
-        """The MLp level (V) at which one stack from a full ML carries only the threshold current."""
-        target = CEILING_CURRENT_PER_SQUARE * search.search_w / search.search_l
+        """The MLp level (V) at which one stack from a full ML carries only the threshold current,
+        taken per square of the device next to MLp."""
+        width, length = search.mlp_side
+        target = CEILING_CURRENT_PER_SQUARE * width / length
         excess = lambda level: self.stack_current(search, self.vdd, level) - target
         if excess(0.0) <= 0:
             raise FitError(f"{self.name}: one stack carries no more than the threshold current at MLp = 0")

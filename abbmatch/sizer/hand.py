@@ -311,11 +311,12 @@ class Word:
         return float(brentq(excess, 0.0, top, xtol=1e-5))
 
     def leakage(self):
-        """Current (A) into MLp of a matched word: in every column the stack whose search line is low."""
+        """Current (A) into MLp of a matched word: in every column the stack whose search line is high,
+        whose off data device holds the inner node that follows ML through the search device."""
         n = self.composite.nmos
         search = self.search
-        inner = self.composite.follower_level(search.data_w, search.data_l)
-        return self.bits * float(n.id(0.0, inner, 0.0, search.search_w, search.search_l))
+        inner = self.composite.follower_level(*search.ml_side)
+        return self.bits * float(n.id(0.0, inner, 0.0, *search.mlp_side))
 
     def mlp_matched(self):
         excess = lambda level: self.leakage() - self.bias.sink(level)

@@ -35,13 +35,13 @@ The quantities below are computed from the fit for the sizes of design/sizes.tom
 
 | Corner | Stack current (uA) | ML (fF) | MLp (fF) | MLp ceiling (V) | Search line, 16 words (fF) | Precharge at ML = 0 (uA) | Precharge to VDD/2 (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 57.7 | 30.12 | 28.21 | 0.649 | 34.43 | 73.2 | 255.6 |
-| ss_hot | 30.9 | 30.08 | 28.17 | 0.539 | 33.90 | 42.4 | 395.2 |
-| ss_cold | 30.7 | 29.19 | 27.27 | 0.447 | 33.95 | 42.2 | 385.9 |
-| ff_cold | 95.4 | 30.40 | 28.49 | 0.782 | 35.00 | 126.9 | 164.4 |
-| ff_hot | 48.3 | 30.80 | 28.89 | 0.664 | 34.64 | 71.0 | 243.5 |
-| sf_hot | 34.9 | 30.30 | 28.39 | 0.571 | 34.07 | 62.1 | 273.4 |
-| fs_hot | 43.6 | 30.64 | 28.73 | 0.634 | 34.44 | 48.1 | 355.6 |
+| tt | 57.7 | 28.21 | 30.12 | 0.649 | 34.43 | 73.2 | 239.3 |
+| ss_hot | 30.9 | 28.17 | 30.08 | 0.539 | 33.90 | 42.4 | 370.1 |
+| ss_cold | 30.7 | 27.27 | 29.19 | 0.447 | 33.95 | 42.2 | 360.6 |
+| ff_cold | 95.4 | 28.49 | 30.40 | 0.782 | 35.00 | 126.9 | 154.0 |
+| ff_hot | 48.3 | 28.89 | 30.80 | 0.664 | 34.64 | 71.0 | 228.4 |
+| sf_hot | 34.9 | 28.39 | 30.30 | 0.571 | 34.07 | 62.1 | 256.2 |
+| fs_hot | 43.6 | 28.73 | 30.64 | 0.634 | 34.44 | 48.1 | 333.4 |
 
 ## 4 Comparison with independent simulations
 
@@ -49,25 +49,25 @@ Each composite quantity was compared once with an ngspice run of the experiment 
 
 | Quantity | Corner | Model | Simulation | Unit | Model / simulation | Verdict |
 |---|---|---|---|---|---|---|
-| ml_capacitance | tt | 30.12 | 29.76 | fF | 1.012 | pass |
-| mlp_capacitance | tt | 28.21 | 26.16 | fF | 1.078 | pass |
+| ml_capacitance | tt | 28.21 | 26.16 | fF | 1.078 | pass |
+| mlp_capacitance | tt | 30.12 | 29.76 | fF | 1.012 | pass |
 | search_line_load | tt | 34.43 | 32.57 | fF | 1.057 | pass |
 | stack_current (ML = VDD) | tt | 57.65 | 60.87 | uA | 0.947 | pass |
 | stack_current (ML = VDD/2) | tt | 51.43 | 54.55 | uA | 0.943 | pass |
 | mlp_ceiling | tt | 0.6495 | 0.6597 | V | 0.985 | pass |
-| mlp_rise (to 0.3 V) | tt | 267.4 | 284.4 | ps | 0.940 | pass |
+| mlp_rise (to 0.3 V) | tt | 285.5 | 319.6 | ps | 0.893 | pass |
 | precharge_current (ML = 0) | tt | 73.22 | 74.11 | uA | 0.988 | pass |
 | precharge_current (ML = VDD/2) | tt | 66.52 | 65.35 | uA | 1.018 | pass |
-| precharge_time (to VDD/2) | tt | 255.6 | 291.7 | ps | 0.876 | pass |
+| precharge_time (to VDD/2) | tt | 239.3 | 260.1 | ps | 0.920 | pass |
 | rail_charge (20 um) | tt | 17.61 | 17.79 | fC | 0.990 | pass |
-| ml_capacitance | ss_cold | 29.19 | 28.78 | fF | 1.014 | pass |
-| mlp_capacitance | ss_cold | 27.27 | 25.09 | fF | 1.087 | pass |
+| ml_capacitance | ss_cold | 27.27 | 25.09 | fF | 1.087 | pass |
+| mlp_capacitance | ss_cold | 29.19 | 28.78 | fF | 1.014 | pass |
 | search_line_load | ss_cold | 33.95 | 32.23 | fF | 1.053 | pass |
 | stack_current (ML = VDD) | ss_cold | 30.66 | 32.79 | uA | 0.935 | pass |
 | stack_current (ML = VDD/2) | ss_cold | 27.97 | 29.71 | uA | 0.941 | pass |
 | mlp_ceiling | ss_cold | 0.4475 | 0.4569 | V | 0.979 | pass |
-| mlp_rise (to 0.3 V) | ss_cold | 745.6 | 856.2 | ps | 0.871 | pass |
+| mlp_rise (to 0.3 V) | ss_cold | 797.9 | 964.2 | ps | 0.827 | pass |
 | precharge_current (ML = 0) | ss_cold | 42.17 | 42.35 | uA | 0.996 | pass |
 | precharge_current (ML = VDD/2) | ss_cold | 39 | 37.96 | uA | 1.027 | pass |
-| precharge_time (to VDD/2) | ss_cold | 385.9 | 448 | ps | 0.861 | pass |
+| precharge_time (to VDD/2) | ss_cold | 360.6 | 396.2 | ps | 0.910 | pass |
 | rail_charge (20 um) | ss_cold | 16.24 | 16.43 | fC | 0.989 | pass |
