@@ -137,6 +137,20 @@ def test_search_lines_run_unbroken_from_driver_to_top(tech, drawn, table):
             assert box.bottom < plan.rows[0][1] and box.top >= top, f"{net}{c}"
 
 
+@pytest.mark.parametrize("tail", [3.60, 4.15])
+def test_metal2_keeps_its_space_over_the_slice(tech, table, tail):
+    """A wider comparator tail moves the periphery's supply rails next to a row's, and their two landings
+    on the strap stood 0.13 um apart at a 4.15 um tail."""
+    record = copy.deepcopy(table)
+    record["word"]["cmp_tail"]["w"] = tail
+    layout = new_layout(tech)
+    cell, _ = tcam_slice4.build(layout, tech, record)
+    metal2 = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Metal2.drawing")))).merged()
+    space = tech.nm("Mn.b")
+    assert metal2.space_check(space).is_empty()
+    assert metal2.notch_check(space).is_empty()
+
+
 # ----------------------------------------------------------------------
 # Routing helpers
 # ----------------------------------------------------------------------

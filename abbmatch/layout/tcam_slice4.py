@@ -261,9 +261,10 @@ def build(layout, tech, sizes, name=CELL):
     # ------------------------------------------------------------------
     # Floorplan
     # ------------------------------------------------------------------
-    # The cell's match-line rail ends at its top edge and its VSS rail starts
-    # just above its bottom, so rows keep a Metal1 space between them.
-    gap = up(max(rule("M1.b") - one("tcam_cell", "VSS").bottom - (top - one("tcam_cell", "ML").top), grid), 2 * grid)
+    # The cell's upper match-line rail ends at its top edge and its VSS rail
+    # starts just above its bottom, so rows keep a Metal1 space between them.
+    upper = max(one("tcam_cell", net).top for net in ("ML", "MLP"))
+    gap = up(max(rule("M1.b") - one("tcam_cell", "VSS").bottom - (top - upper), grid), 2 * grid)
     row_pitch = top + gap
     column_height = up(column_plan.height, 2 * grid)
     # the first word's periphery rail starts at the row's bottom, a Metal1 space over the drivers
@@ -479,13 +480,18 @@ def build(layout, tech, sizes, name=CELL):
         low = min(bottom for bottom, _ in ties[net])
         high = max(top_ for _, top_ in ties[net])
         wiring.box("Metal3", net, db.Box(x - strap // 2, low, x + strap // 2, high))
-        for bottom, top_ in ties[net]:
+        previous = None
+        for bottom, top_ in sorted(ties[net]):
             middle = (bottom + top_) // 2
             middle -= middle % grid
             # the via sits on the rail itself, because a square landing would reach the next rail
             wiring.cut(1, x, middle)
-            draw.centred("Metal2.drawing", x, middle, wiring.pad, wiring.pad)
+            landing = draw.centred("Metal2.drawing", x, middle, wiring.pad, wiring.pad)
             wiring.cut(2, x, middle)
+            # two landings of one net closer than the Metal2 space are joined into one
+            if previous is not None and landing.bottom - previous.top < rule("Mn.b"):
+                draw.box("Metal2.drawing", x - wiring.pad // 2, previous.top, x + wiring.pad // 2, landing.bottom)
+            previous = landing
         label("Metal3", net, x, high - wiring.pad)
 
     # ------------------------------------------------------------------
