@@ -43,7 +43,8 @@ def figures(search, setting, chosen):
     for w, (_, _, column) in enumerate(search.entries(width, chosen)):
         if column is None:
             found.update({f"match_{w}": vdd, f"trip_{w}": 0.0, f"cy_peak_{w}": 0.001, f"tb_peak_{w}": vdd,
-                          f"trip_peak_{w}": 0.01, f"headroom_{w}": 0.05})
+                          f"trip_peak_{w}": 0.01, f"headroom_{w}": 0.05, f"mlp_reset_{w}": 0.002,
+                          f"mlp_peak_{w}": 0.006})
         else:
             found.update({f"match_{w}": 0.0, f"trip_{w}": vdd, f"delay_{w}": 700e-12})
     for net in ("vref", "vbt", "vbn"):
@@ -60,7 +61,8 @@ def test_a_clean_run_is_correct(search, setting):
     chosen = search.SETS["a"]
     correct, rows = judged(search, setting, figures(search, setting, chosen), chosen)
     assert correct
-    assert len(rows) == 2 + len(chosen)
+    assert len(rows) == 3 + len(chosen)
+    assert "largest MLp lift after the release 4.0 mV" in rows[-1] and rows[-1].endswith("held")
 
 
 def test_match_just_above_and_below_its_level(search, setting):
@@ -103,6 +105,52 @@ def test_the_crossing_spread_is_reported_in_either_order(search, setting, order)
     found["cross_1"], found["cross_14"] = (edge + value for value in order)
     _, rows = judged(search, setting, found, chosen)
     assert "lines cross -5 to +25 ps" in rows[0]
+
+
+def test_a_lift_just_past_half_the_reference_fails(search, setting):
+    chosen = search.SETS["a"]
+    found = figures(search, setting, chosen)
+    bound = search.LIFT_SHARE * found["vref_idle"]
+    found["mlp_peak_1"] = found["mlp_reset_1"] + 0.99 * bound
+    assert judged(search, setting, found, chosen)[0]
+    found["mlp_peak_1"] = found["mlp_reset_1"] + 1.01 * bound
+    correct, rows = judged(search, setting, found, chosen)
+    assert not correct
+    assert rows[-1].endswith("EXCEEDED") and "(wildcard)" in rows[-1]
+
+
+@pytest.mark.parametrize("order", [(0.010, 0.030), (0.030, 0.010)])
+def test_the_largest_lift_is_picked_in_either_order(search, setting, order):
+    chosen = search.SETS["a"]
+    found = figures(search, setting, chosen)
+    found["mlp_peak_0"], found["mlp_peak_1"] = (found["mlp_reset_0"] + order[0],
+                                                found["mlp_reset_1"] + order[1])
+    name, lift, _ = search.lift_check(found, setting[1]["array"]["bits"], chosen)
+    assert lift == pytest.approx(0.030)
+    assert name == ("wildcard" if order[1] > order[0] else "match")
+
+
+def test_a_lift_is_measured_from_the_reset_level(search, setting):
+    chosen = search.SETS["a"]
+    found = figures(search, setting, chosen)
+    found["mlp_reset_0"], found["mlp_peak_0"] = -0.040, 0.010
+    _, lift, _ = search.lift_check(found, setting[1]["array"]["bits"], chosen)
+    assert lift == pytest.approx(0.050)
+
+
+def test_a_set_without_a_matched_word_has_no_lift(search, setting):
+    chosen = search.SETS["b"]
+    assert search.lift_check(figures(search, setting, chosen), setting[1]["array"]["bits"], chosen) is None
+    _, rows = judged(search, setting, figures(search, setting, chosen), chosen)
+    assert "lift" not in rows[-1]
+
+
+def test_a_missing_lift_figure_fails(search, setting):
+    chosen = search.SETS["a"]
+    found = figures(search, setting, chosen)
+    del found["mlp_reset_0"]
+    with pytest.raises(SpiceError, match="mlp_reset_0"):
+        judged(search, setting, found, chosen)
 
 
 def test_a_miss_that_never_clears_is_reported(search, setting):

@@ -33,6 +33,9 @@ TEMPLATES = ("tcam_cell", "ep_periphery", "search_bias", "ep_dummy", "tcam_load"
 SETS = {"a": ("match", "wildcard", 0, 15), "b": (2, 5, 10, 13)}
 LEAD = 200e-12
 MARGIN = 100e-12
+# A matched word's MLp may stand above its reset level after the release by at most this share
+# of the idle reference, which leaves the other half for the comparator's offset.
+LIFT_SHARE = 0.5
 
 
 # ----------------------------------------------------------------------
@@ -168,7 +171,9 @@ def slice_deck(corner, record, timeline, wiring, kind, chosen, delay, reference=
             for net, extreme in (("cy", "MAX"), ("tb", "MIN"), ("trip", "MAX")):
                 lines.append(f"meas tran {net}_peak_{w} {extreme} v({node(kind, w, net)}) FROM={edge:.6e} TO={close:.6e}")
             lines += [f"let room_{w} = v(VREF) - v(MLP{w})",
-                      f"meas tran headroom_{w} MIN room_{w} FROM={release:.6e} TO={close:.6e}"]
+                      f"meas tran headroom_{w} MIN room_{w} FROM={release:.6e} TO={close:.6e}",
+                      f"meas tran mlp_reset_{w} FIND v(MLP{w}) AT={edge - timeline.lead - 10e-12:.6e}",
+                      f"meas tran mlp_peak_{w} MAX v(MLP{w}) FROM={release:.6e} TO={close:.6e}"]
         else:
             rising = f"SL{column}" if keys[1][column] else f"SLB{column}"
             lines.append(f"meas tran delay_{w} TRIG v({rising}) VAL={half} RISE=1 TD={edge - 3 * LEAD:.6e} "
@@ -192,8 +197,25 @@ def names(width, chosen):
     for w, (_, _, column) in enumerate(entries(width, chosen)):
         found += [f"match_{w}", f"trip_{w}"]
         if column is None:
-            found += [f"{net}_peak_{w}" for net in ("cy", "tb", "trip")] + [f"headroom_{w}"]
+            found += [f"{net}_peak_{w}" for net in ("cy", "tb", "trip")] + [f"headroom_{w}", f"mlp_reset_{w}",
+                                                                             f"mlp_peak_{w}"]
     return found + [f"{net}_{kind}" for net in ("vref", "vbt", "vbn") for kind in ("idle", "max", "min")]
+
+
+def lifts(found, width, chosen):
+    """Each matched word's highest MLp (V) from its release to the window's close, above the level that
+    its reset held before the search, by word name."""
+    return {name: found[f"mlp_peak_{w}"] - found[f"mlp_reset_{w}"]
+            for w, (name, _, column) in enumerate(entries(width, chosen)) if column is None}
+
+
+def lift_check(found, width, chosen):
+    """The matched word with the largest MLp lift, its lift and the bound (V); None without a matched word."""
+    found_lifts = lifts(found, width, chosen)
+    if not found_lifts:
+        return None
+    name = max(found_lifts, key=found_lifts.get)
+    return name, found_lifts[name], LIFT_SHARE * found["vref_idle"]
 
 
 def report(corner, record, chosen, found, timeline, delay, where="slice run"):
@@ -210,6 +232,7 @@ def report(corner, record, chosen, found, timeline, delay, where="slice run"):
             f"{1e12 * (found['released'] - edge):.0f} ps after the edge, falling lines at most "
             f"{100 * held / vdd:.1f} % of VDD then, all below 10 % at {1e12 * (fell - edge):+.0f} ps"]
     correct = True
+    found_lifts = lifts(found, width, chosen)
     for w, (name, _, column) in enumerate(entries(width, chosen)):
         matched = column is None
         ok = (found[f"match_{w}"] > 0.8 * vdd) == matched and (found[f"trip_{w}"] > vdd / 2) != matched
@@ -218,7 +241,7 @@ def report(corner, record, chosen, found, timeline, delay, where="slice run"):
         if matched:
             row += (f"  comparator {100 * found[f'cy_peak_{w}'] / vdd:.1f} %, trip latch "
                     f"{100 * (1 - found[f'tb_peak_{w}'] / vdd):.1f} %, trip {100 * found[f'trip_peak_{w}'] / vdd:.1f} % of VDD, "
-                    f"headroom {1e3 * found[f'headroom_{w}']:.0f} mV")
+                    f"headroom {1e3 * found[f'headroom_{w}']:.0f} mV, MLp lift {1e3 * found_lifts[name]:.1f} mV")
         else:
             value = found.get(f"delay_{w}")
             row += f"  clears {1e12 * value:.0f} ps after its line" if value is not None else "  never clears"
@@ -226,6 +249,13 @@ def report(corner, record, chosen, found, timeline, delay, where="slice run"):
     moves = "  ".join(f"{net} {1e3 * found[net + '_idle']:.1f} mV (+{1e3 * (found[net + '_max'] - found[net + '_idle']):.1f}/"
                       f"{1e3 * (found[net + '_min'] - found[net + '_idle']):.1f})" for net in ("vref", "vbt", "vbn"))
     rows.append(f"{corner.name:<9}bias {moves}")
+    worst = lift_check(found, width, chosen)
+    if worst is not None:
+        name, lift, bound = worst
+        held = lift <= bound
+        correct &= held
+        rows.append(f"{corner.name:<9}largest MLp lift after the release {1e3 * lift:.1f} mV ({name}) against "
+                    f"{1e3 * bound:.1f} mV, {'held' if held else 'EXCEEDED'}")
     return correct, rows
 
 
