@@ -145,6 +145,12 @@ benches/slice/search.py runs one 7.5 ns transient of tcam_slice4 a corner and se
 
 The first runs with wire resistance were stopped after 98 minutes without a result. With the KLU solver the runs at tt and ss_cold took 3,224 and 3,237 s, of which ngspice counted 3,162 and 3,172 s as analysis. ngspice warned of a singular matrix at the load cells' inner nodes and stepped gmin in their operating point even with the shunt. The netlist's resistors run from 2 mOhm to 1 POhm, 797 of them above 1 MOhm on pieces of VDD, and a reduction of such a network before simulation was not tried. A slice with wire resistance therefore does not fit in CI as it stands, while the capacitance-only extraction costs about 1.3 times the schematic.
 
+The schematic runs of the cell with the data device next to MLp (slice document, section 3) were made on 2026-12-22 with three to seven ngspice processes at once on this 8-core machine. Each 7.5 ns run took 56 to 68 s as ngspice counted it (51 to 63 s of analysis), 7.5 to 9.1 s per simulated ns, over the seven corners of set a and the three of set b. The runs of the earlier cell on a checkout of commit 963992a, made the same day in the same way, took 64 to 70 s. The earlier 140 to 186 s of the table above were measured with five to eight processes running, and the difference was not examined further.
+
+### 1.10 Stack-order case
+
+tests/test_stack_order.py copies the project twice, plants the old stack order in one copy and runs the slice bench at ss_cold (set a, one column run and one slice run) in both copies at once, on two ngspice processes. On 2026-12-22 the module took 72 s of wall time and 142 s of CPU time on this machine (`python -m pytest tests/test_stack_order.py`). It runs in make test, on the CI's two cores, so it adds about 75 s to the test stage.
+
 
 ## 2 Accuracy against the 1 ps reference
 

@@ -140,4 +140,4 @@ The controllers below were simulated on 2026-12-21 with the same kind of word (s
 
 ## 8 Open items
 
-The sizer now sets the precharge, the MLp sink, the comparator tail and the sense amplifier, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery and the bias block are laid out and pass drc, lvs and pex in signoff. The figures of this study come from a bench with one word on the bias. The kick of 16 comparator tails, which a schematic tcam_slice4 showed, and the bench's dummy front end that now carries it are described in the sizing document, section 6. The energy estimate misses its row (unmet:word_bench:energy_estimate), at 11.91 fJ/bit for the sized word.
+The sizer now sets the precharge, the MLp sink, the comparator tail and the sense amplifier, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery and the bias block are laid out and pass drc, lvs and pex in signoff. The figures of this study come from a bench with one word on the bias. The kick of 16 comparator tails, which a schematic tcam_slice4 showed, and the bench's dummy front end that now carries it are described in the sizing document, section 6. The energy estimate misses its row (unmet:word_bench:energy_estimate), at 11.80 fJ/bit for the sized word on the cell with the data device next to MLp.

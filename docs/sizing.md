@@ -24,7 +24,7 @@ A table that cannot be read, or that lacks a row the sizer needs, fails with the
 
 ## 2 Start sizes
 
-The devices below are sized by an equation of the hand model. The figures come from `abbmatch size --jobs 8` of 2026-12-22.
+The devices below are sized by an equation of the hand model. The figures come from `abbmatch size --jobs 6` of 2026-12-22, the first run on the cell with the data device next to MLp and the hand model refitted to it.
 
 | Device | W (um) | L (um) | Equation |
 |---|---|---|---|
@@ -33,9 +33,9 @@ The devices below are sized by an equation of the hand model. The figures come f
 | pull-down | 0.30 | 0.13 | 1.5 times the access device |
 | sense amplifier NMOS | 0.15 | 0.13 | the kit's least width |
 | sense amplifier PMOS | 0.40 | 0.13 | switching level nearest to half the supply at tt (0.601 V) |
-| precharge, both devices | 0.95 | 0.13 | a matched ML reaches 90 % of the supply within half the strobe time at every corner (740 ps at ss_hot, against 750 ps) |
+| precharge, both devices | 0.90 | 0.13 | a matched ML reaches 90 % of the supply within half the strobe time at every corner (735 ps at ss_hot, against 750 ps) |
 | MLp sink | 0.15 | 2.00 | at half the reference it carries at least 10 times a matched word's leakage at every corner |
-| comparator tail | 4.10 | 0.50 | the hand-model delay is at most 900 ps, 25 % inside the row, at the two slowest corners (ss_hot and ss_cold) |
+| comparator tail | 5.40 | 0.50 | the hand-model delay is at most 900 ps, 25 % inside the row, at the two slowest corners (ss_hot and ss_cold) |
 
 The column drivers are sized by the equations below. The search-line driver is a transmission-gate latch on KEY and on KMASK, open while SRCH is high, a NOR for each line and two inverters, so that the lines hold the key between searches and move only at SRCH's rising edge. The write driver inverts WD and WM into the four bit lines of the column, and the word line alone decides which word is written.
 
@@ -48,7 +48,7 @@ The column drivers are sized by the equations below. The search-line driver is a
 
 The step-input equation is optimistic, because the pre-driver's edge is not a step. A run of one column into its line load (`python3 benches/slice/search.py` of 2026-12-22, the driver runs) gave 10 to 90 % edges of 63 ps rising and 51 ps falling at tt, 97 and 80 ps at ss_hot and 86 and 71 ps at ss_cold, and a delay from SRCH to the line's 50 % point of 321 ps at tt, 502 to 517 ps at ss_hot and 511 to 515 ps at ss_cold. The slice document gives what these edges do to the words.
 
-The 25 % guard of the tail covers the hand model's error against the word bench, whose delay it underestimates by 18 to 22 % with the array's other comparators on the bias (section 7). The storage devices come out at the drawn cell's sizes, so the cell's layout and its sign-off are unchanged.
+The 25 % guard of the tail covers the hand model's error against the word bench, whose delay it underestimates by 15 to 21 % with the array's other comparators on the bias (section 7). The new order put the end diffusions of the compare strip on MLp and its shared middle on ML, so MLp carries more capacitance than before and ML less (30.1 and 28.2 fF at tt in the model, against 28.2 and 30.1 fF), and the tail came out wider than on the earlier cell (4.10 um). The storage devices come out at the drawn cell's sizes, so the cell's layout and its sign-off are unchanged.
 
 Every other device is set by a rule and marked `rule` in design/sizes.toml. Logic devices are drawn at the least width with the PMOS twice as wide, keepers are long, and the comparator pair, mirror, second stage, trip latch, bias mirrors and resistors keep the sizes of the controller study. The bias block's decoupling capacitors are 10/10 um, the largest single device the kit allows, because 16 comparator tails switching on kick VREF and VBT through the pair and tail gates (section 6).
 
@@ -56,10 +56,10 @@ The compare stacks are held at the drawn cell's 0.30/0.13 um, because the model'
 
 | Stack W (um) | Delay at ss_hot (ps) | Delay at ss_cold (ps) | Energy at tt (fJ) | fJ per bit | Least controller offset (mV) |
 |---|---|---|---|---|---|
-| 0.15 | 891 | 828 | 2724 | 10.64 | 310 |
-| 0.20 | 907 | 836 | 2763 | 10.79 | 320 |
-| 0.30 | 947 | 876 | 2850 | 11.13 | 329 |
-| 0.40 | 949 | 876 | 2904 | 11.34 | 355 |
+| 0.15 | 903 | 834 | 2773 | 10.83 | 310 |
+| 0.20 | 919 | 842 | 2815 | 10.99 | 320 |
+| 0.30 | 959 | 882 | 2896 | 11.31 | 329 |
+| 0.40 | 963 | 880 | 2950 | 11.52 | 355 |
 
 ## 3 Hand model of the word
 
@@ -73,32 +73,32 @@ The hand margin at each corner is the smaller of the sense level (from the rail 
 
 ## 4 Splits at the start sizes
 
-The delay split at the two slowest corners is given below (same run as section 2). Both close, and the matched ML passes the sense level and 100 mV at 433 ps (ss_hot) and 419 ps (ss_cold), before the strobe at 1500 ps.
+The delay split at the two slowest corners is given below (same run as section 2). Both close, and the matched ML passes the sense level and 100 mV at 431 ps (ss_hot) and 417 ps (ss_cold), before the strobe at 1500 ps.
 
 | Term (ps) | ss_hot | ss_cold |
 |---|---|---|
 | search-line edge | 31.2 | 31.2 |
-| ML and MLp rise to the reference | 219.5 | 149.5 |
-| comparator | 334.0 | 354.0 |
-| trip latch | 159.8 | 151.6 |
-| latch clear | 152.1 | 149.4 |
-| total | 896.7 | 835.7 |
+| ML and MLp rise to the reference | 227.5 | 153.5 |
+| comparator | 328.0 | 346.0 |
+| trip latch | 157.5 | 149.4 |
+| latch clear | 152.0 | 149.2 |
+| total | 896.2 | 829.4 |
 | bound | 1200 | 1200 |
 
 The energy split at tt is given below for the start sizes and for the refined sizes of section 5. It does not close and stands as unmet:sizer:energy_split.
 
 | Term | Start (fJ) | Refined (fJ) | Refined share |
 |---|---|---|---|
-| search lines | 396.6 | 396.6 | 13.9 % |
-| 15 mismatched words | 1648.7 | 1486.0 | 52.1 % |
-| matched word | 107.3 | 101.9 | 3.6 % |
-| trip and output logic of 16 words | 621.0 | 614.8 | 21.6 % |
-| control lines of 16 words | 187.3 | 180.7 | 6.3 % |
-| bias | 70.2 | 70.2 | 2.5 % |
-| total | 3031.1 (11.84 fJ/bit) | 2850.2 (11.13 fJ/bit) | |
+| search lines | 396.6 | 396.6 | 13.7 % |
+| 15 mismatched words | 1784.4 | 1532.5 | 52.9 % |
+| matched word | 116.2 | 104.7 | 3.6 % |
+| trip and output logic of 16 words | 619.5 | 613.3 | 21.2 % |
+| control lines of 16 words | 185.6 | 179.0 | 6.2 % |
+| bias | 70.2 | 70.2 | 2.4 % |
+| total | 3172.5 (12.39 fJ/bit) | 2896.3 (11.31 fJ/bit) | |
 | bound | 1536.0 | 1536.0 | |
 
-No sizing of the devices the sizer sets closes this split. At the refined sizes the terms that do not scale with the miss count (search lines, logic, control, bias and the matched word) already sum to 1364 fJ, which leaves 172 fJ, or 11.5 fJ a miss, for the 15 misses. A miss's comparator tail alone costs about 43 fJ over the 2 ns window (17.9 uA at tt), and its ML charged to half the supply would cost another 23 fJ (32.6 fF of ML in the hand model). The row needs a trip that ends the tail, leaner trip and output logic and fewer control lines per word, which are changes of the circuit, not of its sizes.
+No sizing of the devices the sizer sets closes this split. At the refined sizes the terms that do not scale with the miss count (search lines, logic, control, bias and the matched word) already sum to 1364 fJ, which leaves 172 fJ, or 11.5 fJ a miss, for the 15 misses. A miss's comparator tail alone costs about 46 fJ over the 2 ns window (19.2 uA at tt), and its ML charged to half the supply would cost another 22 fJ (30.5 fF of ML in the hand model). The row needs a trip that ends the tail, leaner trip and output logic and fewer control lines per word, which are changes of the circuit, not of its sizes.
 
 ## 5 Refinement
 
@@ -110,40 +110,40 @@ The ten points of the run of section 2 are listed below.
 
 | Point | Precharge (um) | Tail (um) | Sink (um) | fJ/bit at tt | tt (ps) | ss_hot (ps) | ss_cold (ps) | Margin (mV) | Feasible |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.95 | 4.10 | 0.15 | 12.53 | 725 | 1084 | 1059 | 184 | yes |
-| 2 | 0.80 | 4.10 | 0.15 | 12.19 | 752 | 1129 | 1098 | 176 | yes |
-| 3 | 0.95 | 5.00 | 0.15 | 12.75 | 713 | 1068 | 1044 | 184 | yes |
-| 4 | 0.95 | 4.10 | 0.20 | 12.55 | 728 | 1091 | 1063 | 176 | yes |
-| 5 | 0.85 | 3.35 | 0.15 | 12.09 | 757 | 1131 | 1101 | 176 | yes |
-| 6 | 0.80 | 2.75 | 0.20 | 11.79 | 787 | 1176 | 1141 | 160 | no |
-| 7 | 0.75 | 3.60 | 0.15 | 11.91 | 772 | 1160 | 1126 | 168 | yes, chosen |
-| 8 | 0.70 | 3.35 | 0.15 | 11.67 | 791 | 1189 | 1152 | 160 | no |
-| 9 | 0.65 | 3.30 | 0.15 | 11.47 | 807 | 1216 | 1176 | 160 | no |
-| 10 | 0.85 | 3.90 | 0.15 | 12.25 | 745 | 1117 | 1087 | 176 | yes |
+| 1 | 0.90 | 5.40 | 0.15 | 12.59 | 708 | 1077 | 1049 | 184 | yes |
+| 2 | 0.75 | 5.40 | 0.15 | 12.24 | 729 | 1114 | 1081 | 176 | yes |
+| 3 | 0.90 | 6.60 | 0.15 | 12.82 | 698 | 1064 | 1038 | 184 | yes |
+| 4 | 0.90 | 5.40 | 0.20 | 12.62 | 710 | 1083 | 1053 | 176 | yes |
+| 5 | 0.80 | 4.40 | 0.15 | 12.14 | 733 | 1116 | 1083 | 176 | yes |
+| 6 | 0.75 | 3.60 | 0.20 | 11.80 | 758 | 1155 | 1117 | 168 | yes |
+| 7 | 0.70 | 4.15 | 0.15 | 11.80 | 754 | 1151 | 1114 | 168 | yes, chosen |
+| 8 | 0.60 | 3.60 | 0.15 | 11.27 | 788 | 1207 | 1164 | 152 | no |
+| 9 | 0.60 | 3.45 | 0.15 | 11.23 | 791 | 1211 | 1168 | 152 | no |
+| 10 | 0.80 | 4.85 | 0.15 | 12.25 | 727 | 1108 | 1076 | 176 | yes |
 
-The refinement lowers the estimate from 12.53 to 11.91 fJ/bit by trading precharge width for tail width. Every cheaper point evaluated cleared later than 1164 ps at ss_hot. The refinement's cost is given in section 1.8 of the budget document.
+The refinement lowers the estimate from 12.59 to 11.80 fJ/bit by trading precharge width for tail width. Points 6 and 7 cost the same to the printed digit, and point 7 cost less below it. Every cheaper point evaluated cleared later than 1164 ps at ss_hot. The refinement's cost is given in section 1.8 of the budget document.
 
 ## 6 Word bench at the sized word
 
 The word bench carries the array's other 15 words as one dummy comparator front end multiplied by 15 on the bias (ep_dummy: the comparator's first stage and an MLp sink whose input is charged from the search start, so that it trips as a miss does). The dummy has its own supply and its own copies of the control sources, so that neither is counted in the word's energy. With the sizer's first sizes and 10/10 um capacitors, one front end multiplied by 15 gave the same delays to the picosecond as 15 separate ones at tt, ss_hot and ss_cold, at two thirds of the CPU time.
 
-`abbmatch word --corners all --jobs 6` of 2026-12-22 ran five cases at each corner on the sized word: one-bit misses in column 0 (which stores a 1, so the stack through SLB conducts) and in column 2 (which stores a 0, through SL), a match straight after its complement key, a wildcard match and a match one cycle after a miss. Every one of the 35 results is correct, so every miss trips the controller and clears the latch and every match keeps it. The figures of each corner are given below. The two miss columns gave equal figures to the printed digit, because every column of the schematic word is the same circuit.
+`abbmatch word --corners all --jobs 3` of 2026-12-22 ran five cases at each corner on the sized word with the data device next to MLp: one-bit misses in column 0 (which stores a 1, so the stack through SLB conducts) and in column 2 (which stores a 0, through SL), a match straight after its complement key, a wildcard match and a match one cycle after a miss. Every one of the 35 results is correct, so every miss trips the controller and clears the latch and every match keeps it. The figures of each corner are given below. The two miss columns gave equal figures to the printed digit, because every column of the schematic word is the same circuit.
 
 | Corner | Delay (ps) | Trip (ps) | Miss margin (mV) | Least match headroom (mV) | Worst matched level (% of VDD) | VREF kick (mV) | fJ/bit |
 |---|---|---|---|---|---|---|---|
-| tt | 772 | 675 | 340 | 59 | 1.1 | 9.2 | 11.91 |
-| ss_hot | 1160 | 1002 | 168 | 66 | 1.8 | 6.0 | 10.25 |
-| ss_cold | 1126 | 962 | 168 | 59 | 1.2 | 9.0 | 8.84 |
-| ff_cold | 641 | 577 | 480 | 66 | 1.1 | 18.0 | 14.08 |
-| ff_hot | 760 | 663 | 316 | 43 | 1.4 | 6.8 | 11.45 |
-| sf_hot | 906 | 783 | 230 | 51 | 1.4 | 7.0 | 11.35 |
-| fs_hot | 958 | 835 | 254 | 51 | 1.4 | 5.8 | 10.36 |
+| tt | 754 | 657 | 340 | 82 | 1.1 | 9.3 | 11.80 |
+| ss_hot | 1151 | 993 | 168 | 82 | 1.7 | 6.0 | 10.25 |
+| ss_cold | 1114 | 951 | 168 | 74 | 1.2 | 9.0 | 8.76 |
+| ff_cold | 625 | 561 | 480 | 82 | 1.1 | 17.9 | 13.76 |
+| ff_hot | 753 | 656 | 309 | 74 | 1.4 | 6.9 | 11.48 |
+| sf_hot | 910 | 787 | 230 | 74 | 1.4 | 7.1 | 11.41 |
+| fs_hot | 934 | 811 | 254 | 82 | 1.4 | 5.8 | 10.34 |
 
-The miss margin is the smaller of ML's distance at the strobe from the word's own sense level and the controller offset that turns the miss into a match, and the offset sets it at every corner. The VREF kick is the largest rise of VREF above its idle level while the window is open. The estimate at tt, 11.91 fJ/bit, stays unmet against the 6 fJ/bit row (unmet:word_bench:energy_estimate).
+The miss margin is the smaller of ML's distance at the strobe from the word's own sense level and the controller offset that turns the miss into a match, and the offset sets it at every corner. The VREF kick is the largest rise of VREF above its idle level while the window is open. The estimate at tt, 11.80 fJ/bit, stays unmet against the 6 fJ/bit row (unmet:word_bench:energy_estimate). The slice document, section 3, sets these figures beside those of the earlier stack order.
 
-The dummies were added after a schematic run of tcam_slice4 (four words, 12 load rows of comparison devices on every search line and 12 dummy front ends on the bias, search lines from ideal sources, run by benches/sizing/slice_schematic.py of commit f6f109f on 2026-12-22, since replaced by benches/slice/search.py) with the sizes of the sizer's first run (precharge 0.95 um, tail 1.70 um) and 4/4 um decoupling capacitors. The single-word bench had cleared those sizes at 1160 ps (ss_hot) and 1127 ps (ss_cold), but in the slice the 16 comparators enabling together lifted VREF by 24 to 79 mV and VBT by 72 to 126 mV, and the misses cleared at 1290 ps (ss_hot) and 1334 ps (ss_cold). With 10/10 um capacitors the same sizes cleared at 1185 and 1164 ps, still outside the sizer's guard, so the refinement was run again with the dummies and gave the sizes above.
+The dummies were added after a schematic run of tcam_slice4 (four words, 12 load rows of comparison devices on every search line and 12 dummy front ends on the bias, search lines from ideal sources, run by benches/sizing/slice_schematic.py of commit f6f109f on 2026-12-22, since replaced by benches/slice/search.py) with the sizes of the sizer's first run (precharge 0.95 um, tail 1.70 um) and 4/4 um decoupling capacitors. The single-word bench had cleared those sizes at 1160 ps (ss_hot) and 1127 ps (ss_cold), but in the slice the 16 comparators enabling together lifted VREF by 24 to 79 mV and VBT by 72 to 126 mV, and the misses cleared at 1290 ps (ss_hot) and 1334 ps (ss_cold). With 10/10 um capacitors the same sizes cleared at 1185 and 1164 ps, still outside the sizer's guard, so the refinement was run again with the dummies and gave the sizes of that time (precharge 0.75 um, tail 3.60 um).
 
-The slice run on the committed sizes with ideal search lines is given below (same script, commit and date). Each word is correct at every corner, the misses clear within 1 ps of the word bench with its dummy, and a matched word's comparator output stays at 0.1 % and its trip under 1 % of VDD.
+The slice run with ideal search lines on the sizes of that time (precharge 0.75 um, tail 3.60 um) and the earlier stack order is given below (same script, commit and date). Each word is correct at every corner, the misses clear within 1 ps of the word bench with its dummy, and a matched word's comparator output stays at 0.1 % and its trip under 1 % of VDD.
 
 | Corner | Miss delay, columns 0 and 15 (ps) | VREF kick (mV) | VBT kick (mV) | VBN kick (mV) |
 |---|---|---|---|---|
@@ -159,27 +159,27 @@ The slice with its own column drivers, before and after extraction, is reported 
 
 ## 7 Hand model against the word bench
 
-Each delay term was compared with the word bench at tt, ss_hot and ss_cold by `python3 benches/sizing/delay_terms.py` of 2026-12-22, which measures the instants that bound the terms (MLp at the reference, the second stage's output at half the supply, the trip, MATCH) in the bench's miss run with its dummy. The figures are given below.
+Each delay term was compared with the word bench at tt, ss_hot and ss_cold by `python3 benches/sizing/delay_terms.py` of 2026-12-22 on the committed sizes and cell, which measures the instants that bound the terms (MLp at the reference, the second stage's output at half the supply, the trip, MATCH) in the bench's miss run with its dummy. The figures are given below.
 
 | Term (ps) | tt hand | tt bench | ss_hot hand | ss_hot bench | ss_cold hand | ss_cold bench |
 |---|---|---|---|---|---|---|
-| search-line edge, ML and MLp rise to the reference | 159 | 214 | 279 | 405 | 197 | 311 |
-| comparator | 268 | 338 | 356 | 405 | 380 | 457 |
-| trip latch | 111 | 124 | 161 | 192 | 151 | 194 |
+| search-line edge, ML and MLp rise to the reference | 163 | 201 | 291 | 404 | 205 | 302 |
+| comparator | 268 | 333 | 356 | 399 | 378 | 455 |
+| trip latch | 109 | 123 | 161 | 191 | 150 | 193 |
 | latch clear | 98 | 97 | 151 | 158 | 149 | 163 |
-| total | 636 | 772 | 947 | 1160 | 876 | 1126 |
+| total | 638 | 754 | 959 | 1151 | 882 | 1114 |
 
-Every term lies within 0.63 to 1.01 of the bench, and the total within 0.78 to 0.82. The MLp rise is the largest miss. The hand model leaves out the reference's kick (6 to 9 mV at these corners), and the rest of that term's error was not isolated. The hand energy at tt (2850 fJ, 11.13 fJ/bit) lies at 0.93 of the bench's estimate (11.91 fJ/bit). A test compares the committed predictions' hand delay, trip and energy with the bench figures beside them and fails outside a factor of two.
+Every term lies within 0.68 to 1.01 of the bench, and the total within 0.79 to 0.85. The MLp rise is the largest miss. The hand model leaves out the reference's kick (6 to 9 mV at these corners), and the rest of that term's error was not isolated. The hand energy at tt (2896 fJ, 11.31 fJ/bit) lies at 0.96 of the bench's estimate (11.80 fJ/bit). A test compares the committed predictions' hand delay, trip and energy with the bench figures beside them and fails outside a factor of two.
 
 ## 8 Attempts at the energy row
 
-The energy row was attempted three times, as listed below. The best figure of a kept design is 11.91 fJ/bit at tt, the sized word's estimate in the word bench with the array's other comparators on the bias.
+The energy row was attempted three times, as listed below. The best figure of a kept design is 11.80 fJ/bit at tt, the sized word's estimate in the word bench with the array's other comparators on the bias, on the cell with the data device next to MLp.
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | controller study: PMOS-pair comparator with a window enabled 300 ps before the edge, counted over whole cycles (controller study, sections 1 and 5) | 12.33 fJ/bit at tt, slowest clear 1114 ps with one word on the bias |
 | 2 | a second switch that turns the comparator tail off at the trip, on the controller study's sizes (controller study, section 1) | 11.09 fJ/bit at tt, but the slowest clear moved 43 ps later to 1157 ps at ss_hot, and a variant enabled by NAND(window, not trip) turned the comparator on at the edge at ss_cold (section 7); not kept |
-| 3 | the sizer: start sizes from the hand model and ten refinement points | 11.78 fJ/bit with one word on the bias, which missed the delay row once the array's comparators were added (section 6); 11.91 fJ/bit with them, slowest clear 1160 ps |
+| 3 | the sizer: start sizes from the hand model and ten refinement points | 11.78 fJ/bit with one word on the bias, which missed the delay row once the array's comparators were added (section 6); 11.91 fJ/bit with them, slowest clear 1160 ps, and 11.80 fJ/bit, slowest clear 1151 ps, on the cell with the data device next to MLp |
 
 Section 4 shows why the row is out of reach of sizing alone. Attempt 2 together with the sizer, which could then buy comparator speed with a tail that runs only until the trip, is the next lever, and it was not run.
 
@@ -189,8 +189,8 @@ The rows below stay in signoff/pending.
 
 | Row | Reason |
 |---|---|
-| unmet:sizer:energy_split | the hand-model energy split at tt is 2850 fJ against 1536 fJ |
-| unmet:word_bench:energy_estimate | the word bench's estimate at tt is 11.91 fJ/bit against 6 fJ/bit |
+| unmet:sizer:energy_split | the hand-model energy split at tt is 2896 fJ against 1536 fJ |
+| unmet:word_bench:energy_estimate | the word bench's estimate at tt is 11.80 fJ/bit against 6 fJ/bit |
 | unbuilt:sizer:compare_stack | the compare stacks are held at the drawn cell |
 | unbuilt:prediction | the predictions are not yet compared with extraction |
 

@@ -4,20 +4,22 @@
 
 tcam_slice4 holds four early-predict words of 16 cells with their periphery, the 16 column drivers, 12 load rows of comparison devices on every search line, 12 dummy comparator front ends on the shared bias and the bias block. Its search lines therefore carry the gates and wiring of 16 rows, as in the array, and its bias carries 16 comparators. It is drawn by abbmatch/layout/tcam_slice4.py from the same sizes record as its netlist (abbmatch/netlist/templates/tcam_slice4.sp.j2), and signoff signs it off with wire resistance (parasitics = "rc").
 
-The parts are placed as below, from the bottom. The slice measures 149.83 by 160.74 um (24,088 um² in signoff's area figure).
+The parts are placed as below, from the bottom. The slice measures 149.86 by 160.74 um (24,088 um² in signoff's area figure).
 
 | Part | Cell | Size (um) | Place |
 |---|---|---|---|
 | column drivers | tcam_column, 16 abutted | 4.69 x 41.345 each | bottom, one under each column |
 | array rows | tcam_cell (words) and tcam_load (load rows) | 4.69 x 5.47 each, rows 5.63 apart | above the drivers, word w in row 4w and load rows in the three rows above it |
 | supply straps | Metal3, 0.8 um wide | full height | in a channel right of the array |
-| word periphery | ep_periphery | 62.79 x 10.905 | right of each word's row and the row above it |
-| dummy front ends | ep_dummy, three a word | 22.55 x 9.235 | above each periphery, beside the load rows |
+| word periphery | ep_periphery | 62.79 x 11.455 | right of each word's row and the row above it |
+| dummy front ends | ep_dummy, three a word | 22.61 x 9.815 | above each periphery, beside the load rows |
 | bias block | search_bias | 67.72 x 28.98 | top of the periphery column |
 
-The rows leave 160 nm between a cell's match-line rail and the next row's VSS rail, the least Metal1 space, and every search line and bit line crosses the gap on Metal2. The load cell keeps the cell's footprint, search-line gates, pads and Metal2 lines, ties its data gates and stack ends to VSS and carries the four bit lines through as wires. The cell's pSD over its pull-up strips runs on to its side edges, because the implants of two abutted cells stood 0.26 um apart, under pSD.b.
+In each comparison stack of the cell the data device sits next to MLp and the search-line device next to ML. The data gates rise from the storage cells at the compare strip's ends, so the two stacks end in MLp there, under the MLp rail along the cell's top edge, and share their ML terminal in the middle, which a strap takes down to the thin ML rail below the strip. The rows leave 160 nm between a cell's MLp rail and the next row's VSS rail, the least Metal1 space, and every search line and bit line crosses the gap on Metal2. The load cell keeps the cell's footprint, search-line gates, pads and Metal2 lines, ties its data gates and stack ends to VSS and carries the four bit lines through as wires. The cell's pSD over its pull-up strips runs on to its side edges, because the implants of two abutted cells stood 0.26 um apart, under pSD.b.
 
 ML and MLp of each word rise from the array's Metal1 rails through a via stack in the channel and cross to the periphery's tracks on Metal4. The control lines (ENB, RST, RSTN, MRST, WIN, STB) and the bias lines (VBN, VBP, VBT, VREF) run on vertical Metal3 trunks over the periphery column, each placed inside its track in the periphery so that it lands there with one Via2. The dummies' tracks take a short Metal4 jog to their trunk where the trunk does not cross them.
+
+Where a periphery's supply rail comes next to a row's, their two landings on the strap are joined into one piece of Metal2, because at a 4.15 um comparator tail they stood 0.13 um apart, under M2.b.
 
 The control lines reach only gates, and their trunks and jogs hold more metal than the kit's antenna ratio of 200 allows. Each gets an n+ diffusion tie of 0.6 by 0.6 um to the substrate below the first periphery, which the antenna deck counts as a protection diode. The tie is reverse biased at every level of its line, and Magic extracts it as no device, so it adds only its junction to the line.
 
@@ -25,37 +27,57 @@ Every port of the schematic is labelled on metal in the top cell, and the subcel
 
 ## 2 Sign-off
 
-`signoff run signoff/tcam.toml` of 2026-12-22 passed drc, lvs and pex for the seven cells below and caught the fault missing_tap_ring in lvs of ep_periphery (faults: 1 of 1). `make antenna` of the same day found no antenna violation in any of them (31 rules each).
+`signoff run signoff/tcam.toml` of 2026-12-22, on the cell with the data device next to MLp and the sizes of design/sizes.toml, passed drc, lvs and pex for the seven cells below and caught the fault missing_tap_ring in lvs of ep_periphery (faults: 1 of 1). The hold SNM row passed at every corner (389.93 mV at ff_hot, the least). `make antenna` of the same day found no antenna violation in any of them (31 rules each).
 
 | Cell | Devices in the schematic | Area (um²) | Wiring (fF) |
 |---|---|---|---|
 | tcam_cell | 16 | 26.125 | 9.16 |
 | tcam_load | 4 | 26.125 | 4.02 |
 | tcam_column | 56 (60 drawn, the two final drivers in two fingers each) | 196.39 | 91.12 |
-| ep_periphery | 42 | 684.72 | 82.76 |
-| ep_dummy | 13 | 209.48 | 18.35 |
+| ep_periphery | 42 | 719.26 | 83.86 |
+| ep_dummy | 13 | 221.92 | 18.80 |
 | search_bias | 16, and 2 rhigh resistors | 1962.5 | 124.80 |
-| tcam_slice4 | 3,028, and 2 rhigh resistors | 24,088 | 3,948 |
+| tcam_slice4 | 3,028, and 2 rhigh resistors | 24,088 | 3,962 |
 
-The slice's extracted netlist (build/signoff/tcam/netlists/tcam_slice4.spice) holds 3,092 transistors (the drivers' fingers counted apart), the 2 rhigh resistors, 22,349 wire resistors and 39,058 capacitors.
+The cell's wiring is that of the earlier stack order with ML and MLp exchanged (0.81 fF on ML and 0.93 fF on MLp a cell, against 0.93 and 0.81 fF), because the rails kept their places and only their nets changed. The periphery and the dummy grew with the comparator tail that the sizer chose for the new cell (4.15 against 3.60 um). The slice's extracted netlist (build/signoff/tcam/netlists/tcam_slice4.spice) of the earlier run held 3,092 transistors (the drivers' fingers counted apart), the 2 rhigh resistors, 22,349 wire resistors and 39,058 capacitors.
 
 ## 3 Searches through the column drivers
 
 benches/slice/search.py runs the slice with its own drivers, either as rendered from the templates (with the hand model's per-cell wiring on ML, MLp and the search lines, as in the word bench) or as signoff extracted it. The words hold the cases of a set. Set a holds a match, a wildcard match and one-bit misses in columns 0 and 15, and set b one-bit misses in columns 2, 5, 10 and 13. SRCH is open at the start, so that the latches and the lines hold the complement of the key, and the first search runs on that key. SRCH then closes, KEY moves, and SRCH opens again one driver delay ahead of the measured edge of design/timing.toml. The driver delay is taken from a run of one column into its line load at the same corner. The bench reports where the lines really crossed, the level of the falling lines when the MLp reset is released, each word's result and delay, and how far VREF, VBT and VBN moved.
 
-The schematic runs below were made by `python3 benches/slice/search.py --netlist schematic --corners tt,ss_hot,ss_cold --sets a,b` on 2026-12-22. The lines crossed 3 to 31 ps after the edge, the columns whose SLB rises about 20 ps after those whose SL rises, because the SLB path of the driver passes one more inverter of the key latch. The falling lines stood at 1.6 % of the supply or less when the MLp reset was released, so the old lines had fallen in time.
+For each matched word the bench also gives how far MLp stands above the level that its reset held before the search, at its highest between the release and the window's close. That lift may be at most half of the idle reference at the corner, which leaves the other half to the comparator's offset, and the bench fails a run that exceeds it.
 
-| Corner | Slowest rise (ps) | Match and wildcard | Least headroom (mV) | Miss delay, SL columns 2 and 5 (ps) | Miss delay, SLB columns 0, 10, 13 and 15 (ps) | VREF kick (mV) |
+The schematic runs below were made on 2026-12-22 by `python3 benches/slice/search.py --corners tt,ss_hot,ss_cold,ff_cold,ff_hot,sf_hot,fs_hot --sets a` and `--corners tt,ss_hot,ss_cold --sets b`, on the cell with the data device next to MLp and the sizes of design/sizes.toml. The old order is the cell of commit 963992a with its sizes (precharge 0.75 um, tail 3.60 um), run by the same bench on a checkout of that commit on the same day. The energy estimates come from `abbmatch word --corners all` on each. The lines crossed 2 to 31 ps after the edge, the columns whose SLB rises about 20 ps after those whose SL rises, because the SLB path of the driver passes one more inverter of the key latch. The falling lines stood at 4.1 % of the supply or less when the MLp reset was released (sf_hot), so the old lines had fallen in time. The bound on the lift is half of the idle VREF of the new runs.
+
+| Corner | Least match headroom, old / new (mV) | MLp lift, old / new (mV) | Lift bound (mV) | Miss delay, SL columns 2 and 5, old / new (ps) | Miss delay, SLB columns 0, 10, 13 and 15, old / new (ps) | Energy estimate, old / new (fJ/bit) |
 |---|---|---|---|---|---|---|
-| tt | 65 | kept | -9 | 694 | 709 | 8.2 |
-| ss_hot | 99 | kept | 1 | 1000 | 1024 | 5.8 |
-| ss_cold | 88 | both trip | -49 | 932 | 957 | 8.3 |
+| tt | -9 / 85 | 70.3 / -19.4 | 30.0 | 694 / 698 | 709 / 713 | 11.91 / 11.80 |
+| ss_hot | 1 / 103 | 77.1 / -23.2 | 38.7 | 1000 / 1065 | 1024 / 1086 | 10.25 / 10.25 |
+| ss_cold | -49 (both trip) / 73 | 99.0 / -18.2 | 25.2 | 932 / 1015 | 957 / 1036 | 8.84 / 8.76 |
+| ff_cold | 10 / 71 | 44.7 / -15.1 | 24.4 | | 615 / 605 | 14.08 / 13.76 |
+| ff_hot | 20 / 102 | 57.6 / -21.7 | 37.8 | | 715 / 733 | 11.45 / 11.48 |
+| sf_hot | 32 / 106 | 47.6 / -23.4 | 39.2 | | 847 / 885 | 11.35 / 11.41 |
+| fs_hot | -10 (match trips) / 99 | 85.1 / -21.8 | 37.2 | | 851 / 879 | 10.36 / 10.34 |
 
-Every miss cleared, but at ss_cold the matched and the wildcard word tripped.
+With the new order every word of both sets is correct at every corner, and a matched word's MLp never rises above its reset level after the release. It stays 15 to 23 mV below it, because the falling old lines pull it down through their stacks while the reset still holds it, and the sink brings it back only slowly. The old order lifted it by 45 to 99 mV, past the bound at every corner, and tripped the matched words at ss_cold and fs_hot. The misses clear up to 79 ps later than in the old order (ss_cold), because the old order's lift also raised every miss's MLp towards the reference. The slowest miss clears 1086 ps after its line at ss_hot, 114 ps inside the 1200 ps row.
 
-## 4 Matched words at ss_cold
+The word bench drives the lines from ideal 50 ps edges centred on the search edge. Its figures on the same two designs are given below (`abbmatch word --corners all` of 2026-12-22). The headroom here is the offset at the controller's input that trips a matched or wildcard word.
 
-The headroom is the least of VREF less the word's MLp between the MLp release and the window's close, so a negative figure means that MLp rose above the reference. The bias does not cause it, because VREF rose by only 8 mV. The new search lines do. In a matched column the rising line's stack device has its data device off, but its gate overlaps the MLp diffusion, and 16 such edges lift MLp by tens of millivolts. With the ideal edges of the word bench the lines have settled 31 ps after the edge, while MLp is still held, and the reset removes the charge. The real lines cross up to 31 ps late and reach 90 % another 40 to 60 ps later, so part of their swing lands after the release at 80 ps. The sink then drains it slowly, least so at ss_cold, where it carries 0.52 uA and VREF sits only 50 mV above ground. The same lift shortens the misses, which clear 60 to 190 ps earlier than in the word bench.
+| Corner | Least match headroom, old / new (mV) | Miss delay, old / new (ps) |
+|---|---|---|
+| tt | 59 / 82 | 772 / 754 |
+| ss_hot | 66 / 82 | 1160 / 1151 |
+| ss_cold | 59 / 74 | 1126 / 1114 |
+| ff_cold | 66 / 82 | 641 / 625 |
+| ff_hot | 43 / 74 | 760 / 753 |
+| sf_hot | 51 / 74 | 906 / 910 |
+| fs_hot | 51 / 82 | 958 / 934 |
+
+To tell the order from the new sizes, both benches were also run on a copy of this design with the old order planted by tests/faults/search_device_next_to_mlp.patch, at the new sizes. The slice (set a) then gave a least headroom of -7, 4, -45, 10, 22, 34 and -7 mV at tt, ss_hot, ss_cold, ff_cold, ff_hot, sf_hot and fs_hot, tripped the matched and wildcard words at ss_cold and the matched word at fs_hot, lifted MLp by 44 to 95 mV and cleared its misses at 606 to 1030 ps, within 9 ps of the old design. The word bench gave a least match headroom of 43 to 66 mV, misses 5 to 21 ps slower than with the new order, and 11.89 fJ/bit at tt. The order alone therefore accounts for the matched words' headroom, and the new order's lighter ML (26.2 against 29.8 fF at tt in the independent simulation of "Hand model of the search path", section 4) for the word bench's faster misses and 0.09 fJ/bit.
+
+## 4 Matched words with the earlier stack order
+
+This section records the study of the earlier order, in which the search-line device sat next to MLp, on the sizes of commit 963992a. The headroom is the least of VREF less the word's MLp between the MLp release and the window's close, so a negative figure means that MLp rose above the reference. At ss_cold the matched and wildcard words tripped with a headroom of -49 mV. The bias did not cause it, because VREF rose by only 8 mV. The new search lines did. In a matched column the rising line's search device had its data device off, but it sat next to MLp, so its gate overlap and, once it turned on, its channel charge came from MLp, and 16 such edges lifted MLp by tens of millivolts. With the ideal edges of the word bench the lines have settled 31 ps after the edge, while MLp is still held, and the reset removes the charge. The real lines cross up to 31 ps late and reach 90 % another 40 to 60 ps later, so part of their swing lands after the release at 80 ps. The sink then drained it slowly, least so at ss_cold, where it carries 0.52 uA and VREF sits only 50 mV above ground. The same lift shortened the misses, which cleared 60 to 190 ps earlier than in the word bench.
 
 The runs below test that reading. The word bench (`abbmatch word --cases match,wildcard,miss_c00 --timing T`) was run with slower ideal edges centred on the edge, and the slice (set a) and the word bench with a later MLp release, each with a copy of design/timing.toml changed in that one value (build/release_study/). Note that the two benches measure headroom differently. The word bench gives the offset at the controller's input that would flip a matched word, and the slice gives the least of VREF less MLp, so only the trend down each column compares.
 
@@ -67,24 +89,28 @@ The runs below test that reading. The word bench (`abbmatch word --cases match,w
 | release at 120 ps | -10 (slice) | kept | 1170 | 1075 |
 | release at 160 ps | 21 (slice) | kept | 1178 | 1112 |
 
-A release at 160 ps keeps every word of the slice at the three corners, with a least headroom of 53 mV at tt, 49 mV at ss_hot and 21 mV at ss_cold. It costs the word bench 18 ps at ss_hot, which leaves 1178 ps against the 1200 ps row and outside the refinement's 3 % guard. `abbmatch size` with that release stopped as infeasible, because no comparator tail up to 8 um brings the hand-model delay within 900 ps, 25 % inside the row. At the refined sizes the hand model gives 941 ps at ss_hot with an 8 um tail (923 ps at a 120 ps release, 909 ps at 80 ps). design/timing.toml therefore keeps the 80 ps release, and the failure stands as unmet:slice:matched_word_ss_cold.
+A release at 160 ps keeps every word of the slice at the three corners, with a least headroom of 53 mV at tt, 49 mV at ss_hot and 21 mV at ss_cold. It costs the word bench 18 ps at ss_hot, which leaves 1178 ps against the 1200 ps row and outside the refinement's 3 % guard. `abbmatch size` with that release stopped as infeasible, because no comparator tail up to 8 um brings the hand-model delay within 900 ps, 25 % inside the row. At the refined sizes the hand model gives 941 ps at ss_hot with an 8 um tail (923 ps at a 120 ps release, 909 ps at 80 ps). design/timing.toml therefore kept the 80 ps release, and the failure stood as unmet:slice:matched_word_ss_cold.
 
 Drivers that settle before the release were tried next, on the schematic slice only (set a, release at 80 ps, five variants of the column template and its [column] sizes in a scratch copy, build/h_driver/, on 2026-12-22). The variants are summarized below. Balanced means that SL and SLB are taken at the same depth from two key latches fed by equal inverters, and the final PMOS of the balanced variants is two devices in parallel.
 
 | Variant | Driver | Least headroom, tt / ss_hot / ss_cold (mV) | Miss delay at ss_hot (ps) | Gate capacitance switched per line |
 |---|---|---|---|---|
-| committed | as in design/sizes.toml | -9 / 1 / -49 (both trip at ss_cold) | 1024 | 28.9 fF |
+| committed | as in design/sizes.toml, which the stack-order change left alone | -9 / 1 / -49 (both trip at ss_cold) | 1024 | 28.9 fF |
 | balanced | balanced, sizes as committed | -16 / -15 / -48 (trip at ss_hot and ss_cold) | 989 | |
 | balanced, sharp | balanced, NOR 2.0/0.6, pre-driver 6.0/3.0, final 2 x 7.5 / 4.0 um | 39 / 46 / 14 | 1125 | |
 | balanced, late fall | as above with a 5.0 um pre-driver PMOS and a 2.5 um final NMOS | 78 / 73 / 48 | 1160 | 42.0 fF |
 
 Balancing alone made it worse, because the committed driver's late SLB fall had kept half of the columns' falling stacks on while the rising ones injected their charge, which tied MLp to the still low ML. Sharper rising edges kept every word at the three corners. The best variant also lets the falling line cross 50 to 70 ps after the rising one on purpose, and it stood at 35 % of the supply at ss_hot when MLp was released, which the old lines were meant never to do. It costs 13 fF more gate capacitance per line (about 0.7 pJ more a search for 16 columns at tt) and 136 ps of the miss delay at ss_hot. None was adopted, because each changes the column template, its layout and the sizer's column equations together, and the extracted slice was not run with any of them.
 
-A cell whose stacks put the data device next to MLp would remove the cause itself, because a matched column's rising line would then couple only into ML and the inner node. It changes the cell, the extracted wiring and the fit, and it was not tried.
+The cell now puts the data device next to MLp, which removes the cause itself: a matched column's rising line couples only into ML, which the precharge drives anyway, and into the stack's inner node, which the off data device keeps from MLp. Section 3 gives the result, and the 80 ps release and the committed drivers are kept.
+
+The old order's lift was compared with a hand figure at ss_cold. The 16 search devices that turn on in the matched columns, with their data devices off, draw their channel charge, Cgg (VDD - Vt), from MLp and the inner nodes. With the fitted Cgg of 0.472 fF and threshold of 0.544 V of a 0.30/0.13 um device and 31.5 fF on MLp (the model's MLp of a word with the periphery's devices on it), the step is 128.5 mV if neither the reset nor the sink takes any of it off. The slice measured 94.8 mV at the new sizes, 0.74 of that figure. At tt, where the reset removes more of the charge before the release, it measured 68.2 mV against 186.0 mV (0.37), so the comparison holds only where the reset is slowest.
+
+tests/test_stack_order.py runs the schematic slice at ss_cold (set a, the committed drivers) in a copy of the project and in a copy with the old order planted by tests/faults/search_device_next_to_mlp.patch, both at once. The product must keep every word with its lift within the bound, the old order must exceed the bound, and its lift must lie between half of the hand step and all of it. CI runs it in make test.
 
 ## 5 Extracted slice
 
-The extracted runs were made on 2026-12-22 by `python3 benches/slice/search.py --netlist extracted` on two extractions of the same layout. The first is signoff's own netlist with wire resistance, from `signoff run signoff/tcam.toml` (build/signoff/tcam/netlists/tcam_slice4.spice). The second was extracted with capacitance only (parasitics "c", a private configuration, `signoff run build/h_slicec/slice_c.toml --only pex`), because the first runs with resistance had not finished after 98 minutes. In the extracted runs SRCH is placed by a run of signoff's extracted tcam_column into its line load, not by the schematic column.
+The extracted runs were made on 2026-12-22 by `python3 benches/slice/search.py --netlist extracted` on two extractions of the same layout, the cell with the search-line device next to MLp and the sizes of commit 963992a. They were not repeated on the new cell. The stack order does not help against the failure they show, because a changed column's old stack has its data device on and joins ML to MLp until its line falls. The first is signoff's own netlist with wire resistance, from `signoff run signoff/tcam.toml` (build/signoff/tcam/netlists/tcam_slice4.spice). The second was extracted with capacitance only (parasitics "c", a private configuration, `signoff run build/h_slicec/slice_c.toml --only pex`), because the first runs with resistance had not finished after 98 minutes. In the extracted runs SRCH is placed by a run of signoff's extracted tcam_column into its line load, not by the schematic column.
 
 The extracted column is much slower than its schematic, and its two lines are no longer alike. The table below gives the single-column runs.
 
@@ -126,8 +152,7 @@ The rows below stay in signoff/pending.
 | Row | Reason |
 |---|---|
 | unmet:column:extracted_delay | the extracted column driver is 200 to 370 ps slower than its schematic and skews SLB against SL by up to 176 ps (section 5) |
-| unmet:slice:extracted_search | the extracted slice fails its search at ss_hot and ss_cold with capacitance only, and at tt with wire resistance (section 5) |
-| unmet:slice:matched_word_ss_cold | the schematic slice trips its matched words at ss_cold through the lines' coupling into MLp (section 4) |
+| unmet:slice:extracted_search | the extracted slice of the earlier cell fails its search at ss_hot and ss_cold with capacitance only, and at tt with wire resistance (section 5) |
 | unbuilt:bench:extracted_slice_rc | the slice with wire resistance ran at tt and ss_cold (set a) but not at ss_hot (section 5) |
 | unbuilt:klayout_pex | the slice is extracted by signoff's Magic only |
 | unbuilt:array_periphery | word-line drivers, strobe delay line and power-gate header are not drawn, so the slice's word lines and control lines are ports |
