@@ -2,9 +2,11 @@
 # conftest.py  Fixtures shared by the test modules
 # ----------------------------------------------------------------------
 
+import importlib.util
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 import pytest
 
@@ -32,3 +34,13 @@ def kit_drc():
         assert items is not None
         return [(item.find("category").text.strip("'"), item.find("values")[0].text) for item in items]
     return run
+
+
+@pytest.fixture(scope="module")
+def search():
+    """The slice bench, benches/slice/search.py, loaded as a module."""
+    path = Path(__file__).resolve().parents[1] / "benches" / "slice" / "search.py"
+    spec = importlib.util.spec_from_file_location("slice_search", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -2,7 +2,6 @@
 # test_slice_bench.py  Figures of the slice searches
 # ----------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import pytest
@@ -13,14 +12,6 @@ from abbmatch.model.spice import SpiceError
 from abbmatch.sizer import bench
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="module")
-def search():
-    spec = importlib.util.spec_from_file_location("slice_search", ROOT / "benches" / "slice" / "search.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
@@ -145,14 +136,6 @@ def test_a_set_without_a_matched_word_has_no_lift(search, setting):
     assert "lift" not in rows[-1]
 
 
-def test_a_missing_lift_figure_fails(search, setting):
-    chosen = search.SETS["a"]
-    found = figures(search, setting, chosen)
-    del found["mlp_reset_0"]
-    with pytest.raises(SpiceError, match="mlp_reset_0"):
-        judged(search, setting, found, chosen)
-
-
 def test_a_miss_that_never_clears_is_reported(search, setting):
     chosen = search.SETS["a"]
     found = figures(search, setting, chosen)
@@ -162,11 +145,12 @@ def test_a_miss_that_never_clears_is_reported(search, setting):
     assert "never clears" in rows[4]
 
 
-def test_a_missing_figure_fails(search, setting):
+@pytest.mark.parametrize("name", ["headroom_1", "mlp_reset_0", "mlp_peak_1"])
+def test_a_missing_figure_fails(search, setting, name):
     chosen = search.SETS["a"]
     found = figures(search, setting, chosen)
-    del found["headroom_1"]
-    with pytest.raises(SpiceError, match="headroom_1"):
+    del found[name]
+    with pytest.raises(SpiceError, match=name):
         judged(search, setting, found, chosen)
 
 

@@ -2,7 +2,6 @@
 # test_stack_order.py  Matched word's MLp in the slice, both stack orders
 # ----------------------------------------------------------------------
 
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -19,14 +18,6 @@ PATCH  = ROOT / "tests" / "faults" / "search_device_next_to_mlp.patch"
 COPIED = ("abbmatch", "benches", "design", "signoff")
 CORNER = "ss_cold"
 SET    = "a"
-
-
-@pytest.fixture(scope="module")
-def search():
-    spec = importlib.util.spec_from_file_location("slice_search", ROOT / "benches" / "slice" / "search.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def copy_project(folder, patch=None):
