@@ -194,6 +194,8 @@ Every figure lies within 1 % of the reference. The one exception is the matched 
 
 The slice bench's settings were compared with ngspice's default integration at a 1 ps maximum step on the schematic slice, set a at tt (`python3 benches/slice/search.py --netlist schematic --corners tt --sets a --reference` of 2026-12-22). The miss delays agree to the picosecond (709 ps in both), the slowest rise lies 1.5 % off (65 against 64 ps), the lines' crossings within 2 ps, the matched words' least headroom 1 mV off (-9 against -8 mV) and the VREF kick 0.2 mV off (8.2 against 8.4 mV). The same comparison on the capacitance-only extraction (`--netlist extracted --extracted build/signoff/slice_c/netlists/tcam_slice4.spice --corners tt --sets a --reference` of 2026-12-22) took 1,148 s, 153 s per simulated ns. The misses' delays agree within 0.1 % (1619 and 1615 ps against 1619 and 1614 ps), the slowest rise within 1.5 % (67 against 66 ps), the crossings to the picosecond and the time at which every falling line is below 10 % within 1 ps. The matched words' least headroom lies 1 mV off (-60 against -59 mV) and the VREF dip agrees to 0.1 mV. The matched words' trip-latch and trip levels, which are small in this failing run, differ by 1.0 and 1.6 % of the supply (10.8 against 11.8 % and 3.7 against 5.3 %). A 1 ps reference of the slice with wire resistance was not run, for the cost given in section 1.9.
 
+The MLp lift that the slice bench gained with the stack order was compared in the same way at ss_cold, set a, on the new cell and on the copy with the old order planted (`python3 benches/slice/search.py --corners ss_cold --sets a --reference --tag=-ref` of 2026-12-22 in each, 427 and 424 s). On the new cell the largest lift agrees within 0.1 mV (-18.3 against -18.2 mV), the least headroom within 1 mV (72 against 73 mV) and the miss delay within 1 ps (1034 against 1035 ps). With the old order the lift lies 1.7 % off (96.4 against 94.8 mV), the headroom 1 mV off (-46 against -45 mV) and the miss delay 0.3 % off (959 against 962 ps).
+
 
 ## 3 CI budget
 
