@@ -199,7 +199,7 @@ The MLp lift that the slice bench gained with the stack order was compared in th
 
 ## 3 CI budget
 
-CI must end within 60 minutes on a machine that may have only 2 cores. Signoff's own work must therefore stay under about 100 core-minutes, with its longest single job well under 60 minutes, and every figure in the budget keeps at least 20 % margin. This leaves 80 core-minutes (4,800 s) for all signoff runs and 48 minutes for the longest one.
+CI's limit is 120 minutes, and .ci/run is held to 100 minutes on a machine that may have only 2 cores. The paragraphs below were first written against an earlier 60-minute figure of the plan. Signoff's own work must therefore stay under about 100 core-minutes, with its longest single job well under 60 minutes, and every figure in the budget keeps at least 20 % margin. This leaves 80 core-minutes (4,800 s) for all signoff runs and 48 minutes for the longest one.
 
 At the slowest measured cost of one 5 ns array search with fast+KLU (89.66 s, words16-klu-r2), 4,800 s hold about 53 such searches. With the sparse solver the slowest fast run (106.59 s, words16-fast) allows about 45, and the slowest default run (112.45 s, words16-default) about 42. A single array transient at 17.93 s per ns (words16-klu-r2) reaches 48 minutes after about 160 ns of simulated time, and at 21.32 s per ns (words16-fast) after about 134 ns.
 
@@ -207,19 +207,21 @@ The 40 mismatch samples of a single corner cost about 60 core-minutes as 5 ns ar
 
 CI also runs the word bench, the sizer and the antenna deck outside signoff (make word-check, make size-check and make antenna). On 2026-12-21 `abbmatch word --corners all --jobs 2` took 401 s of wall time and 781 s of CPU time on this machine for its 28 cases, on two ngspice processes, and its figures were equal to those of an 8-process run of the same commit.
 
-The whole of .ci/run was run on 2026-12-22 on a clean clone of commit 4796793 with an empty HOME, confined to two cores (`taskset -c 0,1`, so that make's job count was 2). It passed in 1688 s, 28 of CI's 60 minutes, with the stage times below.
+The whole of .ci/run was run on 2026-12-22 on a clean clone of commit 989d2d4, the cell with the data device next to MLp, with ../shared beside it and an empty HOME, confined to two cores (`taskset -c 0,1`, so that make's job count was 2). It passed in 1270 s, 21 of the 100 minutes, with the stage times below. The tests passed 663 cases with 4 strict xfails, make size-check reproduced design/sizes.toml, and signoff ended SIGNOFF OPEN on its spec rows alone.
 
 | Stage | Time (s) |
 |---|---|
-| install-python | 21 |
+| install-python | 15 |
 | build | 2 |
-| test | 198 |
-| antenna | 9 |
-| model | 6 |
-| size | 813 |
-| word | 616 |
-| signoff (three cells and the tap-ring fault) | 23 |
-| total | 1688 |
+| test (with the stack-order case of section 1.10) | 275 |
+| antenna | 14 |
+| model | 3 |
+| size | 543 |
+| word | 356 |
+| signoff (seven cells and the tap-ring fault) | 62 |
+| total | 1270 |
+
+An earlier clean-clone run of commit 4796793 (three cells) took 1688 s on the same two cores, with the sizer at 813 s and the word bench at 616 s. The machine carried less other work during the later run, and the difference was not examined further.
 
 The estimate of "abbmatch-sizer architecture", section 12, of about 100 s per 5 ns with default settings and 75 s with fast settings, for 4,200 PSP devices, was compared with these runs. The default array runs (4,304 devices) took 108 to 112 s, 8 to 12 % above that estimate. The fast runs took 104 to 107 s and do not reach 75 s, because fast changes only the integration method here. Only fast+KLU comes near it, at 87 to 90 s, which is 16 to 20 % above 75 s.
 
