@@ -90,7 +90,7 @@ def injected_step(corner):
     quantities = composite.Corner(store.read(ROOT / "design" / "model.toml"), corner.name, corner.vdd)
     periphery = hand.node_capacitance(hand.periphery_devices(record), quantities, "MLP")
     capacitance = quantities.mlp_capacitance(search, periphery)
-    width, length = search.ml_side
+    width, length = search.search_w, search.search_l
     charge = quantities.nmos.gate_cap(width, length) * (corner.vdd - quantities.nmos.vt(0.0, width, length))
     return search.bits * charge / capacitance
 
