@@ -10,7 +10,7 @@ SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layouts signoff test antenna model-check model-fit model-report size size-check word-check release clean
+.PHONY: all netlists layouts signoff test antenna model-check model-fit model-report size size-check size-search-check word-check release clean
 
 all: netlists layouts
 
@@ -70,17 +70,32 @@ model-report: $(VENV)/.installed
 size: $(VENV)/.installed
 	$(VENV)/bin/abbmatch size --jobs $(JOBS)
 
+# CI chooses again from the committed log and simulates the chosen point and the runner-up again
 size-check: $(VENV)/.installed
-	$(VENV)/bin/abbmatch size --jobs $(JOBS) --runs build/sizer/check --out build/sizer/sizes.toml \
-	    --predicted build/sizer/predictions.toml --netlists build/sizer/spice
-	@cmp -s $(SIZES) build/sizer/sizes.toml || { \
-	    echo "size-check: abbmatch size does not reproduce $(SIZES)"; diff $(SIZES) build/sizer/sizes.toml; exit 1; }
-	@echo "size-check: abbmatch size reproduces $(SIZES)"
+	$(VENV)/bin/abbmatch size --replay --jobs $(JOBS) --runs build/sizer/check --out build/sizer/check/sizes.toml \
+	    --predicted build/sizer/check/predictions.toml --timing-out build/sizer/check/timing.toml \
+	    --netlists build/sizer/check/spice
+	@for name in sizes.toml predictions.toml timing.toml; do \
+	    cmp -s design/$$name build/sizer/check/$$name || { \
+	        echo "size-check: the replay does not reproduce design/$$name"; diff design/$$name build/sizer/check/$$name; exit 1; }; \
+	done
+	@echo "size-check: the choice from design/refine-log.csv reproduces design/sizes.toml, design/timing.toml and design/predictions.toml"
+
+# the whole search again, which must give the committed log and records
+size-search-check: $(VENV)/.installed
+	$(VENV)/bin/abbmatch size --jobs $(JOBS) --runs build/sizer/search --out build/sizer/search/sizes.toml \
+	    --predicted build/sizer/search/predictions.toml --timing-out build/sizer/search/timing.toml \
+	    --log build/sizer/search/refine-log.csv --netlists build/sizer/search/spice
+	@for name in sizes.toml predictions.toml timing.toml refine-log.csv; do \
+	    cmp -s design/$$name build/sizer/search/$$name || { \
+	        echo "size-search-check: the search does not reproduce design/$$name"; diff design/$$name build/sizer/search/$$name; exit 1; }; \
+	done
+	@echo "size-search-check: the search reproduces its committed log and records"
 
 word-check: $(VENV)/.installed
 	$(VENV)/bin/abbmatch word --corners all --jobs $(JOBS)
 
-release: all
+release: all size-search-check
 	@if grep -qv '^\s*\(#\|$$\)' signoff/pending; then \
 	    echo "release refused: signoff/pending still holds rows"; grep -v '^\s*\(#\|$$\)' signoff/pending; exit 1; fi
 	signoff run signoff/tcam.toml --release

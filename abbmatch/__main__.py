@@ -82,11 +82,18 @@ def word_command(arguments):
     if checks:
         print(word.hand_table(checks))
         print()
-    missed = word.misses(results, table) + word.hand_misses(checks)
+    tails = word.tail_checks(results, timing)
+    if tails:
+        print(word.tail_table(tails))
+        print()
+    missed = word.misses(results, table) + word.hand_misses(checks) + word.tail_misses(tails)
     energy_cases = [case.expects_match(case.measured) for case in cases if case.energy]
     if True in energy_cases and False in energy_cases:
         estimates = word.estimates(results, fit, record)
         print(word.estimate_table(estimates))
+        print()
+        print(word.split_table(results, [entry for entry in estimates if entry.corner in word.energy_row(table)[1]]))
+        print()
         bound, row_corners = word.energy_row(table)
         rows = pending.read(arguments.pending)
         judged = [entry for entry in estimates if entry.corner in row_corners]
@@ -110,9 +117,11 @@ def size_command(arguments):
     table = corners.read_table(arguments.table)
     outcome = size.size(table, store.read(arguments.fit), bench.read_timing(arguments.timing),
                         pending.read(arguments.pending), arguments.runs, jobs=arguments.jobs, seed=arguments.seed,
-                        evaluations=arguments.evaluations)
+                        evaluations=arguments.evaluations, log=arguments.log if arguments.replay else None)
     print(size.report(outcome))
-    written = size.write(outcome, arguments.out, arguments.predicted)
+    command = "abbmatch size"
+    written = size.write(outcome, arguments.out, arguments.predicted, arguments.timing,
+                         arguments.timing_out or arguments.timing, arguments.log, command)
     return written + netlist.write(sizes.read(arguments.out), arguments.netlists)
 
 
@@ -157,7 +166,11 @@ def main(argv=None):
     sizer.add_argument("--netlists", default="build/spice")
     sizer.add_argument("--jobs", type=int, default=2)
     sizer.add_argument("--seed", type=int, default=1)
-    sizer.add_argument("--evaluations", type=int, default=10, help="word-bench evaluations of the refinement")
+    sizer.add_argument("--evaluations", type=int, default=150, help="word-bench evaluations of the search")
+    sizer.add_argument("--log", default="design/refine-log.csv", help="the search's evaluation log")
+    sizer.add_argument("--replay", action="store_true",
+                       help="choose from the log and simulate its chosen point and runner-up again")
+    sizer.add_argument("--timing-out", default="", help="where the timing record with the choice goes")
     arguments = parser.parse_args(argv)
 
     try:

@@ -19,7 +19,7 @@ from abbmatch.layout.ep_periphery import check_ports, labelled_ports, schematic
 from abbmatch.layout.primitives import new_layout
 from abbmatch.layout.tech import TechError
 
-PORTS = ("VDD", "VSS", "ML", "MLP", "ENB", "RST", "RSTN", "MRST", "WIN", "STB", "VBN", "VBP", "VBT", "VREF", "MATCH")
+PORTS = ("VDD", "VSS", "ML", "MLP", "RST", "RSTN", "MRST", "WIN", "STB", "VBN", "VBP", "VBT", "VREF", "MATCH")
 
 
 @pytest.fixture(scope="module")
@@ -242,7 +242,7 @@ def test_the_planted_fault_patch_removes_the_ring(tech, table, tmp_path):
 # ----------------------------------------------------------------------
 
 DUMMY = "ep_dummy"
-DUMMY_PORTS = ("VDD", "VSS", "ENB", "RST", "MRST", "WIN", "VBN", "VBT", "VREF")
+DUMMY_PORTS = ("VDD", "VSS", "RST", "RSTN", "MRST", "WIN", "VBN", "VBP", "VBT", "VREF")
 
 
 def drawn_dummy(tech, table):
@@ -269,8 +269,8 @@ def test_a_changed_dummy_label_fails_the_port_check(tech, table):
     layer = layout.layer(*tech.layer("Metal2.text"))
     for shape in list(cell.shapes(layer).each()):
         if shape.text.string == "VBT":
-            shape.text = db.Text("VBP", shape.text.trans)
-    with pytest.raises(TechError, match="ports without a label: VBT; labels of no port: VBP"):
+            shape.text = db.Text("VBX", shape.text.trans)
+    with pytest.raises(TechError, match="ports without a label: VBT; labels of no port: VBX"):
         check_ports(layout, cell, tech, dummy_schematic(table).ports)
 
 

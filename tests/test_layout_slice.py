@@ -91,11 +91,11 @@ def test_a_label_off_metal_fails(tech, table, drawn):
     def move(layout, top):
         shapes = texts(layout, top, tech, "Metal3")
         for shape in shapes.each():
-            if shape.text.string == "ENB":
-                shapes.replace(shape, db.Text("ENB", -5000, -5000))
+            if shape.text.string == "WIN":
+                shapes.replace(shape, db.Text("WIN", -5000, -5000))
                 return
     layout, top = relabelled(drawn, tech, move)
-    with pytest.raises(SliceError, match="labels off metal: ENB"):
+    with pytest.raises(SliceError, match="labels off metal: WIN"):
         check_ports(layout, top, tech, ports(table))
 
 

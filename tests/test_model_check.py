@@ -295,7 +295,7 @@ def test_precharge_deck_draws_the_periphery_pair():
     record = tomllib.loads(SIZES.read_text())
     record["word"]["precharge"] = {"w": 0.8, "l": 0.18}
     drawn = instances(netlist.render("ep_periphery.sp.j2", record).splitlines(), ("Xpen", "Xptr"))
-    nets = {"ENB": "0", "trip": "0", "VDD": "vdd", "ML": "ml", "pch": "pch"}
+    nets = {"RST": "0", "trip": "0", "VDD": "vdd", "ML": "ml", "pch": "pch"}
     expected = {name: [nets[net] for net in fields[:4]] + fields[4:] for name, fields in drawn.items()}
 
     simulated = instances(check.precharge_lines(composite.Search.from_sizes(record), "ml"), ("Xpen", "Xptr"))

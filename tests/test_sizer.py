@@ -165,8 +165,7 @@ def test_node_capacitance_sums_gates_and_half_on_half_off_drains(word_at_tt):
     drains = (0.5 * (p.drain_cap(lo1.w, lo1.l, True) + p.drain_cap(lo1.w, lo1.l, False))
               + 0.5 * (n.drain_cap(lo2.w, lo2.l, True) + n.drain_cap(lo2.w, lo2.l, False)))
     assert word_at_tt.node_cap("MATCH") == pytest.approx(drains)
-    li1, li2 = devices["li1"], devices["li2"]
-    assert word_at_tt.node_cap("lm") > p.gate_cap(li1.w, li1.l) + n.gate_cap(li2.w, li2.l)
+    assert word_at_tt.node_cap("trip") > p.gate_cap(lo1.w, lo1.l) + n.gate_cap(lo2.w, lo2.l)
 
 
 def test_sense_level_lies_between_the_rails_and_moves_with_the_pmos(word_at_tt):
@@ -296,80 +295,200 @@ def test_the_energy_split_is_judged_through_the_pending_list():
 
 
 # ----------------------------------------------------------------------
-# Refinement on a stand-in bench
+# Search on a stand-in bench
 # ----------------------------------------------------------------------
 
-class Figures:
-    """A stand-in for the word bench: energy grows with every width, delay falls with the tail."""
+class StandIn:
+    """A stand-in for the word bench: energy grows with the widths, delay falls with the tail."""
 
     def __init__(self):
         self.calls = 0
 
-    def __call__(self, trial, folder):
+    def __call__(self, trial_sizes, trial_timing, folder, jobs):
         self.calls += 1
-        return trial
+        return trial_sizes, trial_timing
 
 
-def stand_in(refiner, limit_ps=1200.0):
-    def judge(evaluation, trial, _):
-        precharge, tail, sink = (trial["word"][device]["w"] for _, device in refine.VARIABLES)
-        evaluation.energy_fj = 8.0 + 2.0 * precharge + 1.0 * tail + 0.5 * sink
-        delay = 400.0 + 1200.0 / tail + 150.0 / precharge
-        evaluation.delays = {"ss_hot": delay}
-        evaluation.trips = {"ss_hot": delay - 150.0}
-        evaluation.margins = {"ss_hot": 150.0}
-        evaluation.violation = max(0.0, delay / ((1 - refine.DELAY_GUARD) * limit_ps) - 1)
+def stand_in_judge(limit_ps):
+    def judge(evaluation, found, *_):
+        trial_sizes, trial_timing = found
+        precharge, tail, sink = (trial_sizes["word"][name]["w"] for name in ("precharge", "cmp_tail", "mlp_sink"))
+        lead = trial_timing["search"]["compare_lead_ps"]
+        evaluation.delay_bound_ps = (1 - refine.DELAY_GUARD) * limit_ps
+        evaluation.correct = evaluation.closes = evaluation.margin_holds = evaluation.headroom_holds = True
+        evaluation.level_pct = 1.0
+        evaluation.energy_fj = 6.0 + 2.0 * precharge + 0.5 * tail + 0.5 * sink + 0.002 * lead
+        evaluation.delays = {"ss_hot": 400.0 + 1200.0 / tail + 150.0 / precharge}
+        evaluation.trips = {"ss_hot": evaluation.delays["ss_hot"] - 30.0}
         return evaluation
-    refiner.judge = judge
-    return refiner
+    return judge
 
 
-def refiner_for(table, seed=1, evaluations=6, limit_ps=1200.0, fit=None):
-    record = copy.deepcopy(sizes.read())
-    targets = spec.targets(table, 16)
-    bench_runner = Figures()
-    refiner = refine.Refine(record, table, targets, fit, None, "unused", ["ss_hot"], seed=seed,
-                            evaluations=evaluations, progress=False, bench=bench_runner)
-    return stand_in(refiner, limit_ps), bench_runner
+def searcher(table, monkeypatch, seed=1, evaluations=10, limit_ps=1200.0):
+    monkeypatch.setattr(refine, "judge", stand_in_judge(limit_ps))
+    runner = StandIn()
+    search = refine.Search(copy.deepcopy(sizes.read()), bench.read_timing(), table, spec.targets(table, 16), None,
+                           "unused", ["ss_hot"], seed=seed, evaluations=evaluations, progress=False, bench=runner)
+    return search, runner
 
 
-def test_two_refinements_with_the_same_seed_give_the_same_sizes(table):
-    first, _ = refiner_for(table, seed=3)
-    second, _ = refiner_for(table, seed=3)
-    best_first, done_first = first.run()
-    best_second, done_second = second.run()
-    assert best_first.widths == best_second.widths
-    assert [entry.widths for entry in done_first] == [entry.widths for entry in done_second]
+def test_two_searches_with_the_same_seed_give_the_same_points(table, monkeypatch):
+    first, _ = searcher(table, monkeypatch, seed=3)
+    second, _ = searcher(table, monkeypatch, seed=3)
+    assert [entry.values for entry in first.run()] == [entry.values for entry in second.run()]
 
 
-def test_the_refinement_stops_after_its_count_of_evaluations(table):
-    refiner, runner = refiner_for(table, evaluations=5)
-    _, done = refiner.run()
-    assert len(done) == 5 and runner.calls == 5
+def test_the_search_stops_after_its_count_and_starts_from_the_start_sizes(table, monkeypatch):
+    search, runner = searcher(table, monkeypatch, evaluations=11)
+    done = search.run()
+    assert len(done) == 11 and runner.calls == 11
+    assert [entry.index for entry in done] == list(range(1, 12))
+    assert done[0].values == refine.values_of(search.sizes, refine.start_timing(search.timing))
+    for entry in done:
+        for variable, value in zip(refine.VARIABLES, entry.values):
+            assert variable.low <= value <= variable.high and variable.snapped(value) == value
 
 
-def test_an_unreachable_delay_leaves_no_feasible_point(table):
-    refiner, _ = refiner_for(table, limit_ps=500.0)
+def test_a_point_sets_the_widths_and_the_timing_choices(table):
+    record, timing = sizes.read(), bench.read_timing()
+    values = (0.55, 3.2, 0.2, 120, 175)
+    trial_sizes, trial_timing = refine.with_values(record, timing, values)
+    assert refine.values_of(trial_sizes, trial_timing) == values
+    assert trial_timing["search"]["cycle_ns"] == timing["search"]["cycle_ns"]
+    assert record == sizes.read()
+
+
+def test_values_snap_to_the_grid_and_stay_in_range():
+    tail = next(variable for variable in refine.VARIABLES if variable.name == "cmp_tail")
+    lead = next(variable for variable in refine.VARIABLES if variable.name == "compare_lead_ps")
+    assert tail.snapped(3.27) == 3.25 and tail.snapped(0.2) == tail.low and tail.snapped(99.0) == tail.high
+    assert lead.snapped(140) == 150
+
+
+# ----------------------------------------------------------------------
+# Choice and log
+# ----------------------------------------------------------------------
+
+BOUND = 1080.0
+
+
+def point(index, energy, delay=900.0, **flags):
+    entry = refine.Evaluation(index, (0.7, 4.0, 0.15, 80, 300), correct=True, energy_fj=energy, ml_distance_mv=500.0,
+                              margin_holds=True, headroom_holds=True, level_pct=2.0, closes=True, delay_bound_ps=BOUND)
+    entry.delays = {"ss_hot": delay, "ss_cold": delay - 20.0}
+    entry.trips = {"ss_hot": delay - 30.0, "ss_cold": delay - 50.0}
+    for name, value in flags.items():
+        setattr(entry, name, value)
+    return entry
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_the_cheapest_feasible_point_is_chosen_in_both_orders(order):
+    entries = [point(1, 8.0), point(2, 7.5), point(3, 9.0)]
+    chosen, runner_up = refine.choose([entries[k] for k in order])
+    assert chosen.index == 2 and runner_up.index == 1
+
+
+def test_a_tie_goes_to_the_earlier_point():
+    chosen, runner_up = refine.choose([point(5, 7.0), point(2, 7.0)])
+    assert chosen.index == 2 and runner_up.index == 5
+
+
+@pytest.mark.parametrize("flags", [dict(delay=BOUND + 0.1), dict(margin_holds=False), dict(headroom_holds=False),
+                                   dict(level_pct=10.01), dict(closes=False), dict(correct=False)])
+def test_a_point_just_past_a_constraint_is_not_chosen(flags):
+    past = point(1, 6.0, **flags)
+    assert not past.feasible
+    chosen, _ = refine.choose([past, point(2, 8.0)])
+    assert chosen.index == 2
+
+
+def test_a_delay_at_the_bound_is_feasible():
+    assert point(1, 8.0, delay=BOUND).feasible
+
+
+def test_no_feasible_point_fails():
     with pytest.raises(SizingError, match="infeasible"):
-        refiner.run()
+        refine.choose([point(1, 6.0, margin_holds=False)])
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_the_cheapest_feasible_point_is_chosen_in_both_orders(table, order):
-    refiner, _ = refiner_for(table)
-    cheap = refine.Evaluation(1, (0.9, 1.5, 0.15), energy_fj=10.0)
-    dear = refine.Evaluation(2, (1.0, 2.5, 0.30), energy_fj=11.0)
-    infeasible = refine.Evaluation(3, (0.5, 0.5, 0.15), energy_fj=9.0, violation=0.1)
-    entries = [cheap, dear]
-    refiner.done = {entries[k].widths: entries[k] for k in order}
-    refiner.done[infeasible.widths] = infeasible
-    refiner.evaluations = 0
-    best, _ = refiner.run()
-    assert best is cheap
+def log_of(entries, tmp_path):
+    path = tmp_path / "refine-log.csv"
+    path.write_text(refine.log_text(entries, ["ss_hot", "ss_cold"], "abbmatch size --jobs 2", BOUND))
+    return path
 
 
-def test_widths_snap_to_the_grid_and_stay_in_range():
-    assert refine.snapped((0.97, 0.01, 9.0), 0.15) == (0.95, 0.15, start.WIDEST["mlp_sink"])
+def test_the_log_reads_back_every_figure(tmp_path):
+    entries = [point(1, 8.0), point(2, 7.5, delay=BOUND + 5.0), point(3, 6.0, correct=False, energy_fj=math.nan)]
+    entries[2].delays, entries[2].trips = {}, {}
+    found = refine.read_log(log_of(entries, tmp_path), ["ss_hot", "ss_cold"], BOUND)
+    assert [entry.feasible for entry in found] == [True, False, False]
+    assert found[1].delays["ss_hot"] == pytest.approx(BOUND + 5.0) and found[0].energy_fj == pytest.approx(8.0)
+    assert "Generated by `abbmatch size --jobs 2`" in (tmp_path / "refine-log.csv").read_text()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:-1] + [lines[-1].replace("7.500", "7.5x")], "not a number"),
+    (lambda lines: lines[:-2] + lines[-1:], "out of sequence"),
+    (lambda lines: lines[:-1] + [lines[-1].rsplit(",", 1)[0]], "fields"),
+    (lambda lines: lines[:-1] + [lines[-1].rsplit(",", 1)[0] + ",no"], "feasible flag"),
+    (lambda lines: lines[:-1] + [lines[-1].replace(",yes,", ",maybe,", 1)], "neither yes nor no"),
+    (lambda lines: [line.replace("energy_fj_per_bit", "energy") for line in lines], "columns"),
+    (lambda lines: lines[:-1] + [lines[-1].replace("0.70,", "0.72,", 1)], "grid"),
+])
+def test_a_garbled_log_fails(tmp_path, change, message):
+    path = log_of([point(1, 8.0), point(2, 7.5)], tmp_path)
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(SizingError, match=message):
+        refine.read_log(path, ["ss_hot", "ss_cold"], BOUND)
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(SizingError, match="cannot be read"):
+        refine.read_log(tmp_path / "none.csv", ["ss_hot", "ss_cold"], BOUND)
+
+
+def test_an_empty_log_fails(tmp_path):
+    path = log_of([], tmp_path)
+    with pytest.raises(SizingError, match="no evaluation"):
+        refine.read_log(path, ["ss_hot", "ss_cold"], BOUND)
+
+
+@pytest.mark.parametrize("scale, fails", [(1.009, False), (1.011, True), (0.989, True)])
+def test_a_replay_more_than_one_percent_off_fails(scale, fails):
+    old = point(1, 8.0)
+    energy = point(1, 8.0 * scale)
+    delay = point(1, 8.0, delay=900.0 * scale)
+    delay.delays["ss_cold"] = old.delays["ss_cold"]
+    for new in (energy, delay):
+        assert bool(refine.replay_differences(old, new)) == fails
+
+
+def test_a_replay_with_another_verdict_fails():
+    assert refine.replay_differences(point(1, 8.0), point(1, 8.0, headroom_holds=False))
+    assert not refine.replay_differences(point(1, 8.0), point(1, 8.0))
+
+
+def test_the_committed_log_gives_the_committed_sizes_and_timing(table):
+    log = Path("design/refine-log.csv")
+    found = tomllib.loads(Path("design/predictions.toml").read_text())
+    corners_ = found["sizing"]["delay_corners"]
+    bound = (1 - refine.DELAY_GUARD) * spec.targets(table, 16).delay_ps
+    chosen, runner_up = refine.choose(refine.read_log(log, corners_, bound))
+    assert chosen.index == found["sizing"]["chosen"] and runner_up.index == found["sizing"]["runner_up"]
+    assert chosen.values == refine.values_of(sizes.read(), bench.read_timing())
+    assert len(refine.read_log(log, corners_, bound)) >= 150
+
+
+def test_the_timing_record_takes_the_choice_on_its_own_lines():
+    text = Path("design/timing.toml").read_text()
+    timing = bench.read_timing()
+    timing["search"].update({"mlp_release_ps": 120, "compare_lead_ps": 175})
+    written = tomllib.loads(size.timing_text(text, timing))
+    assert written["search"]["mlp_release_ps"] == 120 and written["search"]["compare_lead_ps"] == 175
+    assert written["search"]["strobe_ps"] == timing["search"]["strobe_ps"]
+    with pytest.raises(SizingError, match="no single line"):
+        size.timing_text(text.replace("compare_lead_ps", "lead"), timing)
 
 
 # ----------------------------------------------------------------------
@@ -466,23 +585,14 @@ def test_a_delay_row_just_past_the_widest_tail_is_infeasible(reachable, scale, f
             trial.tail()
 
 
-def test_a_simplex_step_into_a_bound_turns_back(table):
-    refiner, _ = refiner_for(table)
-    start_point = [math.log(1.0), math.log(2.5), math.log(0.15)]
-    for seed in range(8):
-        refiner.seed = seed
-        points = refiner.simplex(start_point)
-        assert len({refine.snapped(tuple(math.exp(x) for x in point), 0.15) for point in points}) == 4
-
-
 # ----------------------------------------------------------------------
-# Verdict of one refinement point
+# Verdict of one search point
 # ----------------------------------------------------------------------
 
 NODES = ["ML", "MLP"]
 
 
-def bench_result(case, corner, delay_ps=700.0, offset=0.2, word_q=1e-13):
+def bench_result(case, corner, delay_ps=700.0, holds=True, ml_strobe=0.0, word_q=1e-13):
     from abbmatch.sizer import word
     figures = {"precharge_q": 5e-14, "tail_q": 3e-14, "stage_q": 1e-15, "restore_q": 1e-15, "sense_switch_v": 0.58,
                "word_q": word_q, "bias_q": 5e-14, "lines_q": 2e-14, "control_q": 1e-14, "vbn_v": 0.55, "vbp_v": 0.6,
@@ -492,68 +602,72 @@ def bench_result(case, corner, delay_ps=700.0, offset=0.2, word_q=1e-13):
             figures.update({f"match_v_{i}": 1.2, f"trip_v_{i}": 0.0, f"ml_strobe_v_{i}": 1.19, f"ml_peak_v_{i}": 1.2,
                             f"cy_max_v_{i}": 0.01, f"tb_min_v_{i}": 1.19, f"trip_max_v_{i}": 0.01})
         else:
-            figures.update({f"match_v_{i}": 0.0, f"trip_v_{i}": 1.2, f"ml_strobe_v_{i}": 0.0, f"ml_peak_v_{i}": 0.8,
-                            f"trip_s_{i}": (delay_ps - 100) * 1e-12, f"delay_s_{i}": delay_ps * 1e-12})
+            figures.update({f"match_v_{i}": 0.0, f"trip_v_{i}": 1.2, f"ml_strobe_v_{i}": ml_strobe,
+                            f"ml_peak_v_{i}": 0.8, f"trip_s_{i}": (delay_ps - 100) * 1e-12,
+                            f"delay_s_{i}": delay_ps * 1e-12})
     for k in range(len(NODES)):
         figures.update({f"begin_{k}": 0.0, f"end_{k}": 0.0, f"idle_{k}": 0.0})
     found = word.Result(corner, 1.2, case, figures, list(NODES))
-    found.offset = {"offset_zero_v": 0.0, "offset_span_v": 1.2, "offset_lo_v": offset, "offset_hi_v": offset,
-                    "beyond": False}
+    found.offset = {"offset_zero_v": 0.0, "offset_span_v": 1.2, "offset_lo_v": 0.0, "offset_hi_v": 0.1,
+                    "beyond": holds}
     return found
 
 
-def judged(table, fit, slow_delay_ps=700.0, slow_offset=0.2):
-    refiner = refine.Refine(copy.deepcopy(sizes.read()), table, spec.targets(table, 16), fit, None, "unused",
-                            ["ss_hot"], progress=False)
+def judged(table, fit, slow_delay_ps=700.0, miss_holds=True, match_holds=True, ml_strobe=0.0):
     miss, wild = bench.one_bit_miss(0, 16), bench.wildcard_match(16)
     results = [bench_result(miss, "tt"), bench_result(wild, "tt"),
-               bench_result(miss, "ss_hot", slow_delay_ps, slow_offset)]
-    return refiner.judge(refine.Evaluation(1, (1.0, 2.5, 0.3)), results, refiner.sizes)
+               bench_result(miss, "ss_hot", slow_delay_ps, miss_holds, ml_strobe),
+               bench_result(wild, "ss_hot", holds=match_holds)]
+    targets = spec.targets(table, 16)
+    return refine.judge(refine.Evaluation(1, (1.0, 2.5, 0.3, 80, 300)), results, table, fit, sizes.read(), ["ss_hot"],
+                        targets.energy_corners, targets.margin_mv)
 
 
 def test_a_point_is_judged_on_the_energy_corner_and_the_delay_corners(table, fit):
     found = judged(table, fit)
-    assert found.feasible
-    assert set(found.delays) == {"tt", "ss_hot"} and found.delays["ss_hot"] == pytest.approx(700.0)
-    assert found.headroom == {"tt": pytest.approx(200.0)}
-    assert found.energy_fj > 0
+    assert found.feasible and found.delays == {"ss_hot": pytest.approx(700.0)}
+    assert found.energy_fj > 0 and found.delay_bound_ps == pytest.approx(1080.0)
 
 
-@pytest.mark.parametrize("delay_ps, feasible", [(1163.0, True), (1165.0, False)])
+@pytest.mark.parametrize("delay_ps, feasible", [(1079.0, True), (1081.0, False)])
 def test_a_delay_just_past_the_guard_is_outside_the_bounds(table, fit, delay_ps, feasible):
     assert judged(table, fit, slow_delay_ps=delay_ps).feasible == feasible
 
 
-@pytest.mark.parametrize("offset, feasible", [(0.131, True), (0.129, False)])
-def test_a_margin_just_under_the_guard_is_outside_the_bounds(table, fit, offset, feasible):
-    assert judged(table, fit, slow_offset=offset).feasible == feasible
+def test_an_offset_that_flips_a_miss_or_a_match_at_its_bound_is_outside(table, fit):
+    assert not judged(table, fit, miss_holds=False).margin_holds
+    assert not judged(table, fit, match_holds=False).headroom_holds
 
 
-def test_a_wrong_result_has_no_energy_and_the_highest_cost(table, fit):
-    refiner = refine.Refine(copy.deepcopy(sizes.read()), table, spec.targets(table, 16), fit, None, "unused",
-                            ["ss_hot"], progress=False)
-    miss = bench.one_bit_miss(0, 16)
-    wrong = bench_result(miss, "tt")
-    wrong.figures["trip_v_1"] = 0.0
-    found = refiner.judge(refine.Evaluation(1, (1.0, 2.5, 0.3)), [wrong], refiner.sizes)
-    assert not found.feasible and found.cost == refine.WRONG_COST
+@pytest.mark.parametrize("ml_strobe, holds", [(0.479, True), (0.481, False)])
+def test_an_ml_distance_just_under_the_margin_row_is_outside(table, fit, ml_strobe, holds):
+    # the stand-in's sense level is 0.58 V, so these leave 101 and 99 mV
+    assert judged(table, fit, ml_strobe=ml_strobe).margin_holds == holds
 
 
 @pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
 def test_the_costliest_energy_corner_is_taken_in_both_orders(table, fit, order):
     import dataclasses
     targets = dataclasses.replace(spec.targets(table, 16), energy_corners=order)
-    refiner = refine.Refine(copy.deepcopy(sizes.read()), table, targets, fit, None, "unused", ["ss_hot"],
-                            progress=False)
     miss, wild = bench.one_bit_miss(0, 16), bench.wildcard_match(16)
     charges = {"tt": 1e-13, "ff_hot": 2e-13}
     results = [bench_result(case, corner, word_q=charges[corner]) for corner in order for case in (miss, wild)]
-    found = refiner.judge(refine.Evaluation(1, (1.0, 2.5, 0.3)), results, refiner.sizes)
-    single = refine.Refine(copy.deepcopy(sizes.read()), table, dataclasses.replace(targets, energy_corners=("ff_hot",)),
-                           fit, None, "unused", ["ss_hot"], progress=False)
-    alone = single.judge(refine.Evaluation(1, (1.0, 2.5, 0.3)),
-                         [entry for entry in results if entry.corner == "ff_hot"], single.sizes)
-    assert found.energy_fj == pytest.approx(alone.energy_fj)
+    both = refine.judge(refine.Evaluation(1, (1.0, 2.5, 0.3, 80, 300)), results, table, fit, sizes.read(), ["ss_hot"],
+                        targets.energy_corners, targets.margin_mv)
+    alone = refine.judge(refine.Evaluation(1, (1.0, 2.5, 0.3, 80, 300)),
+                         [entry for entry in results if entry.corner == "ff_hot"], table, fit, sizes.read(), ["ss_hot"],
+                         ("ff_hot",), targets.margin_mv)
+    assert both.energy_fj == pytest.approx(alone.energy_fj)
+
+
+def test_a_wrong_result_has_no_energy_and_the_worst_objective(table, fit):
+    miss = bench.one_bit_miss(0, 16)
+    wrong = bench_result(miss, "tt")
+    wrong.figures["trip_v_1"] = 0.0
+    targets = spec.targets(table, 16)
+    found = refine.judge(refine.Evaluation(1, (1.0, 2.5, 0.3, 80, 300)), [wrong], table, fit, sizes.read(), ["ss_hot"],
+                         targets.energy_corners, targets.margin_mv)
+    assert not found.feasible and found.objective == refine.WRONG_ENERGY
 
 
 def test_the_command_fails_on_a_missing_or_garbled_table(tmp_path, capsys, text):

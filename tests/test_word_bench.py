@@ -204,6 +204,15 @@ def test_offset_sense_follows_the_expected_result(tmp_path, table, design, timel
         assert f"let applied = {sense} * mid" in run.deck
 
 
+def test_a_threshold_rerun_applies_only_its_bound(tmp_path, table, design, timeline):
+    for case, applied in ((bench.one_bit_miss(0, WIDTH), "0.1000"), (bench.full_match(WIDTH), "-0.0400")):
+        nodes = bench.state_nodes(bench.cells(design, offset_probe=True), bench.dummies(design))
+        run = bench.offset_run(tmp_path / case.name, corners.corner(table, "tt"), case, design, timeline, WIRING,
+                               {node: 0.0 for node in nodes}, span=abs(float(applied)), steps=0)
+        assert f"alter @v.xw.xp.voffset[dc] = {applied}" in run.deck
+        assert "repeat" not in run.deck and f"set hi = {abs(float(applied)):.4f}" in run.deck
+
+
 def test_stepped_deck_offsets_the_words_reference(table, design, timeline):
     nodes = bench.state_nodes(bench.cells(design))
     deck = bench.deck(corners.corner(table, "tt"), bench.full_match(WIDTH), design, timeline, WIRING, nodes,
@@ -476,6 +485,51 @@ def test_hand_check_just_past_its_tolerance_misses():
     assert len(word.hand_misses([(entry, simulated / (1 + word.HAND_TOLERANCE + 0.01))])) == 1
 
 
+def test_the_split_sums_to_the_estimate_and_takes_each_cycle_apart():
+    miss, match = result(MISS, word_q=1e-13), result(WILD, word_q=5e-14)
+    estimate = word.estimate([miss, match], "tt", 34e-15, 16, 16)
+    terms = dict(word.split([miss, match], estimate))
+    assert sum(terms.values()) == pytest.approx(estimate.total_fj)
+    precharge, comparator = 5e-14 * 1.2e15, (3e-14 + 1e-15 + 1e-15) * 1.2e15
+    assert terms["15 misses, precharge"] == pytest.approx(15 * precharge)
+    assert terms["15 misses, comparator"] == pytest.approx(15 * comparator)
+    assert terms["matched word, ML and comparator"] == pytest.approx(precharge + comparator)
+    assert terms["16 words, trip and output logic"] == pytest.approx(15 * (120.0 - precharge - comparator)
+                                                                     + (60.0 - precharge - comparator))
+    assert [name for name, _ in word.split([miss, match], estimate)] == [name for name, _ in word.BUDGET[:-1]]
+
+
+def test_the_split_takes_the_costliest_cycles_in_both_orders():
+    cheap, dear = result(MISS, word_q=1e-13, precharge_q=4e-14), result(MISS, word_q=2e-13, precharge_q=6e-14)
+    for order in ([cheap, dear], [dear, cheap]):
+        estimate = word.estimate(order + [result(WILD)], "tt", 3e-14, 16, 16)
+        assert dict(word.split(order + [result(WILD)], estimate))["15 misses, precharge"] == pytest.approx(15 * 72.0)
+
+
+def test_the_budget_sums_to_the_energy_row():
+    assert sum(value for _, value in word.BUDGET) == pytest.approx(1.53, abs=0.01)
+
+
+def test_the_tail_hand_figure_is_the_tail_current_over_its_on_time(timeline):
+    entry = result(MISS, tail_a=-2e-5, trip_s_1=0.5e-9)
+    on = timeline.lead + 0.5e-9
+    assert word.hand_tail_fj(entry, bench.read_timing()) == pytest.approx(1e15 * 2e-5 * 1.2 * on)
+
+
+def test_a_tail_check_just_past_its_tolerance_misses():
+    entry = result(MISS)
+    simulated = entry.energy_fj("tail")
+    assert word.tail_misses([(entry, simulated / (1 + word.HAND_TOLERANCE - 0.01))]) == []
+    assert len(word.tail_misses([(entry, simulated / (1 + word.HAND_TOLERANCE + 0.01))])) == 1
+
+
+def test_a_miss_without_a_trip_has_no_tail_figure():
+    entry = result(MISS)
+    del entry.figures["trip_s_1"]
+    with pytest.raises(SpiceError, match="no trip"):
+        word.hand_tail_fj(entry, bench.read_timing())
+
+
 # ----------------------------------------------------------------------
 # Pending rows of own figures
 # ----------------------------------------------------------------------
@@ -563,7 +617,7 @@ def test_the_other_words_load_the_bias_as_dummies_that_are_not_counted(table, de
     assert "xd0.dmlp" in nodes and "xd1.dmlp" not in nodes
     assert "xd0.dmlp" not in bench.state_nodes(text)
     deck = bench.deck(corners.corner(table, "tt"), bench.one_bit_miss(0, WIDTH), design, timeline, WIRING, nodes)
-    assert re.findall(r"^Xd\d+ .*$", deck, re.M) == [f"Xd0 VDDD VSS ENBD RSTD MRSTD WIND VBN VBT VREF ep_dummy m={count}"]
+    assert re.findall(r"^Xd\d+ .*$", deck, re.M) == [f"Xd0 VDDD VSS RSTD RSTND MRSTD WIND VBN VBP VBT VREF ep_dummy m={count}"]
     counted = set(re.findall(r"^let source_p = -i\(v(\w+)\)$", deck, re.M))
     assert not {name for name in counted if name.lower().endswith("d") and name[:-1].upper() in bench.CONTROLS}
     assert "-i(vddd)" not in deck

@@ -17,8 +17,8 @@ TEMPLATES = Path(__file__).with_name("templates")
 TIMING = Path("design/timing.toml")
 STORED = 0xA5C3
 WILD = 0x0F0F
-CONTROLS = ("RST", "RSTN", "ENB", "MRST", "WIN", "STB")
-DUMMY_CONTROLS = ("ENB", "RST", "MRST", "WIN")
+CONTROLS = ("RST", "RSTN", "MRST", "WIN", "STB")
+DUMMY_CONTROLS = ("RST", "RSTN", "MRST", "WIN")
 OFFSET_SPAN = 0.5
 OFFSET_STEPS = 6
 STEPPED_STEP = 0.01
@@ -28,6 +28,8 @@ LATCH_SETTLE = 300e-12
 BRANCHES = {"precharge": "pen.nsg13_lv_pmos", "tail": "ct.nsg13_lv_pmos", "stage": "g1.nsg13_lv_pmos",
             "restore": "g5.nsg13_lv_pmos"}
 IDLE_LEAD = 100e-12
+# The tail is read once it has settled after the window's opening and before any miss trips
+TAIL_AFTER = 100e-12
 
 
 # ----------------------------------------------------------------------
@@ -189,10 +191,9 @@ def waveforms(case, timeline, vdd):
         control["RST"].append((edge, 0.0))
         control["RSTN"].append((edge, vdd))
         control["MRST"].append((edge + timeline.release, 0.0))
-        control["ENB"] += [(edge, 0.0), (close, vdd)]
         control["WIN"] += [(edge - timeline.lead, vdd), (close, 0.0)]
         control["STB"] += [(edge + timeline.strobe, vdd), (close, 0.0)]
-    initial = {"RST": vdd, "RSTN": 0.0, "ENB": vdd, "MRST": vdd, "WIN": 0.0, "STB": 0.0}
+    initial = {"RST": vdd, "RSTN": 0.0, "MRST": vdd, "WIN": 0.0, "STB": 0.0}
     for name in CONTROLS:
         signals[name] = (initial[name], sorted(control[name]))
     return signals
@@ -295,7 +296,7 @@ def environment():
 
 
 def deck(corner, case, sizes, timeline, wiring, nodes, mode="main", start=0.0, state=None, sense=1.0,
-         resistor="typ"):
+         resistor="typ", span=OFFSET_SPAN, steps=OFFSET_STEPS):
     """A deck of the case; mode main, offset (bisection to the flip) or stepped (second analysis)."""
     measured = case.measured
     signals = waveforms(case, timeline, corner.vdd)
@@ -327,9 +328,9 @@ def deck(corner, case, sizes, timeline, wiring, nodes, mode="main", start=0.0, s
         wiring=wiring, width=case.width, stored=stored, nodes=nodes, state=state or {}, stop=stop,
         window=(timeline.quiet_after(measured - 1) - start, timeline.quiet_after(measured) - start) if mode == "main" else None,
         idle=timeline.idle_before(measured), lines=[f"{kind}{c}" for c in range(case.width) for kind in ("SL", "SLB")],
-        controls=CONTROLS, span=OFFSET_SPAN, steps=OFFSET_STEPS, step=STEPPED_STEP, count=STEPPED_COUNT,
+        controls=CONTROLS, span=span, steps=steps, step=STEPPED_STEP, count=STEPPED_COUNT,
         sense=sense, flip_at=timeline.latched(measured) - start, sink=sizes["word"]["mlp_sink"], branches=BRANCHES,
-        dummies=dummies(sizes), dummy_controls=DUMMY_CONTROLS, lead=timeline.lead)
+        dummies=dummies(sizes), dummy_controls=DUMMY_CONTROLS, lead=timeline.lead, tail_after=TAIL_AFTER)
 
 
 def prepare(folder, sizes, offset_probe=False):
@@ -346,13 +347,15 @@ def main_run(folder, corner, case, sizes, timeline, wiring, resistor="typ"):
                deck(corner, case, sizes, timeline, wiring, state_nodes(text, dummies(sizes)), resistor=resistor))
 
 
-def offset_run(folder, corner, case, sizes, timeline, wiring, state, mode="offset", resistor="typ"):
+def offset_run(folder, corner, case, sizes, timeline, wiring, state, mode="offset", resistor="typ",
+               span=OFFSET_SPAN, steps=OFFSET_STEPS):
     """The measured search again from the idle state before it, with an input offset on the controller."""
     text = prepare(folder, sizes, offset_probe=(mode == "offset"))
     sense = -1.0 if case.expects_match(case.measured) else 1.0
     return Run(f"{corner.name} {case.name} {mode}", Path(folder),
                deck(corner, case, sizes, timeline, wiring, state_nodes(text, dummies(sizes)), mode=mode,
-                    start=timeline.idle_before(case.measured), state=state, sense=sense, resistor=resistor))
+                    start=timeline.idle_before(case.measured), state=state, sense=sense, resistor=resistor,
+                    span=span, steps=steps))
 
 
 # ----------------------------------------------------------------------

@@ -25,9 +25,9 @@ SINK_STEP = 0.01
 LOAD_KNEE = 0.15
 
 # Nodes that a missed word charges once a cycle, and those a matched word charges
-MISS_NODES = ("cen", "cyb", "cy", "tb", "trip", "lm", "lmb", "MATCH", "sao")
+MISS_NODES = ("cen", "cnx", "cyb", "cy", "tb", "trip", "MATCH", "sao")
 MATCH_NODES = ("cen",)
-CONTROL_NETS = ("ENB", "RST", "RSTN", "MRST", "WIN", "STB")
+CONTROL_NETS = ("RST", "RSTN", "MRST", "WIN", "STB")
 
 
 # ----------------------------------------------------------------------
@@ -246,9 +246,9 @@ class Word:
                               f"{'miss never trips' if miss else 'matched ML never reaches the sense level'} "
                               f"within {HORIZON * 1e9:.0f} ns")
         # the comparator's output falls from 90 to 50 % in half its 10 to 90 % edge
-        stages = self.chain(("cy", "tb", "trip", "lm", "lmb", "MATCH"), 2 * (trace.compare - trace.compare_edge))
+        stages = self.chain(("cy", "tb", "trip", "MATCH"), 2 * (trace.compare - trace.compare_edge))
         trace.trip = trace.compare + stages["cy"] + stages["tb"] + stages["trip"]
-        trace.clear = trace.trip + stages["lm"] + stages["lmb"] + stages["MATCH"]
+        trace.clear = trace.trip + stages["MATCH"]
 
         # the precharge stays on until the trip reaches it
         while time < trace.trip:
@@ -278,8 +278,6 @@ class Word:
             "cy":    (("g3",), ()),
             "tb":    (("ts",), ("tk",)),
             "trip":  (("td1",), ()),
-            "lm":    (("la1", "la2"), ("lk1",)),
-            "lmb":   (("li1",), ()),
             "MATCH": (("lo2",), ()),
         }
         found = {}
@@ -363,7 +361,7 @@ def delay_split(word, limit_ps, margin_mv):
         ("ML and MLp rise to the reference", miss.cross - edge),
         ("comparator", miss.compare - miss.cross),
         ("trip latch", miss.trip - miss.compare),
-        ("latch clear", miss.clear - miss.trip),
+        ("output", miss.clear - miss.trip),
     ]
     strobe = word.timeline.strobe
     notes = [(f"strobe at {1e12 * strobe:.0f} ps after the matched ML passes the sense level and "
@@ -376,9 +374,12 @@ def energy_split(word, limit_fj_per_bit, miss):
     vdd = word.vdd
     window = word.timeline.lead + word.timeline.strobe + word.timeline.width
     tail = word.bias.tail_a * window * vdd
-    close = word.timeline.strobe + word.timeline.width
-    load = word.bias.load_a * max(0.0, close - miss.compare) * vdd
-    missed = miss.precharge_q * vdd + tail + load
+    # a miss's comparator runs from the window's opening to its trip, and its second stage's load
+    # from the comparator's switch to the trip
+    miss_tail = word.bias.tail_a * (word.timeline.lead + miss.trip) * vdd
+    load = word.bias.load_a * max(0.0, miss.trip - miss.compare) * vdd
+    missed_precharge = miss.precharge_q * vdd
+    missed_comparator = miss_tail + load
 
     matched_trace = word.search_trace(miss=False, sense_level=0.98 * vdd)
     matched = (matched_trace.precharge_q + word.c_ml * 0.02 * vdd) * vdd + tail
@@ -390,24 +391,27 @@ def energy_split(word, limit_fj_per_bit, miss):
     bias = word.bias.bias_a * vdd * word.timeline.cycle
     terms = [
         ("search lines", lines),
-        ("mismatched words", (word.words - 1) * missed),
-        ("matched word", matched),
-        ("periphery logic", logic),
-        ("control lines", control),
-        ("bias", bias),
+        ("matched word, ML and comparator", matched),
+        ("15 misses, precharge", (word.words - 1) * missed_precharge),
+        ("15 misses, comparator", (word.words - 1) * missed_comparator),
+        ("16 words, trip and output logic", logic),
+        ("control lines to 16 words", control),
+        ("bias, whole cycle", bias),
     ]
     limit = limit_fj_per_bit * word.words * word.bits
     return Split(word.corner.name, "energy", [(name, 1e15 * value) for name, value in terms], limit, "fJ", [])
 
 
-def split_table(splits):
-    """One column a corner, one row a term."""
+def split_table(splits, budget=None):
+    """One column a corner, one row a term, and each term's budget (fJ) beside it where one is given."""
     names = [name for name, _ in splits[0].terms]
     unit = splits[0].unit
     width = max(len(name) for name in names + ["total", "bound"]) + 2
-    lines = [f"{splits[0].kind} split ({unit})".ljust(width) + "".join(f"{entry.corner:>10}" for entry in splits)]
+    lines = [f"{splits[0].kind} split ({unit})".ljust(width) + "".join(f"{entry.corner:>10}" for entry in splits)
+             + (f"{'budget':>10}" if budget else "")]
     for k, name in enumerate(names):
-        lines.append(name.ljust(width) + "".join(f"{entry.terms[k][1]:>10.1f}" for entry in splits))
+        lines.append(name.ljust(width) + "".join(f"{entry.terms[k][1]:>10.1f}" for entry in splits)
+                     + (f"{budget[name]:>10.1f}" if budget else ""))
     lines.append("total".ljust(width) + "".join(f"{entry.total:>10.1f}" for entry in splits))
     lines.append("bound".ljust(width) + "".join(f"{entry.limit:>10.1f}" for entry in splits))
     lines.append("closes".ljust(width) + "".join(f"{'yes' if entry.closes else 'no':>10}" for entry in splits))

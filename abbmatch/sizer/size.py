@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import pending
-from . import bench, hand, refine, start
+from . import bench, hand, refine, start, word
 from ..sizes import DEVICES
 from .spec import SizingError, targets as read_targets, word_width
 
@@ -20,6 +21,7 @@ SOURCES = "signoff/tcam.limits.toml, design/model.toml and design/timing.toml"
 @dataclass
 class Outcome:
     sizes: dict
+    timing: dict
     steps: list
     picked: list
     start_delays: list
@@ -28,9 +30,11 @@ class Outcome:
     energies: list
     margins: dict
     best: object
+    runner_up: object
     evaluations: list
     seed: int
     energy_verdict: str
+    replayed: list = None
 
 
 # ----------------------------------------------------------------------
@@ -77,11 +81,12 @@ def hand_misses(delays, margins, margin_mv):
 # ----------------------------------------------------------------------
 
 def size(table, fit, timing, pending_rows, folder, jobs=2, seed=refine.SEED, evaluations=refine.EVALUATIONS,
-         progress=True, bench_runner=None, kit="ihp-sg13g2"):
+         progress=True, bench_runner=None, kit="ihp-sg13g2", log=None):
+    """Start sizes, then the search; with a log, the choice from it and the replay of its two best points."""
     folder = Path(folder)
     bits = word_width(table)
     targets = read_targets(table, bits)
-    timeline = bench.Timeline.from_timing(timing)
+    timeline = bench.Timeline.from_timing(refine.start_timing(timing))
 
     starter = start.Start(targets, fit, timeline, folder / "start", WORDS, bits, jobs=jobs, kit=kit, progress=progress)
     sizes, steps, picked = starter.run()
@@ -92,13 +97,23 @@ def size(table, fit, timing, pending_rows, folder, jobs=2, seed=refine.SEED, eva
         raise SizingError("infeasible: " + "; ".join(missed))
     verdict = energy_verdict(start_energy, pending_rows)
 
-    refiner = refine.Refine(sizes, table, targets, fit, timing, folder / "refine", picked, jobs=jobs, seed=seed,
-                            evaluations=evaluations, least=starter.least_w, progress=progress, bench=bench_runner)
-    best, evaluations_done = refiner.run()
-    sizes = refine.with_widths(sizes, best.widths)
-    delays, energies, margins = splits(sizes, targets, fit, timeline, folder / "final", jobs)
-    return Outcome(sizes, steps, picked, start_delays, start_energy, delays, energies, margins, best,
-                   evaluations_done, seed, verdict)
+    search = refine.Search(sizes, timing, table, targets, fit, folder / "search", picked, jobs=jobs, seed=seed,
+                           evaluations=evaluations, progress=progress, bench=bench_runner)
+    replayed = None
+    if log is None:
+        done = search.run()
+        best, runner_up = refine.choose(done)
+    else:
+        done = refine.read_log(log, picked, search.bound_ps)
+        best, runner_up, again, problems = search.replay(done)
+        if problems:
+            raise SizingError("the replay of the search log fails: " + "; ".join(problems))
+        replayed = list(zip([entry for entry in (best, runner_up) if entry is not None], again))
+    sizes, chosen_timing = refine.with_values(sizes, timing, best.values)
+    delays, energies, margins = splits(sizes, targets, fit, bench.Timeline.from_timing(chosen_timing),
+                                       folder / "final", jobs)
+    return Outcome(sizes, chosen_timing, steps, picked, start_delays, start_energy, delays, energies, margins, best,
+                   runner_up, done, seed, verdict, replayed)
 
 
 def energy_verdict(energies, rows):
@@ -125,10 +140,11 @@ def header(name, description):
 
 def size_lines(sizes, steps):
     reasons = {(step.table, step.device): step.reason for step in steps}
-    refined = {(table, device) for table, device in refine.VARIABLES}
+    refined = {(variable.table, variable.name) for variable in refine.VARIABLES}
     lines = header("sizes.toml", "Device sizes of the cell, word and bias (um)")
     lines += ["# Devices marked 'rule' are set by the sizer's rules, the others by an",
-              "# equation of the hand model and, where marked 'refined', by word-bench runs.", ""]
+              "# equation of the hand model and, where marked 'refined', by the search's",
+              "# choice from design/refine-log.csv.", ""]
     lines += ["[array]", f"words = {sizes['array']['words']}", f"bits  = {sizes['array']['bits']}"]
     for table in ("cell", "word", "bias", "resistor", "column"):
         lines += ["", f"[{table}]"]
@@ -164,43 +180,62 @@ def prediction_lines(outcome):
               "# the word-bench figures of the chosen refinement point.", ""]
     lines += ["[sizing]", f"seed = {outcome.seed}", f"evaluations = {len(outcome.evaluations)}",
               f"chosen = {outcome.best.index}",
+              f"runner_up = {outcome.runner_up.index if outcome.runner_up else 0}",
               "delay_corners = [" + ", ".join(f'"{name}"' for name in outcome.picked) + "]",
               f"energy_split = \"{outcome.energy_verdict}\""]
+    lines += ["", "[timing]"] + [f"{name} = {outcome.timing['search'][name]}" for name in refine.START_TIMING]
     for split in outcome.delays:
         lines += ["", f"[hand.delay.{split.corner}]"]
         lines += [f"{key(name)}_ps = {number(value)}" for name, value in split.terms]
         lines += [f"total_ps = {number(split.total)}", f"closes = {str(split.closes).lower()}"]
-        trip = sum(value for name, value in split.terms if name != "latch clear")
+        trip = sum(value for name, value in split.terms if name != "output")
         lines.append(f"trip_ps = {number(trip)}")
     for split in outcome.energies:
         lines += ["", f"[hand.energy.{split.corner}]"]
         for name, value in split.terms:
-            lines += [f"{key(name)}_fj = {number(value)}", f"{key(name)}_share_pct = {number(100 * value / split.total)}"]
+            lines += [f"{key(name)}_fj = {number(value)}", f"{key(name)}_budget_fj = {number(budget()[name])}",
+                      f"{key(name)}_share_pct = {number(100 * value / split.total)}"]
         lines += [f"total_fj = {number(split.total)}", f"per_bit_fj = {number(split.total / (WORDS * outcome.sizes['array']['bits']), 2)}",
                   f"closes = {str(split.closes).lower()}"]
     for corner, (level, offset, headroom) in outcome.margins.items():
         lines += ["", f"[hand.margin.{corner}]", f"sense_level_mv = {number(level)}",
                   f"controller_offset_mv = {number(offset)}", f"headroom_mv = {number(headroom)}"]
     best = outcome.best
-    lines += ["", "[bench]", f"energy_fj_per_bit = {number(best.energy_fj, 2)}"]
-    for corner in dict.fromkeys(list(best.delays) + list(best.headroom)):
-        lines += ["", f"[bench.{corner}]"]
-        if corner in best.delays:
-            lines += [f"delay_ps = {number(best.delays[corner])}", f"trip_ps = {number(best.trips[corner])}",
-                      f"margin_mv = {number(best.margins[corner])}"]
-        if corner in best.headroom:
-            lines.append(f"headroom_mv = {number(best.headroom[corner])}")
-    for entry in outcome.evaluations:
-        lines += ["", "[[refinement]]", f"index = {entry.index}"]
-        lines += [f"{device} = {w:.2f}" for (_, device), w in zip(refine.VARIABLES, entry.widths)]
-        lines += [f"energy_fj_per_bit = {number(entry.energy_fj, 2)}", f"feasible = {str(entry.feasible).lower()}"]
+    lines += ["", "[bench]", f"energy_fj_per_bit = {number(best.energy_fj, 2)}",
+              f"ml_distance_mv = {number(best.ml_distance_mv)}", f"margin_holds = {str(best.margin_holds).lower()}",
+              f"headroom_holds = {str(best.headroom_holds).lower()}"]
+    for corner in best.delays:
+        lines += ["", f"[bench.{corner}]", f"delay_ps = {number(best.delays[corner])}",
+                  f"trip_ps = {number(best.trips[corner])}"]
     return "\n".join(lines) + "\n"
 
 
-def write(outcome, sizes_path, predictions_path):
+def timing_text(text, timing):
+    """The timing record with the search's choices written over their lines."""
+    found = text
+    for name in refine.START_TIMING:
+        pattern = re.compile(rf"^({name}\s*=\s*)(\d+)( *)(.*)$", re.M)
+        if len(pattern.findall(found)) != 1:
+            raise SizingError(f"the timing record holds no single line for {name}")
+
+        # the value keeps the comment's column
+        def line(match):
+            value = str(timing["search"][name])
+            room = len(match.group(2)) + len(match.group(3))
+            return f"{match.group(1)}{value}{' ' * max(1 if match.group(4) else 0, room - len(value))}{match.group(4)}"
+        found = pattern.sub(line, found)
+    return found
+
+
+def write(outcome, sizes_path, predictions_path, timing_source, timing_path, log_path, command):
+    texts = [(sizes_path, size_lines(ordered(outcome.sizes), outcome.steps)),
+             (predictions_path, prediction_lines(outcome)),
+             (timing_path, timing_text(Path(timing_source).read_text(), outcome.timing))]
+    if outcome.replayed is None:
+        texts.append((log_path, refine.log_text(outcome.evaluations, outcome.picked, command, outcome.best.delay_bound_ps,
+                                                    outcome.seed)))
     written = []
-    for path, text in ((sizes_path, size_lines(ordered(outcome.sizes), outcome.steps)),
-                       (predictions_path, prediction_lines(outcome))):
+    for path, text in texts:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
@@ -213,11 +248,23 @@ def report(outcome):
     lines = ["start sizes", *[f"  [{step.table}] {step.device:<10} W = {step.w:.2f} um, L = {step.l:.2f} um: {step.reason}"
                               for step in outcome.steps]]
     lines += ["", "at the start sizes", hand.split_table(outcome.start_delays), "", hand.split_table(outcome.start_energy),
-              f"energy split: {outcome.energy_verdict}", "", "refinement"]
-    lines += [f"  [{entry.index}] {refine.line(entry)}" for entry in outcome.evaluations]
-    lines += [f"  chosen: evaluation {outcome.best.index}", "", "at the refined sizes",
-              hand.split_table(outcome.delays), "", hand.split_table(outcome.energies), "", margin_table(outcome.margins)]
+              f"energy split: {outcome.energy_verdict}", ""]
+    if outcome.replayed is None:
+        lines += ["search", *[f"  [{entry.index}] {refine.line(entry)}" for entry in outcome.evaluations]]
+    else:
+        lines += [f"replay of {len(outcome.evaluations)} logged evaluations"]
+        lines += [f"  [{old.index}] logged:    {refine.line(old)}\n  [{new.index}] simulated: {refine.line(new)}"
+                  for old, new in outcome.replayed]
+    lines += [f"  chosen: evaluation {outcome.best.index}"
+              + (f", runner-up {outcome.runner_up.index}" if outcome.runner_up else ""), "", "at the chosen sizes",
+              hand.split_table(outcome.delays), "", hand.split_table(outcome.energies, budget()), "",
+              margin_table(outcome.margins)]
     return "\n".join(lines)
+
+
+def budget():
+    """The energy budget's terms in fJ, as the hand split names them."""
+    return {name: 1e3 * value for name, value in word.BUDGET}
 
 
 def margin_table(margins):

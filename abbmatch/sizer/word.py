@@ -160,7 +160,12 @@ def offset_result(figures, result):
 
 
 def run(sizes, table, corner_names, wiring, cases=None, folder=FOLDER, jobs=2, timing=None, progress=True,
-        resistor="typ"):
+        resistor="typ", thresholds=None):
+    """Main runs of every case at every corner and their offset reruns.
+
+    Without thresholds the offset is found by bisection. With thresholds ({expects match: V}) each rerun
+    applies only that offset, and the result's offset reads `beyond` when it held there.
+    """
     timeline = bench.Timeline.from_timing(timing or bench.read_timing())
     cases = cases or default_cases(sizes["array"]["bits"])
     planned = []
@@ -177,8 +182,10 @@ def run(sizes, table, corner_names, wiring, cases=None, folder=FOLDER, jobs=2, t
         nodes = bench.state_nodes((entry.folder / "cells.spice").read_text(), bench.dummies(sizes))
         result = Result(corner.name, corner.vdd, case, bench.main_figures(entry.folder, case, nodes), nodes)
         results.append(result)
+        span = thresholds[case.expects_match(case.measured)] if thresholds else bench.OFFSET_SPAN
+        steps = 0 if thresholds else bench.OFFSET_STEPS
         offsets.append(bench.offset_run(entry.folder / "offset", corner, case, sizes, timeline, wiring,
-                                        result.idle_state(), resistor=resistor))
+                                        result.idle_state(), resistor=resistor, span=span, steps=steps))
     run_all(offsets, jobs=jobs, progress=progress)
     for result, entry in zip(results, offsets):
         result.offset = offset_result(bench.offset_figures(entry.folder), result)
@@ -325,6 +332,94 @@ def estimate(results, corner, line_load, words, bits):
                     max(entry.energy_fj("control") for entry in chosen),
                     max(entry.energy_fj("bias") for entry in chosen),
                     1e15 * (bits // 2) * line_load * vdd * vdd, words, bits)
+
+
+# Budget of one array search at tt (pJ), one matching word, 15 one-bit misses and a held key
+BUDGET = (
+    ("search lines",                     0.60),
+    ("matched word, ML and comparator",  0.08),
+    ("15 misses, precharge",             0.20),
+    ("15 misses, comparator",            0.35),
+    ("16 words, trip and output logic",  0.12),
+    ("control lines to 16 words",        0.08),
+    ("bias, whole cycle",                0.03),
+    ("margin",                           0.07),
+)
+COMPARATOR_BRANCHES = ("tail", "stage", "restore")
+
+
+def cycle_terms(entry):
+    """A word's cycle energy (fJ) as precharge, comparator and the rest, which is its trip and output logic."""
+    precharge = entry.energy_fj("precharge")
+    comparator = sum(entry.energy_fj(name) for name in COMPARATOR_BRANCHES)
+    return precharge, comparator, entry.energy_fj("word") - precharge - comparator
+
+
+def split(results, estimate):
+    """The estimate's terms in the budget's rows (fJ), from the same energy cycles as the estimate."""
+    chosen = [entry for entry in results if entry.corner == estimate.corner and entry.case.energy]
+    miss = max((entry for entry in chosen if not entry.measured_match), key=lambda entry: entry.energy_fj("word"))
+    match = max((entry for entry in chosen if entry.measured_match), key=lambda entry: entry.energy_fj("word"))
+    misses = estimate.words - 1
+    miss_precharge, miss_comparator, miss_logic = cycle_terms(miss)
+    match_precharge, match_comparator, match_logic = cycle_terms(match)
+    return [
+        ("search lines", estimate.lines_fj),
+        ("matched word, ML and comparator", match_precharge + match_comparator),
+        ("15 misses, precharge", misses * miss_precharge),
+        ("15 misses, comparator", misses * miss_comparator),
+        ("16 words, trip and output logic", misses * miss_logic + match_logic),
+        ("control lines to 16 words", estimate.words * estimate.control_fj),
+        ("bias, whole cycle", estimate.bias_fj),
+    ]
+
+
+def split_table(results, estimates):
+    budget = dict(BUDGET)
+    lines = []
+    for estimate in estimates:
+        terms = split(results, estimate)
+        lines.append(f"{'term at ' + estimate.corner:<34} {'estimate pJ':>11} {'budget pJ':>9}")
+        for name, value in terms:
+            lines.append(f"{name:<34} {value / 1e3:>11.3f} {budget[name]:>9.2f}")
+        lines.append(f"{'margin':<34} {'':>11} {budget['margin']:>9.2f}")
+        lines.append(f"{'total':<34} {sum(value for _, value in terms) / 1e3:>11.3f} {sum(budget.values()):>9.3f}")
+    return "\n".join(lines)
+
+
+def hand_tail_fj(entry, timing):
+    """A miss's tail energy from the hand: the tail current times VDD over the time from the window's
+    opening to the trip."""
+    timeline = bench.Timeline.from_timing(timing)
+    trip = entry.trip_ps(entry.measured)
+    if trip is None:
+        raise SpiceError(f"{entry.corner} {entry.case.name}: the miss has no trip, so its tail has no hand figure")
+    on = timeline.lead + 1e-12 * trip
+    return 1e15 * abs(entry.value("tail_a")) * entry.vdd * on
+
+
+def tail_checks(results, timing):
+    """(result, hand tail energy in fJ) of every one-bit miss's energy cycle."""
+    return [(entry, hand_tail_fj(entry, timing)) for entry in results
+            if entry.case.energy and not entry.measured_match and len(entry.case.misses(entry.measured)) == 1]
+
+
+def tail_misses(checks):
+    found = []
+    for entry, hand in checks:
+        simulated = entry.energy_fj("tail")
+        if abs(simulated / hand - 1) > HAND_TOLERANCE:
+            found.append(f"{entry.corner} {entry.case.name}: tail {simulated:.1f} fJ simulated against {hand:.1f} fJ "
+                         "from the tail current over its on-time")
+    return found
+
+
+def tail_table(checks):
+    lines = [f"{'corner':<8} {'case':<15} {'tail fJ':>8} {'hand fJ':>8} {'ratio':>6}"]
+    for entry, hand in checks:
+        simulated = entry.energy_fj("tail")
+        lines.append(f"{entry.corner:<8} {entry.case.name:<15} {simulated:>8.1f} {hand:>8.1f} {simulated / hand:>6.2f}")
+    return "\n".join(lines)
 
 
 def estimates(results, model, sizes):

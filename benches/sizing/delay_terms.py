@@ -27,7 +27,7 @@ INSTANTS = (
     ("trip", "xw.xp.trip", 0.5, "RISE"),
     ("clear", "MATCH", 0.5, "FALL"),
 )
-TERMS = ("ML and MLp rise to the reference", "comparator", "trip latch", "latch clear", "total")
+TERMS = ("ML and MLp rise to the reference", "comparator", "trip latch", "output", "total")
 
 
 def measured_deck(run, case, timeline, vdd, vref):

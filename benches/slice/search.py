@@ -126,7 +126,7 @@ def slice_deck(corner, record, timeline, wiring, kind, chosen, delay, reference=
         lines.append(f"V{name} {name} 0 PWL({bench.pwl(initial, steps, ramp)})")
 
     ports = (["VDD", "0", "SRCH"] + [f"KEY{c}" for c in range(width)] + ["0"] * (3 * width) + ["0"] * words
-             + ["ENB", "RST", "RSTN", "MRST", "WIN", "STB"] + [f"MATCH{w}" for w in range(words)]
+             + ["RST", "RSTN", "MRST", "WIN", "STB"] + [f"MATCH{w}" for w in range(words)]
              + [f"{line}{c}" for c in range(width) for line in ("SL", "SLB")]
              + [f"{net}{w}" for w in range(words) for net in ("ML", "MLP")] + ["VBN", "VBP", "VBT", "VREF"]
              + [f"{net}_{w}_{c}" for w in range(words) for c in range(width) for net in ("Q1", "Q1B", "Q0", "Q0B")])

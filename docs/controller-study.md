@@ -4,23 +4,23 @@
 
 The early-predict word ends both comparison stacks of every cell at the word's MLp node. A search charges ML from zero, and a mismatched stack carries ML current into MLp. The controller must see that current early and cut the precharge. A controller that waits for MLp to cross an NMOS threshold cannot work at ss_cold, because one stack from a full ML stops carrying current once MLp reaches 0.448 V there (section 4 of "Hand model of the search path"). The controller therefore holds MLp near ground with a weak mirrored sink and compares it with a reference of 48 to 78 mV, so that the stack always sees nearly the full supply.
 
-The word periphery (abbmatch/netlist/templates/ep_periphery.sp.j2) contains the parts below, with the sizes of design/sizes.toml.
+The word periphery (abbmatch/netlist/templates/ep_periphery.sp.j2) contains the parts below, with the sizes of design/sizes.toml. Five control lines reach every word (RST, RSTN, MRST, WIN and STB).
 
 | Part | Devices | Function |
 |---|---|---|
-| Precharge | two series PMOS (ENB, trip) | charges ML from the search edge until the trip |
-| ML reset and drain | NMOS on RST, NMOS on trip | discharge ML before the search and after a trip |
-| MLp reset | NMOS on MRST | holds MLp at 0 V until 80 ps after the search edge, while the old search lines fall |
+| Precharge | two series PMOS (RST, trip) | charges ML from the end of the reset until the trip |
+| ML reset and drain | NMOS on RST, NMOS on trip | discharge ML in the reset and after a trip |
+| MLp reset | NMOS on MRST | holds MLp at 0 V until the release after the search edge, while the old search lines fall |
 | MLp sink | NMOS on VBN | a mirror of the bias current, which absorbs the leakage and coupling of a matched word |
-| Comparator, first stage | PMOS switch on the inverted window, short PMOS tail on VBT, PMOS pair (MLp against VREF), wide NMOS mirror | its output sits at VSS in a match and takes the whole tail current once MLp passes VREF |
+| Comparator enable | NAND of WIN and the latch node tb | on while the window is open and the word has not tripped |
+| Comparator, first stage | PMOS switch on the enable, short PMOS tail on VBT, PMOS pair (MLp against VREF), wide NMOS mirror | its output sits at VSS in a match and takes the whole tail current once MLp passes VREF |
 | Comparator, second stage | NMOS common source on a 0.3 um PMOS load from VBP, a restoring PMOS while the window is closed, an inverter | turns the first stage's output into a rail-to-rail comparator output |
-| Trip latch | node precharged by RSTN, set by the comparator output, held by keepers | holds trip, which cuts the precharge, drains ML and clears the output latch |
-| Sense amplifier | inverter on ML | confirms a low ML at the strobe |
-| Output latch | preset to match by RSTN, cleared by the trip after the reset or by the strobed sense | drives MATCH |
+| Trip and output latch | node tb preset high by RSTN, set low by the comparator output or by a low ML at the strobe, held by keepers, and its inverter trip | trip cuts the precharge and drains ML, and the inverter on trip drives MATCH |
+| Sense amplifier | inverter on ML | sets the latch at the strobe when ML is low |
 
-Every node of the controller is set in reset. RST clamps the first stage's output to VSS, the trip latch node is precharged to VDD, and the comparator is enabled by the window 300 ps before the search edge, so its tail and mirror settle at their operating levels while MLp is still held at 0 V. Outside the window the first stage's output is clamped to VSS and the second stage's output is pulled to VDD, so the comparator output is low and nothing is left floating between searches.
+Every node of the controller is set in reset. RST clamps the first stage's output to VSS and holds the precharge off, and RSTN presets tb high, which is also MATCH's preset to a match. The window opens before the search edge, so the tail and mirror settle at their operating levels while MLp is still held at 0 V. Outside the window the first stage's output is clamped to VSS and the second stage's output is pulled to VDD, so the comparator output is low and nothing is left floating between searches.
 
-The comparator runs from the opening of the window to its close. In one run, made before the output latch's clear path was moved from the window to RSTN, a second switch that turned the tail off at the trip lowered the estimate of section 5 from 12.33 to 11.09 fJ/bit at tt, but it made the slowest clear 43 ps later at ss_hot (1157 ps), and a 500 ps reset did not win the time back (1171 ps), so it is not used.
+A miss's comparator runs from the window's opening to its own trip, because the enable falls with tb, and a matched word's until the window closes. The stop is taken from tb and not from MATCH. With the stop on MATCH the enable stayed off after the reset until MATCH had risen again, 300 ps late at ss_hot, and the second stage's restoring device on the same node fought the comparator during the set (section 8).
 
 ## 2 Bias
 
@@ -138,6 +138,33 @@ The controllers below were simulated on 2026-12-21 with the same kind of word (s
 | Comparator enabled by NAND(window, not trip) | at ss_cold the trip's inverse rose only 300 ps into the reset, so the comparator turned on at the edge |
 | Any of these with a single-stage output | the pair's output could not rise above its tail node (about 0.8 V at ss_cold), so the trip latch's set device barely turned on |
 
-## 8 Open items
+## 8 Redesign for energy
+
+The word periphery was redesigned in the steps below, each run in the word bench at tt and ss_hot before the next (`abbmatch word --corners tt,ss_hot --jobs 8` of 2026-12-22, on the sizes then committed: precharge 0.70 um, tail 4.15 um, sink 0.15/2.00 um, a release 80 ps after the edge and a window opened 300 ps before it). Step 5 was also run at every corner. The energies are those of the word bench's energy cycles at tt and its array estimate (section 5), and the slowest clear is the one-bit miss at ss_hot.
+
+| Step | Change | Miss cycle at tt (fJ) | Match cycle at tt (fJ) | Control lines at tt (fJ) | Estimate at tt (fJ/bit) | Slowest clear at ss_hot (ps) | Kept |
+|---|---|---|---|---|---|---|---|
+| 0 | the word before the redesign | 148.8 | 98.1 | 222.4 | 11.80 | 1151 | |
+| 1 | comparator enable NAND(WIN, tb), so that the tail stops at the trip | 125.0 | 98.0 | 223.8 | 10.41 | 1135 | yes |
+| 2 | one set-reset latch: the output latch and its five control gates removed, MATCH an inverter on trip, the strobed sense on tb | 113.7 | 97.9 | 164.0 | 9.51 | 1005 | yes |
+| 3 | ENB removed, the precharge's enable device on RST | 113.7 | 98.2 | 163.4 | 9.51 | 1005 | yes |
+| 4a | trip driver 1.50/0.90 to 0.60/0.30 um, ML drain 0.60 to 0.30 um, strobe stack 0.60 to 0.30 um, restoring device on the enable instead of WIN | 136.4 | 97.5 | 134.6 | 10.73 | 1205 | no |
+| 4b | 4a with the stop taken from MATCH | 142.8 | 97.5 | 135.4 | 11.10 | 1201 | no |
+| 4 | 4a's widths and a keeper of 0.15/0.50 um instead of 0.15/3.00 um on trip, with the stop on tb and the restoring device on WIN | 99.3 | 97.0 | 147.0 | 8.60 | 999 | yes |
+| 5 | dummy front ends with the same enable, second stage and latch, so that they stop at their trip as the words do | 99.4 | 99.6 | 147.0 | 8.61 | 999 | yes |
+
+Step 1 alone saved 24 fJ a miss, the tail's energy after the trip. It also showed a hazard. At ss_hot tb took 200 ps after the start of the reset to rise through the large trip driver's gates, so the enable fell 100 ps before the edge instead of 300 ps, and the tail current 50 ps before the edge was 5.5 uA instead of 19 to 24 uA. Step 4 removes the cause by shrinking what tb drives, and at step 5 the tail is fully on 50 ps before the edge at every corner (12 to 28 uA).
+
+Step 2 took two stages out of the clear (130 ps at ss_hot) and 59 fJ of control-line charge, because the output latch's preset and clear gates sat on RSTN and STB. Step 3 moved the precharge enable's 0.70 um gate from ENB to RST, which saves a line but not its load.
+
+Steps 4a and 4b were dropped. With the restoring device on the enable, the enable rose while the latch was still being set and pulled the second stage's output back up against the comparator, which is negative feedback on the set. The trip moved 120 ps later and the restoring device drew 18 to 25 fJ a miss against the second stage. Taking the stop from MATCH instead removed the fight with the set but opened the window late after every reset (above). Step 4 keeps the smaller devices and the stop on tb and returns the restoring device to WIN.
+
+At step 5 every result of the five cases is correct at all seven corners (`abbmatch word --corners all --jobs 8` of 2026-12-22), the slowest clear is 999 ps (ss_hot), the least miss margin 176 mV (ss_hot and ss_cold) and the least match headroom 74 mV. A miss then costs 99.4 fJ at tt: 49.2 fJ in the precharge, 28.2 fJ in the comparator (tail 23.5, second stage 1.0, restoring device 3.7) and 21.9 fJ in the latch and logic.
+
+Two further changes were considered and not simulated. A single precharge device gated by NAND(RSTN, tb) would need a quarter of the two series devices' gate area, about 3.5 fJ a word and cycle, but the hand model's precharge is fitted to the two series devices, so it would need a refit. Merging MRST into RST would remove a line, but MLp must stay held after the edge while the old lines fall (R25 of "Design review of the architecture").
+
+The sizes were then searched on this circuit (the sizing document, section 5).
+
+## 9 Open items
 
 The sizer now sets the precharge, the MLp sink, the comparator tail and the sense amplifier, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery and the bias block are laid out and pass drc, lvs and pex in signoff. The figures of this study come from a bench with one word on the bias. The kick of 16 comparator tails, which a schematic tcam_slice4 showed, and the bench's dummy front end that now carries it are described in the sizing document, section 6. The energy estimate misses its row (unmet:word_bench:energy_estimate), at 11.80 fJ/bit for the sized word on the cell with the data device next to MLp.

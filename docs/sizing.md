@@ -2,7 +2,7 @@
 
 ## 1 Sizer
 
-`abbmatch size` (make size) sizes the 16T cell, the precharge, the early-predict controller and the sense amplifier of one word, and the column drivers. It takes its bounds and corners from the specification table alone, and reads the fitted hand model (design/model.toml) and the search timing (design/timing.toml). It writes design/sizes.toml, design/predictions.toml and the netlists in build/spice. Both TOML files say that they are generated and by what, and CI regenerates them (make size-check) and fails when design/sizes.toml is not reproduced.
+`abbmatch size` (make size) sizes the 16T cell, the precharge, the early-predict controller and the sense amplifier of one word, and the column drivers. It takes its bounds and corners from the specification table alone, and reads the fitted hand model (design/model.toml) and the search timing (design/timing.toml). It writes design/sizes.toml, design/predictions.toml, the search's log design/refine-log.csv, the MLp release and window lead in design/timing.toml and the netlists in build/spice. Each generated file says so and names the command. CI replays the search (make size-check, section 5) and fails when the records are not reproduced.
 
 The bounds below are read from the table. The word width is the count of search_delay_cNN rows (16). The word count (16) is the proof block's and is not a figure of the table.
 
@@ -17,7 +17,7 @@ A run has four steps.
 
 1. Start sizes are computed from the hand model, one equation a device (section 2).
 2. The hand model's delay split is printed at the two slowest corners and its energy split at the energy row's corners. A delay split that does not close, a matched ML that reaches the sense level only after the strobe, or a hand margin below the row is reported as infeasible, and nothing is written. The energy split is judged through signoff/pending, where a listed miss passes.
-3. The refinement runs the word bench at a fixed count of points (section 5).
+3. An Optuna search runs the word bench at a fixed count of points, and a fixed rule chooses one from its log (section 5).
 4. The hand splits at every corner, the hand margins and the word-bench figures of the chosen point are written to design/predictions.toml.
 
 A table that cannot be read, or that lacks a row the sizer needs, fails with the row's name.
@@ -50,9 +50,9 @@ The step-input equation is optimistic, because the pre-driver's edge is not a st
 
 The 25 % guard of the tail covers the hand model's error against the word bench, whose delay it underestimates by 15 to 21 % with the array's other comparators on the bias (section 7). The new order put the end diffusions of the compare strip on MLp and its shared middle on ML, so MLp carries more capacitance than before and ML less (30.1 and 28.2 fF at tt in the model, against 28.2 and 30.1 fF), and the tail came out wider than on the earlier cell (4.10 um). The storage devices come out at the drawn cell's sizes, so the cell's layout and its sign-off are unchanged.
 
-Every other device is set by a rule and marked `rule` in design/sizes.toml. Logic devices are drawn at the least width with the PMOS twice as wide, keepers are long, and the comparator pair, mirror, second stage, trip latch, bias mirrors and resistors keep the sizes of the controller study. The bias block's decoupling capacitors are 10/10 um, the largest single device the kit allows, because 16 comparator tails switching on kick VREF and VBT through the pair and tail gates (section 6).
+Every other device is set by a rule and marked `rule` in design/sizes.toml. Logic devices are drawn at the least width with the PMOS twice as wide, keepers are long, and the comparator pair, mirror, second stage, bias mirrors and resistors keep the sizes of the controller study. The latch's driver (0.60/0.30 um), the ML drain (0.30 um), the strobed sense stack (0.30 um) and the keeper on trip (0.15/0.50 um) are the smaller devices of the controller study's redesign (section 8 there). The bias block's decoupling capacitors are 10/10 um, the largest single device the kit allows, because 16 comparator tails switching on kick VREF and VBT through the pair and tail gates (section 6).
 
-The compare stacks are held at the drawn cell's 0.30/0.13 um, because the model's wiring is extracted from that cell. The hand model favours a narrower stack, as the table below shows (`python3 benches/sizing/stack_width.py` of 2026-12-22 on the sized word, with the wiring of the 0.30 um cell at every width). Sizing the stacks needs the cell redrawn, extracted and the model refitted, and stands open as unbuilt:sizer:compare_stack.
+The compare stacks are held at the drawn cell's 0.30/0.13 um, because the model's wiring is extracted from that cell. The hand model favours a narrower stack, as the table below shows (`python3 benches/sizing/stack_width.py` of 2026-12-22 on the word before the redesign of the controller study, section 8, with the wiring of the 0.30 um cell at every width; it was not run again on the redesigned word). Sizing the stacks needs the cell redrawn, extracted and the model refitted, and stands open as unbuilt:sizer:compare_stack.
 
 | Stack W (um) | Delay at ss_hot (ps) | Delay at ss_cold (ps) | Energy at tt (fJ) | fJ per bit | Least controller offset (mV) |
 |---|---|---|---|---|---|
@@ -63,11 +63,11 @@ The compare stacks are held at the drawn cell's 0.30/0.13 um, because the model'
 
 ## 3 Hand model of the word
 
-The delay split integrates ML and MLp of a one-bit miss from the search line's 50 % edge in 2 ps steps. The precharge and the conducting stack carry the fitted device currents, the search line and the precharge enable ramp over the bench's edge, and MLp is held at ground until the MLp reset is released. The capacitance of ML and MLp is the model's per-cell figure times the word width plus the periphery devices on each net. The comparator's first stage steers the tail current into its output node by the square law of the pair, with the pair's overdrive taken from the fitted PMOS at half the tail current. The second stage discharges its node with the fitted NMOS against the load current. Each logic stage after it moves its node by half the supply with its driver's mean current less its keeper's, and its input's edge adds half of that edge (1.6 times the driving stage's step delay).
+The delay split integrates ML and MLp of a one-bit miss from the search line's 50 % edge in 2 ps steps. The precharge and the conducting stack carry the fitted device currents, the search line and the precharge enable ramp over the bench's edge, and MLp is held at ground until the MLp reset is released. The capacitance of ML and MLp is the model's per-cell figure times the word width plus the periphery devices on each net. The comparator's first stage steers the tail current into its output node by the square law of the pair, with the pair's overdrive taken from the fitted PMOS at half the tail current. The second stage discharges its node with the fitted NMOS against the load current. Each logic stage after it (the comparator's inverter, the latch node tb, trip and MATCH) moves its node by half the supply with its driver's mean current less its keeper's, and its input's edge adds half of that edge (1.6 times the driving stage's step delay).
 
 The sink, tail and load currents, the reference and the bias current are taken from an ngspice operating point of the bias block with a copy of each word device, because those devices are 0.5 to 10 um long, outside the 0.13 to 0.40 um of the fit. The sink is swept over the MLp range. The kick of the other words' comparators on the reference is not in the hand model.
 
-The energy split counts, for one search with one matching word and 15 one-bit misses, the search lines (8 of 16 rising, the model's line load over 16 words), each miss's precharge charge up to its trip with its tail over the open window and its second-stage load from the comparator's switch to the window's close, the matched word's ML to the supply with its tail, the nodes that a miss and a match charge once a cycle, the control-line gates of 16 words and the bias over one cycle.
+The energy split counts, for one search with one matching word and 15 one-bit misses, the search lines (8 of 16 rising, the model's line load over 16 words), each miss's precharge charge up to its trip, its tail from the window's opening to its trip and its second-stage load from the comparator's switch to the trip, the matched word's ML to the supply with its tail, the nodes that a miss and a match charge once a cycle, the control-line gates of 16 words and the bias over one cycle.
 
 The hand margin at each corner is the smaller of the sense level (from the rail on each side) and the controller offset, the level at which one stack from a full ML and the sink carry equal current less the reference. The headroom is the reference less a matched word's MLp.
 
