@@ -2,6 +2,7 @@
 # tcam_slice4.py  Layout of the trimmed four-word slice
 # ----------------------------------------------------------------------
 
+import bisect
 import sys
 from dataclasses import dataclass
 
@@ -15,14 +16,15 @@ from .tech import TechError
 CELL = "tcam_slice4"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
-# Array rows, bottom to top: each word is followed by three load rows, so
-# that its periphery and the three dummies beside the load rows each take
-# two rows of height.
+# Array rows, bottom to top: each word is followed by three load rows. The
+# periphery sits at the foot of its band, and its dummies stand beside it or
+# are turned over onto its VDD rail, split between the two rows as the cells'
+# sizes allow.
 ROWS_PER_WORD = 4
 DUMMIES_PER_WORD = 3
 
 # Nets that run on Metal3 trunks over the periphery column
-CONTROLS = ("ENB", "RST", "RSTN", "MRST", "WIN", "STB")
+CONTROLS = ("RST", "RSTN", "MRST", "WIN", "STB")
 BIASES   = ("VBN", "VBP", "VBT", "VREF")
 
 # Track pitches a dummy's Metal4 jog may move off its track
@@ -231,7 +233,7 @@ def build(layout, tech, sizes, name=CELL):
     cell, _, pitch, top = tcam_cell.build(layout, tech, sizes)
     load, *_ = tcam_load.build(layout, tech, sizes)
     column, column_plan = tcam_column.build(layout, tech, sizes)
-    periphery, _ = ep_periphery.build(layout, tech, sizes)
+    periphery, periphery_plan = ep_periphery.build(layout, tech, sizes)
     dummy, _ = ep_periphery.build(layout, tech, sizes, name="ep_dummy", template="ep_dummy.sp.j2", own_well=())
     bias, _ = search_bias.build(layout, tech, sizes)
     pins = {sub.name: cell_pins(layout, sub, tech) for sub in (cell, column, periphery, dummy, bias)}
@@ -254,9 +256,11 @@ def build(layout, tech, sizes, name=CELL):
         draw.label(metal, net, x, y)
         labels.append((net, metal, x, y))
 
-    def place(sub, x, y):
+    def place(sub, x, y, mirror=False):
         draw.on_grid(x, y)
-        top_cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(x, y)))
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, x, y)
+        top_cell.insert(db.CellInstArray(sub.cell_index(), trans))
+        return trans
 
     # ------------------------------------------------------------------
     # Floorplan
@@ -309,10 +313,9 @@ def build(layout, tech, sizes, name=CELL):
     for net, x in trunk_x.items():
         wiring.reserve("Metal3", net, db.Box(x - wiring.line // 2, 0, x + wiring.line // 2, 10 ** 9))
 
-    def land(net, track, x0, y0):
-        """Joins the trunk of `net` to a Metal2 track of a subcell placed at (x0, y0): straight down where
+    def land(net, track):
+        """Joins the trunk of `net` to a Metal2 track, given in the slice's coordinates: straight down where
         the trunk crosses the track, else by a Metal4 jog to a drop clear of every trunk."""
-        track = track.moved(x0, y0)
         y = track.center().y
         x = trunk_x[net]
         low, high = via_range(track, wiring)
@@ -349,8 +352,24 @@ def build(layout, tech, sizes, name=CELL):
     ties = {"VSS": [], "VDD": []}
     ml_rail, mlp_rail = one("tcam_cell", "ML"), one("tcam_cell", "MLP")
     drops = set(trunk_x.values())
-    dummy_box = outlines["ep_dummy"]
-    dummy_nets = ("ENB", "RST", "MRST", "WIN", "VBN", "VBT", "VREF")
+    dummy_box, periphery_box = outlines["ep_dummy"], outlines["ep_periphery"]
+    dummy_nets = ("RST", "RSTN", "MRST", "WIN", "VBN", "VBP", "VBT", "VREF")
+    rails = {(sub, net): one(sub, net) for sub in ("ep_periphery", "ep_dummy") for net in ("VSS", "VDD")}
+    if rails["ep_dummy", "VDD"].height() != rails["ep_periphery", "VDD"].height():
+        raise SliceError("the dummy's VDD rail is not as tall as the periphery's, so the two cannot share it")
+    nwell = layout.layer(*tech.layer("NWell.drawing"))
+    dummy_wells = [polygon.bbox() for polygon in db.Region(dummy.begin_shapes_rec(nwell)).merged().each()]
+    islands = [island.well.moved(periphery_x, 0) for island in periphery_plan.islands]
+    contact = layout.layer(*tech.layer("Cont.drawing"))
+    contact_pitch = rule("Cnt.a") + rule("Cnt.b")
+
+    def rail_contacts(sub, cell_name):
+        rail = rails[cell_name, "VDD"]
+        return sorted(polygon.bbox().center().x for polygon in db.Region(sub.begin_shapes_rec(contact)).each()
+                      if rail.contains(polygon.bbox().center()))
+
+    dummy_contacts = rail_contacts(dummy, "ep_dummy")
+    shared_contacts = [periphery_x + x for x in rail_contacts(periphery, "ep_periphery")]
 
     def reachable(x):
         """Whether every track of a dummy placed at x lies under its trunk or has a drop clear of the others."""
@@ -362,26 +381,73 @@ def build(layout, tech, sizes, name=CELL):
                 return False
         return True
 
-    # the dummies of every band share one set of places, each past the last and clear of the trunks
-    dummy_xs = []
-    x = periphery_x - dummy_box.left
-    for k in range(DUMMIES_PER_WORD):
-        while not reachable(x):
-            x += 2 * grid
-        dummy_xs.append(x)
-        x = up(x + dummy_box.width() + 2 * well_clear, 2 * grid)
+    def apart_from_islands(x):
+        """Whether the wells of a dummy placed at x keep the space of wells on different nets from the
+        periphery's own wells, which a turned-over dummy would otherwise join."""
+        space = rule("NW.b1")
+        return all(well.right + x + space <= island.left or well.left + x - space >= island.right
+                   for well in dummy_wells for island in islands)
+
+    def meshes(x, contacts):
+        """Whether the tap contacts of a dummy placed at x on the shared VDD rail either fall on the contacts
+        already there or keep the contact space from them."""
+        for own in dummy_contacts:
+            at = bisect.bisect_left(contacts, x + own)
+            near = contacts[max(at - 1, 0):at + 1]
+            if any(0 < abs(x + own - other) < contact_pitch for other in near):
+                return False
+        return True
+
+    def places(x, count, contacts):
+        found = []
+        for k in range(count):
+            while not (reachable(x) and apart_from_islands(x) and meshes(x, contacts)):
+                x += 2 * grid
+            found.append(x)
+            for own in dummy_contacts:
+                bisect.insort(contacts, x + own)
+            x = up(x + dummy_box.width() + 2 * well_clear, 2 * grid)
+        return found
+
+    # Dummy rows, relative to the foot of a band
+    band_pitch = ROWS_PER_WORD * row_pitch
+    vdd_foot = rails["ep_periphery", "VDD"].bottom
+    over_top = vdd_foot + rails["ep_dummy", "VDD"].top - dummy_box.bottom
+    beside_bottom = vdd_foot - rails["ep_dummy", "VDD"].bottom + dummy_box.bottom
+
+    def split(beside):
+        """Places of the turned-over and the beside dummies with `beside` of them beside the periphery, or
+        None when the turned-over row would reach the next band."""
+        over = DUMMIES_PER_WORD - beside
+        next_foot = band_pitch + min([periphery_box.bottom] + ([beside_bottom] if beside else []))
+        if over and over_top + well_clear > next_foot:
+            return None
+        contacts = list(shared_contacts)
+        over_xs = places(periphery_x - dummy_box.left, over, contacts)
+        beside_xs = places(up(periphery_x + periphery_box.right + 2 * well_clear - dummy_box.left, 2 * grid),
+                           beside, contacts)
+        return over_xs, beside_xs
+
+    def extent(xs):
+        return max([x + dummy_box.right for x in xs[0] + xs[1]] + [periphery_x + outlines["search_bias"].right])
+
+    # The dummies of every band share one set of places, each past the last and clear of the trunks, and
+    # the split between the rows is the one that leaves the slice narrowest. Two rails that overlap must
+    # have their contacts coincide, because offset ones would merge into bars.
+    splits = [found for found in map(split, range(DUMMIES_PER_WORD, -1, -1)) if found is not None]
+    over_xs, beside_xs = min(splits, key=extent)
     bands = []
     for w in range(words):
         y = row_y[ROWS_PER_WORD * w]
         place(periphery, periphery_x, y)
         for net in CONTROLS + BIASES:
-            land(net, one("ep_periphery", net), periphery_x, y)
+            land(net, one("ep_periphery", net).moved(periphery_x, y))
 
         # match lines rise on the riser column and drop onto the periphery's tracks
-        for net, rail in (("ML", ml_rail), ("MLP", mlp_rail)):
-            centre = y + (rail.bottom + rail.top) // 2
+        for net, line in (("ML", ml_rail), ("MLP", mlp_rail)):
+            centre = y + (line.bottom + line.top) // 2
             centre -= centre % grid
-            draw.box("Metal1.drawing", array_right, y + rail.bottom, riser_x, y + rail.top)
+            draw.box("Metal1.drawing", array_right, y + line.bottom, riser_x, y + line.top)
             wiring.stack(f"{net}{w}", riser_x, centre, 1, 4)
             track = one("ep_periphery", net).moved(periphery_x, y)
             target = drop_x(track, drops, wiring, grid)
@@ -392,29 +458,48 @@ def build(layout, tech, sizes, name=CELL):
             wiring.cut(2, target, track.center().y)
             wiring.flat_landing("Metal3", f"{net}{w}", target, track.center().y)
 
-        # the three dummies above the periphery, beside the word's load rows
-        low = y + outlines["ep_periphery"].top + well_clear - dummy_box.bottom
-        low = up(max(low, row_y[ROWS_PER_WORD * w + 2]), 2 * grid)
-        high = low + dummy_box.height()
-        bands.append((low, high))
-        for x in dummy_xs:
-            place(dummy, x, low)
+        # dummies turned over onto the periphery's VDD rail, and beside the periphery on the same rail
+        vdd_bottom = y + rails["ep_periphery", "VDD"].bottom
+        over = [place(dummy, x, vdd_bottom + rails["ep_dummy", "VDD"].top, mirror=True) for x in over_xs]
+        beside = [place(dummy, x, vdd_bottom - rails["ep_dummy", "VDD"].bottom) for x in beside_xs]
+        for trans in over + beside:
             for net in dummy_nets:
-                land(net, one("ep_dummy", net), x, low)
-        right = dummy_xs[-1] + dummy_box.right
-        for net in ("VSS", "VDD"):
-            box = one("ep_dummy", net)
-            draw.box("Metal1.drawing", (vss_x if net == "VSS" else vdd_x) - strap // 2, low + box.bottom,
-                     right, low + box.top)
-            ties[net].append((low + box.bottom, low + box.top))
-            box = one("ep_periphery", net)
-            draw.box("Metal1.drawing", (vss_x if net == "VSS" else vdd_x) - strap // 2, y + box.bottom,
-                     periphery_x + box.left, y + box.top)
-            ties[net].append((y + box.bottom, y + box.top))
+                land(net, one("ep_dummy", net).transformed(trans))
+        placed_outlines = [dummy_box.transformed(trans) for trans in over + beside]
+        bands.append((min(box.bottom for box in placed_outlines), max(box.top for box in placed_outlines)))
+
+        # supply rails out to the straps
+        periphery_vss = rails["ep_periphery", "VSS"].moved(periphery_x, y)
+        periphery_vdd = rails["ep_periphery", "VDD"].moved(periphery_x, y)
+        right = max([rails["ep_dummy", "VDD"].transformed(trans).right for trans in over + beside]
+                    + [periphery_vdd.right])
+        draw.box("Metal1.drawing", vss_x - strap // 2, periphery_vss.bottom, periphery_vss.left, periphery_vss.top)
+        draw.box("Metal1.drawing", vdd_x - strap // 2, periphery_vdd.bottom, right, periphery_vdd.top)
+        ties["VSS"].append((periphery_vss.bottom, periphery_vss.top))
+        ties["VDD"].append((periphery_vdd.bottom, periphery_vdd.top))
+        if over:
+            over_vss = [rails["ep_dummy", "VSS"].transformed(trans) for trans in over]
+            draw.box("Metal1.drawing", vss_x - strap // 2, over_vss[0].bottom, max(box.right for box in over_vss),
+                     over_vss[0].top)
+            ties["VSS"].append((over_vss[0].bottom, over_vss[0].top))
+
+        # The dummies beside the periphery sit higher than it when they are shorter, because they share its
+        # VDD rail. The first one's VSS rail is joined to the periphery's by a Metal1 bridge under its left
+        # end, and the others' rails are joined across the gaps between them.
+        if beside:
+            beside_vss = [rails["ep_dummy", "VSS"].transformed(trans) for trans in beside]
+            first = beside_vss[0]
+            draw.box("Metal1.drawing", periphery_vss.right, periphery_vss.bottom, first.left + first.height(),
+                     periphery_vss.top)
+            draw.box("Metal1.drawing", first.left, min(periphery_vss.bottom, first.bottom),
+                     first.left + first.height(), max(periphery_vss.top, first.top))
+            for left_rail, right_rail in zip(beside_vss, beside_vss[1:]):
+                draw.box("Metal1.drawing", left_rail.right, left_rail.bottom, right_rail.left, left_rail.top)
+
     for (_, high), (low, _) in zip(bands, bands[1:]):
         if high + well_clear > low:
             raise SliceError("the dummies do not fit between two word peripheries")
-    periphery_bottoms = [row_y[ROWS_PER_WORD * w] + outlines["ep_periphery"].bottom for w in range(1, words)]
+    periphery_bottoms = [row_y[ROWS_PER_WORD * w] + periphery_box.bottom for w in range(1, words)]
     for (_, high), bottom in zip(bands, periphery_bottoms):
         if high + well_clear > bottom:
             raise SliceError(f"the dummies end at {high} nm, too near the next periphery at {bottom} nm")
@@ -425,7 +510,7 @@ def build(layout, tech, sizes, name=CELL):
     bias_y = up(max(array_top, bands[-1][1]) + well_clear - outlines["search_bias"].bottom, 2 * grid)
     place(bias, periphery_x, bias_y)
     for net in BIASES:
-        land(net, one("search_bias", net), periphery_x, bias_y)
+        land(net, one("search_bias", net).moved(periphery_x, bias_y))
     for net in ("VSS", "VDD"):
         box = one("search_bias", net)
         draw.box("Metal1.drawing", (vss_x if net == "VSS" else vdd_x) - strap // 2, bias_y + box.bottom,
@@ -442,14 +527,23 @@ def build(layout, tech, sizes, name=CELL):
     tie_side = up(max(rule("Cnt.a") + 2 * rule("Cnt.c"), round(ANTENNA_TIE_AREA ** 0.5 / tech.dbu)), 2 * grid)
     tie_y = row_y[0] + outlines["ep_periphery"].bottom - well_clear - tie_side // 2 - wiring.pad
     tie_y -= tie_y % grid
-    if tie_y - tie_side // 2 < 0:
-        raise SliceError("no room for the antenna ties under the first periphery")
-    for net in CONTROLS:
+
+    # A tie whose trunk stands too near the last one's for the Activ space goes one row lower.
+    rows_x = []
+    for net in sorted(CONTROLS, key=lambda name: trunk_x[name]):
         x = trunk_x[net]
-        draw.centred("Activ.drawing", x, tie_y, tie_side, tie_side)
-        draw.contact(x, tie_y)
-        wiring.stack(net, x, tie_y, 1, 3)
-        reach[net].append(tie_y)
+        level = next((index for index, last in enumerate(rows_x) if x - last >= tie_side + rule("Act.b")),
+                     len(rows_x))
+        if level == len(rows_x):
+            rows_x.append(x)
+        rows_x[level] = x
+        y = tie_y - level * (tie_side + rule("Act.b"))
+        if y - tie_side // 2 < 0:
+            raise SliceError("no room for the antenna ties under the first periphery")
+        draw.centred("Activ.drawing", x, y, tie_side, tie_side)
+        draw.contact(x, y)
+        wiring.stack(net, x, y, 1, 3)
+        reach[net].append(y)
 
     # ------------------------------------------------------------------
     # Trunk lines and their labels

@@ -127,7 +127,11 @@ The 28 cases of that run therefore cost about 9.5 core-minutes. The present benc
 
 ### 1.8 Sizer
 
-`abbmatch size` (make size, and make size-check in CI) first computes the start sizes and the hand-model splits in Python, with 15 small ngspice operating points of the bias block, and then runs ten refinement points. Each point is four main runs and four offset runs of the word bench (section 1.7): a one-bit miss and a wildcard match at tt and a one-bit miss at ss_hot and at ss_cold. On 2026-12-22 `abbmatch size --jobs 8` took 9 min 10 s of wall time and 28 min 41 s of CPU time on this machine. In the clean-clone CI run of section 3, confined to two cores, make size-check took 813 s and reproduced design/sizes.toml.
+`abbmatch size` first computes the start sizes and the hand-model splits in Python, with small ngspice operating points of the bias block, and then runs its search (the sizing document, section 5). Each of the search's 150 evaluations is 14 main runs and 14 offset reruns of the word bench (section 1.7): a one-bit miss and a wildcard match at each of the seven corners, each rerun applying only its bound.
+
+The whole search, `abbmatch size --jobs 7` of 2026-12-22 (make size), took 59.7 minutes of wall time on this machine while other work shared it. Its CPU time was not recorded. It is estimated from two measured runs of the same commit: an 8-evaluation search (`abbmatch size --jobs 8 --evaluations 8`) took 20 min 20 s of user time and the replay (`abbmatch size --replay --jobs 8`) 8 min 42 s, so an evaluation costs about 116 s of CPU time and the start about 290 s. The whole search is therefore about 295 core-minutes. It runs in `make size` and in `make size-search-check`, which `make release` runs, and never in CI.
+
+CI's size stage (`make size-check`) replays the search: the start sizes again and the chosen point and runner-up simulated again. On 2026-12-22 `abbmatch size --replay --jobs 8` took 137 s of wall time and 529 s of CPU time on this machine. The ten-point refinement that it replaces took 9 min 10 s of wall time and 28 min 41 s of CPU time, and 813 s on two cores in CI. The stage time on two cores is given in section 3.
 
 ### 1.9 Slice
 

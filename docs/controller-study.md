@@ -61,9 +61,9 @@ The bench measures the figures below, and `abbmatch word` fails on each limit.
 | miss margin | the smaller of the ML distance and the controller offset, for a one-bit miss | the sense_margin row, 100 mV |
 | match headroom | the controller offset that trips a matched or wildcard word | printed, no limit |
 | node levels | in a matched search, the highest comparator output and trip and the lowest trip latch node between the edge and the window's close, from their rails | 10 % of VDD |
-| energy | the supply charge of the word, of the bias and, for every line and control source, the charge it delivers, between the quiet instants 2.5 ns after the two search edges | end states of the periphery, ML and MLp within 5 % of VDD |
+| energy | the supply charge of the word, of the bias and, for every line and control source, the charge it delivers, between the quiet instants 2.5 ns after the two search edges, and the word's charge through its precharge device, its tail, its second stage's load and its restoring device | end states of the periphery, ML and MLp within 5 % of VDD |
 
-A rerun that does not reproduce the measured search's own result fails the bench, and a wrong search keeps no offset. A matched word's cycle energy is compared with a hand figure (ML and the precharge's inner node charged from zero, and the measured tail current over the open window) and fails beyond 35 %.
+A rerun that does not reproduce the measured search's own result fails the bench, and a wrong search keeps no offset. A matched word's cycle energy is compared with a hand figure (ML and the precharge's inner node charged from zero, and the measured tail current over the open window), and a one-bit miss's tail energy with the measured tail current over the time from the window's opening to the trip. Each fails beyond 35 %. The tail current is read 100 ps after the edge, once it has settled.
 
 ## 4 Results
 
@@ -167,4 +167,4 @@ The sizes were then searched on this circuit (the sizing document, section 5).
 
 ## 9 Open items
 
-The sizer now sets the precharge, the MLp sink, the comparator tail and the sense amplifier, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery and the bias block are laid out and pass drc, lvs and pex in signoff. The figures of this study come from a bench with one word on the bias. The kick of 16 comparator tails, which a schematic tcam_slice4 showed, and the bench's dummy front end that now carries it are described in the sizing document, section 6. The energy estimate misses its row (unmet:word_bench:energy_estimate), at 11.80 fJ/bit for the sized word on the cell with the data device next to MLp.
+The sizer sets the precharge, the MLp sink, the comparator tail, the sense amplifier, the MLp release and the window lead, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery, its dummy and the bias block are laid out and pass drc, lvs and pex in signoff. The energy estimate misses its row (unmet:word_bench:energy_estimate), at 8.10 fJ/bit at tt for the searched sizes on the redesigned controller, and the sizing document, section 8, records three attempts on it.

@@ -71,117 +71,133 @@ The energy split counts, for one search with one matching word and 15 one-bit mi
 
 The hand margin at each corner is the smaller of the sense level (from the rail on each side) and the controller offset, the level at which one stack from a full ML and the sink carry equal current less the reference. The headroom is the reference less a matched word's MLp.
 
-## 4 Splits at the start sizes
+## 4 Splits at the start and chosen sizes
 
-The delay split at the two slowest corners is given below (same run as section 2). Both close, and the matched ML passes the sense level and 100 mV at 431 ps (ss_hot) and 417 ps (ss_cold), before the strobe at 1500 ps.
+The delay split at the two slowest corners at the start sizes is given below (`abbmatch size --replay --jobs 8` of 2026-12-22, which computes the start sizes and splits exactly as the search's run does). Both close, and the matched ML passes the sense level and 100 mV at 427 ps (ss_hot) and 413 ps (ss_cold), before the strobe at 1500 ps. At the chosen sizes of section 5 the split closes at every corner, with 935 ps at ss_hot the largest.
 
-| Term (ps) | ss_hot | ss_cold |
+| Term (ps) | ss_hot, start | ss_cold, start | ss_hot, chosen | ss_cold, chosen |
+|---|---|---|---|---|
+| search-line edge | 31.2 | 31.2 | 31.2 | 31.2 |
+| ML and MLp rise to the reference | 227.5 | 153.5 | 341.5 | 233.5 |
+| comparator | 436.0 | 516.0 | 382.0 | 392.0 |
+| trip latch | 166.0 | 163.1 | 151.5 | 138.8 |
+| output | 32.2 | 31.0 | 28.7 | 27.5 |
+| total | 893.0 | 894.9 | 934.9 | 823.0 |
+| bound | 1200 | 1200 | 1200 | 1200 |
+
+The energy split at tt is given below for the start and the chosen sizes, each term beside its budget from "abbmatch-sizer architecture", section 4. It does not close and stands as unmet:sizer:energy_split.
+
+| Term | Start (fJ) | Chosen (fJ) | Budget (fJ) | Chosen over budget (fJ) |
+|---|---|---|---|---|
+| search lines | 396.6 | 396.6 | 600 | -203.4 |
+| matched word, ML and comparator | 64.6 | 124.4 | 80 | +44.4 |
+| 15 misses, precharge | 815.5 | 487.8 | 200 | +287.8 |
+| 15 misses, comparator | 150.0 | 512.3 | 350 | +162.3 |
+| 16 words, trip and output logic | 353.2 | 340.8 | 120 | +220.8 |
+| control lines to 16 words | 123.3 | 110.0 | 80 | +30.0 |
+| bias, whole cycle | 70.2 | 70.2 | 30 | +40.2 |
+| total | 1973.4 (7.71 fJ/bit) | 2042.1 (7.98 fJ/bit) | 1536 with a 70 fJ margin | +506.1 |
+
+The start sizes split cheaper than the chosen ones, because their 1.00 um tail gives a slow comparator that the hand model still puts inside the 900 ps guard, while the word bench clears that point after 1143 ps at ss_hot (evaluation 1 of the search). The terms miss their budgets for the reasons below.
+
+- A miss's precharge (32.5 fJ a miss at the chosen sizes) charges ML and, through the conducting stack, MLp until the trip cuts it. The trip comes 270 to 390 ps after MLp passes the reference, because the comparator's output must rise through the second stage's threshold. ML then peaks at 0.51 V at tt in the word bench (0.41 to 0.73 V over the corners), against the budget's 0.3 V.
+- A miss's comparator (34.2 fJ) runs its tail from the window's opening, 225 ps before the edge, to the trip about 600 ps after it. The delay guard at ss_hot needs the wide tail, so a cheaper tail is a slower trip and a dearer precharge.
+- The trip and output logic (21 fJ a word) is the switched capacitance of the enable, the second stage, the latch node, trip, MATCH and the sense inverter. The comparator switch (1.00 um), the latch's set device (0.60 um) and the precharge devices on trip dominate it.
+- The control lines carry the gates of RST (precharge enable, ML reset and the comparator's clamp), RSTN, MRST, WIN and STB, 6.9 fJ a word.
+- The bias block draws 11.7 uA for the whole cycle, of which four times the core current is the tail-bias branch.
+- The search lines sit under their budget because the word bench still drives them from ideal sources (R28 of "Design review of the architecture").
+
+## 5 Search
+
+The search varies the five values below with Optuna's TPE sampler (optuna 5.1.0, pinned in pyproject.toml), multivariate, with seed 1, 16 random start points after the start sizes and a fixed count of 150 evaluations in batches of 8. The constraints are given to the sampler as values that are met at or below zero.
+
+| Value | Range | Step |
 |---|---|---|
-| search-line edge | 31.2 | 31.2 |
-| ML and MLp rise to the reference | 227.5 | 153.5 |
-| comparator | 328.0 | 346.0 |
-| trip latch | 157.5 | 149.4 |
-| latch clear | 152.0 | 149.2 |
-| total | 896.2 | 829.4 |
-| bound | 1200 | 1200 |
+| precharge W, both devices | 0.30 to 1.50 um | 0.05 um |
+| comparator tail W (L = 0.50 um) | 1.00 to 8.00 um | 0.05 um |
+| MLp sink W (L = 2.00 um) | 0.15 to 0.60 um | 0.05 um |
+| MLp release after the edge | 40 to 200 ps | 10 ps |
+| window lead before the edge | 100 to 350 ps | 25 ps |
 
-The energy split at tt is given below for the start sizes and for the refined sizes of section 5. It does not close and stands as unmet:sizer:energy_split.
+The first evaluation is the start sizes with a release of 80 ps and a lead of 300 ps, which are also the timing that the start sizes are computed with, so that they never depend on an earlier choice. Each evaluation runs the word bench (section 6) at all seven corners on a one-bit miss in column 0 and a wildcard match, each run in its own folder with one ngspice thread and at most --jobs processes at once. The miss is rerun from its idle state with an offset of 100 mV against its trip, and the match with an offset of 40 mV towards one, each applied once instead of the bisection. The objective is the array estimate at tt, and a point is feasible when every result is correct, every energy cycle closes, every matched node stays within 10 % of its rail, the one-bit miss clears within 1080 ps (the 1.2 ns rows less a 10 % guard for extraction) at ss_hot and ss_cold, the miss still trips with 100 mV against it and its ML lies at least 100 mV from its sense level at the strobe at every corner, and the match still holds with 40 mV towards a trip at every corner.
 
-| Term | Start (fJ) | Refined (fJ) | Refined share |
-|---|---|---|---|
-| search lines | 396.6 | 396.6 | 13.7 % |
-| 15 mismatched words | 1784.4 | 1532.5 | 52.9 % |
-| matched word | 116.2 | 104.7 | 3.6 % |
-| trip and output logic of 16 words | 619.5 | 613.3 | 21.2 % |
-| control lines of 16 words | 185.6 | 179.0 | 6.2 % |
-| bias | 70.2 | 70.2 | 2.4 % |
-| total | 3172.5 (12.39 fJ/bit) | 2896.3 (11.31 fJ/bit) | |
-| bound | 1536.0 | 1536.0 | |
+Every evaluation is written to design/refine-log.csv with its values and figures. design/sizes.toml and the two timing lines of design/timing.toml are chosen from the log by a fixed rule: the feasible evaluation with the least estimate, the earlier on a tie. The next by the same rule is the runner-up. The search ran as `abbmatch size --jobs 7` on 2026-12-22 (the log's header names the command without the job count, which does not change any figure). Of its 150 evaluations 150 gave correct results at every corner, 137 closed their energy cycles, every one kept its miss margin and match headroom at the bounds, and 92 were feasible. The delay at ss_hot bounded every cheaper point. The best feasible estimate fell as below.
 
-No sizing of the devices the sizer sets closes this split. At the refined sizes the terms that do not scale with the miss count (search lines, logic, control, bias and the matched word) already sum to 1364 fJ, which leaves 172 fJ, or 11.5 fJ a miss, for the 15 misses. A miss's comparator tail alone costs about 46 fJ over the 2 ns window (19.2 uA at tt), and its ML charged to half the supply would cost another 22 fJ (30.5 fF of ML in the hand model). The row needs a trip that ends the tail, leaner trip and output logic and fewer control lines per word, which are changes of the circuit, not of its sizes.
+| Evaluation | Precharge (um) | Tail (um) | Sink (um) | Release (ps) | Lead (ps) | fJ/bit at tt | ss_hot (ps) | ss_cold (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 6 | 1.30 | 7.80 | 0.30 | 150 | 325 | 10.02 | 865 | 850 |
+| 18 | 0.65 | 5.10 | 0.50 | 80 | 250 | 8.53 | 1046 | 999 |
+| 50 | 0.55 | 6.00 | 0.45 | 110 | 275 | 8.31 | 1069 | 1019 |
+| 82 | 0.50 | 7.10 | 0.40 | 130 | 275 | 8.23 | 1078 | 1030 |
+| 110 | 0.50 | 6.90 | 0.40 | 120 | 250 | 8.15 | 1079 | 1032 |
+| 124, chosen | 0.50 | 7.00 | 0.40 | 120 | 225 | 8.10 | 1075 | 1030 |
+| 139, runner-up | 0.50 | 7.40 | 0.40 | 120 | 225 | 8.12 | 1071 | 1027 |
 
-## 5 Refinement
+The cheapest correct points of the log (7.36 to 8.01 fJ/bit, evaluations 3, 14, 12, 13, 8, 47, 128 and 133) all clear after 1122 to 1311 ps at ss_hot. The sizer's other devices keep their rules, and the search does not vary them.
 
-The refinement varies the widths of the precharge, the comparator tail and the MLp sink, in log scale on a 0.05 um grid, by SciPy's Nelder-Mead. Its first simplex steps each width by a factor of 1.22 (0.2 in log scale) in a direction drawn from a generator with a fixed seed (1), turned back where a step would snap onto the start. Each point is a batch of word-bench runs in their own folders with one ngspice thread each: a one-bit miss and a wildcard match at tt, and a one-bit miss at ss_hot and at ss_cold, each with the array's other 15 words on the bias (section 6). The run stops after a fixed count of 10 points.
-
-A point is feasible when every result is correct, the word bench misses nothing (section 6), its delay at the two slowest corners is at least 3 % inside the row (1164 ps) and its margin is at least 30 mV above the row (130 mV). The cost is the array estimate at tt plus 50 fJ/bit for each unit of relative violation of a guard, and another 50 fJ/bit when the bench misses anything. A point with a wrong result costs 1000 fJ/bit. The cheapest feasible point is chosen.
-
-The ten points of the run of section 2 are listed below.
-
-| Point | Precharge (um) | Tail (um) | Sink (um) | fJ/bit at tt | tt (ps) | ss_hot (ps) | ss_cold (ps) | Margin (mV) | Feasible |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.90 | 5.40 | 0.15 | 12.59 | 708 | 1077 | 1049 | 184 | yes |
-| 2 | 0.75 | 5.40 | 0.15 | 12.24 | 729 | 1114 | 1081 | 176 | yes |
-| 3 | 0.90 | 6.60 | 0.15 | 12.82 | 698 | 1064 | 1038 | 184 | yes |
-| 4 | 0.90 | 5.40 | 0.20 | 12.62 | 710 | 1083 | 1053 | 176 | yes |
-| 5 | 0.80 | 4.40 | 0.15 | 12.14 | 733 | 1116 | 1083 | 176 | yes |
-| 6 | 0.75 | 3.60 | 0.20 | 11.80 | 758 | 1155 | 1117 | 168 | yes |
-| 7 | 0.70 | 4.15 | 0.15 | 11.80 | 754 | 1151 | 1114 | 168 | yes, chosen |
-| 8 | 0.60 | 3.60 | 0.15 | 11.27 | 788 | 1207 | 1164 | 152 | no |
-| 9 | 0.60 | 3.45 | 0.15 | 11.23 | 791 | 1211 | 1168 | 152 | no |
-| 10 | 0.80 | 4.85 | 0.15 | 12.25 | 727 | 1108 | 1076 | 176 | yes |
-
-The refinement lowers the estimate from 12.59 to 11.80 fJ/bit by trading precharge width for tail width. Points 6 and 7 cost the same to the printed digit, and point 7 cost less below it. Every cheaper point evaluated cleared later than 1164 ps at ss_hot. The refinement's cost is given in section 1.8 of the budget document.
+CI replays the search in its size stage (`make size-check`, which runs `abbmatch size --replay`). It computes the start sizes again, reads the committed log, chooses again by the same rule, simulates the chosen point and the runner-up again, and fails when a figure (the estimate, the delays at ss_hot and ss_cold) differs from the log by more than 1 % or a verdict differs, and when the written sizes, timing and predictions differ from the committed ones. `make size-search-check`, part of `make release`, runs the whole search again into build/sizer/search and fails unless it reproduces the log and the records. A log with a garbled, missing or inconsistent row fails both. The search's cost is given in section 1.8 of the budget document.
 
 ## 6 Word bench at the sized word
 
-The word bench carries the array's other 15 words as one dummy comparator front end multiplied by 15 on the bias (ep_dummy: the comparator's first stage and an MLp sink whose input is charged from the search start, so that it trips as a miss does). The dummy has its own supply and its own copies of the control sources, so that neither is counted in the word's energy. With the sizer's first sizes and 10/10 um capacitors, one front end multiplied by 15 gave the same delays to the picosecond as 15 separate ones at tt, ss_hot and ss_cold, at two thirds of the CPU time.
+The word bench carries the array's other 15 words as one dummy front end multiplied by 15 on the bias (ep_dummy: the comparator's enable, first stage, second stage and latch, and an MLp sink whose input is charged from the search start, so that it trips and stops as a missing word does). The dummy has its own supply and its own copies of the control sources, so that neither is counted in the word's energy.
 
-`abbmatch word --corners all --jobs 3` of 2026-12-22 ran five cases at each corner on the sized word with the data device next to MLp: one-bit misses in column 0 (which stores a 1, so the stack through SLB conducts) and in column 2 (which stores a 0, through SL), a match straight after its complement key, a wildcard match and a match one cycle after a miss. Every one of the 35 results is correct, so every miss trips the controller and clears the latch and every match keeps it. The figures of each corner are given below. The two miss columns gave equal figures to the printed digit, because every column of the schematic word is the same circuit.
+`abbmatch word --corners all --jobs 6` of 2026-12-22 ran five cases at each corner on the chosen sizes: one-bit misses in column 0 and in column 2 (through either stack), a match straight after its complement key, a wildcard match and a match one cycle after a miss. Every one of the 35 results is correct. The figures of each corner are given below.
 
-| Corner | Delay (ps) | Trip (ps) | Miss margin (mV) | Least match headroom (mV) | Worst matched level (% of VDD) | VREF kick (mV) | fJ/bit |
-|---|---|---|---|---|---|---|---|
-| tt | 754 | 657 | 340 | 82 | 1.1 | 9.3 | 11.80 |
-| ss_hot | 1151 | 993 | 168 | 82 | 1.7 | 6.0 | 10.25 |
-| ss_cold | 1114 | 951 | 168 | 74 | 1.2 | 9.0 | 8.76 |
-| ff_cold | 625 | 561 | 480 | 82 | 1.1 | 17.9 | 13.76 |
-| ff_hot | 753 | 656 | 309 | 74 | 1.4 | 6.9 | 11.48 |
-| sf_hot | 910 | 787 | 230 | 74 | 1.4 | 7.1 | 11.41 |
-| fs_hot | 934 | 811 | 254 | 82 | 1.4 | 5.8 | 10.34 |
+| Corner | Delay (ps) | Trip (ps) | Miss margin (mV) | Least match headroom (mV) | Worst matched level (% of VDD) | VREF kick (mV) | Tail (uA) | fJ/bit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 691 | 676 | 301 | 66 | 3.2 | 4.9 | 23.6 | 8.10 |
+| ss_hot | 1075 | 1047 | 129 | 74 | 4.0 | 4.3 | 28.7 | 7.60 |
+| ss_cold | 1029 | 999 | 137 | 66 | 3.0 | 4.6 | 17.8 | 6.33 |
+| ff_cold | 556 | 547 | 488 | 66 | 2.7 | 6.2 | 14.9 | 9.80 |
+| ff_hot | 678 | 664 | 277 | 59 | 3.7 | 4.4 | 32.6 | 7.85 |
+| sf_hot | 811 | 789 | 191 | 51 | 3.9 | 5.1 | 34.4 | 7.97 |
+| fs_hot | 866 | 849 | 207 | 66 | 4.0 | 4.0 | 28.6 | 7.35 |
 
-The miss margin is the smaller of ML's distance at the strobe from the word's own sense level and the controller offset that turns the miss into a match, and the offset sets it at every corner. The VREF kick is the largest rise of VREF above its idle level while the window is open. The estimate at tt, 11.80 fJ/bit, stays unmet against the 6 fJ/bit row (unmet:word_bench:energy_estimate). The slice document, section 3, sets these figures beside those of the earlier stack order.
+The miss margin is the smaller of ML's distance at the strobe from the word's own sense level and the controller offset that turns the miss into a match, and the offset sets it at every corner. The tail current is read 100 ps after the edge, once it has settled. The bench splits the array estimate at tt into the terms of the budget, from the same energy cycles, as below.
 
-The dummies were added after a schematic run of tcam_slice4 (four words, 12 load rows of comparison devices on every search line and 12 dummy front ends on the bias, search lines from ideal sources, run by benches/sizing/slice_schematic.py of commit f6f109f on 2026-12-22, since replaced by benches/slice/search.py) with the sizes of the sizer's first run (precharge 0.95 um, tail 1.70 um) and 4/4 um decoupling capacitors. The single-word bench had cleared those sizes at 1160 ps (ss_hot) and 1127 ps (ss_cold), but in the slice the 16 comparators enabling together lifted VREF by 24 to 79 mV and VBT by 72 to 126 mV, and the misses cleared at 1290 ps (ss_hot) and 1334 ps (ss_cold). With 10/10 um capacitors the same sizes cleared at 1185 and 1164 ps, still outside the sizer's guard, so the refinement was run again with the dummies and gave the sizes of that time (precharge 0.75 um, tail 3.60 um).
+| Term | Estimate (pJ) | Budget (pJ) |
+|---|---|---|
+| search lines | 0.397 | 0.60 |
+| matched word, ML and comparator | 0.101 | 0.08 |
+| 15 misses, precharge | 0.574 | 0.20 |
+| 15 misses, comparator | 0.493 | 0.35 |
+| 16 words, trip and output logic | 0.302 | 0.12 |
+| control lines to 16 words | 0.137 | 0.08 |
+| bias, whole cycle | 0.070 | 0.03 |
+| margin | | 0.07 |
+| total | 2.074 (8.10 fJ/bit) | 1.536 (6 fJ/bit) |
 
-The slice run with ideal search lines on the sizes of that time (precharge 0.75 um, tail 3.60 um) and the earlier stack order is given below (same script, commit and date). Each word is correct at every corner, the misses clear within 1 ps of the word bench with its dummy, and a matched word's comparator output stays at 0.1 % and its trip under 1 % of VDD.
+The precharge and comparator terms are each word's supply current through its precharge device and through its tail switch, second-stage load and restoring device, and the logic term is the rest of the word's supply. The comparator term was checked against a hand figure on every one-bit miss: the settled tail current times the supply times the time from the window's opening to the trip. The tail's simulated energy lies at 1.00 to 1.23 of it over the seven corners (28.1 against 25.5 fJ at tt), and `abbmatch word` fails beyond 35 %. A matched word's whole cycle lies at 0.94 to 1.23 of its hand figure.
 
-| Corner | Miss delay, columns 0 and 15 (ps) | VREF kick (mV) | VBT kick (mV) | VBN kick (mV) |
-|---|---|---|---|---|
-| tt | 773 | 8.1 | 40.6 | 4.2 |
-| ss_hot | 1160 | 5.7 | 52.1 | 4.9 |
-| ss_cold | 1126 | 8.0 | 34.1 | 3.3 |
-| ff_cold | 641 | 14.8 | 41.9 | 4.0 |
-| ff_hot | 760 | 6.2 | 51.4 | 5.3 |
-| sf_hot | 907 | 6.6 | 54.3 | 5.3 |
-| fs_hot | 959 | 5.4 | 50.7 | 4.9 |
+The earlier sizes of this document (precharge 0.70 um, tail 4.15 um) on the redesigned periphery gave 8.61 fJ/bit at tt and cleared after 999 ps at ss_hot (controller study, section 8, step 5).
 
-The slice with its own column drivers, before and after extraction, is reported in the slice document.
+The schematic tcam_slice4 with its own column drivers is reported in the slice document.
 
 ## 7 Hand model against the word bench
 
-Each delay term was compared with the word bench at tt, ss_hot and ss_cold by `python3 benches/sizing/delay_terms.py` of 2026-12-22 on the committed sizes and cell, which measures the instants that bound the terms (MLp at the reference, the second stage's output at half the supply, the trip, MATCH) in the bench's miss run with its dummy. The figures are given below.
+Each delay term was compared with the word bench at tt, ss_hot and ss_cold by `python3 benches/sizing/delay_terms.py` of 2026-12-22 on the chosen sizes, which measures the instants that bound the terms (MLp at the reference, the second stage's output at half the supply, the trip, MATCH) in the bench's miss run with its dummy. The figures are given below.
 
 | Term (ps) | tt hand | tt bench | ss_hot hand | ss_hot bench | ss_cold hand | ss_cold bench |
 |---|---|---|---|---|---|---|
-| search-line edge, ML and MLp rise to the reference | 163 | 201 | 291 | 404 | 205 | 302 |
-| comparator | 268 | 333 | 356 | 399 | 378 | 455 |
-| trip latch | 109 | 123 | 161 | 191 | 150 | 193 |
-| latch clear | 98 | 97 | 151 | 158 | 149 | 163 |
-| total | 638 | 754 | 959 | 1151 | 882 | 1114 |
+| search-line edge, ML and MLp rise to the reference | 213 | 238 | 373 | 479 | 265 | 350 |
+| comparator | 272 | 323 | 382 | 382 | 392 | 462 |
+| trip latch | 100 | 115 | 151 | 185 | 139 | 188 |
+| output | 19 | 16 | 29 | 28 | 27 | 30 |
+| total | 604 | 691 | 935 | 1075 | 823 | 1029 |
 
-Every term lies within 0.68 to 1.01 of the bench, and the total within 0.79 to 0.85. The MLp rise is the largest miss. The hand model leaves out the reference's kick (6 to 9 mV at these corners), and the rest of that term's error was not isolated. The hand energy at tt (2896 fJ, 11.31 fJ/bit) lies at 0.96 of the bench's estimate (11.80 fJ/bit). A test compares the committed predictions' hand delay, trip and energy with the bench figures beside them and fails outside a factor of two.
+Every term lies within 0.74 to 1.19 of the bench, and the total within 0.80 to 0.87. The MLp rise is still the largest miss, and the reference's kick is still outside the hand model. The hand energy at tt (2042 fJ, 7.98 fJ/bit) lies at 0.98 of the bench's estimate (8.10 fJ/bit). A test compares the committed predictions' hand delay, trip and energy with the bench figures beside them and fails outside a factor of two.
 
 ## 8 Attempts at the energy row
 
-The energy row was attempted three times, as listed below. The best figure of a kept design is 11.80 fJ/bit at tt, the sized word's estimate in the word bench with the array's other comparators on the bias, on the cell with the data device next to MLp.
+The energy row was attempted three times on the redesigned controller, as listed below. The best figure of a kept design is 8.10 fJ/bit at tt, the chosen point's estimate in the word bench with the array's other comparators on the bias. The three attempts of the earlier controller (12.33, 11.09 and 11.80 fJ/bit) are kept in the controller study, section 8, and in this document's history.
 
-| Attempt | Change | Result |
-|---|---|---|
-| 1 | controller study: PMOS-pair comparator with a window enabled 300 ps before the edge, counted over whole cycles (controller study, sections 1 and 5) | 12.33 fJ/bit at tt, slowest clear 1114 ps with one word on the bias |
-| 2 | a second switch that turns the comparator tail off at the trip, on the controller study's sizes (controller study, section 1) | 11.09 fJ/bit at tt, but the slowest clear moved 43 ps later to 1157 ps at ss_hot, and a variant enabled by NAND(window, not trip) turned the comparator on at the edge at ss_cold (section 7); not kept |
-| 3 | the sizer: start sizes from the hand model and ten refinement points | 11.78 fJ/bit with one word on the bias, which missed the delay row once the array's comparators were added (section 6); 11.91 fJ/bit with them, slowest clear 1160 ps, and 11.80 fJ/bit, slowest clear 1151 ps, on the cell with the data device next to MLp |
+| Attempt | Change | Result | Run |
+|---|---|---|---|
+| 1 | the redesigned periphery (a comparator that stops at the trip, one set-reset latch, no ENB, leaner logic, dummies that stop) at the earlier sizes | 8.61 fJ/bit at tt, slowest clear 999 ps at ss_hot, every case correct at every corner; kept | `abbmatch word --corners all --jobs 8` of 2026-12-22 |
+| 2 | the Optuna search of section 5 over the precharge, tail, sink, MLp release and window lead | 8.10 fJ/bit at tt, slowest clear 1075 ps at ss_hot; kept | `abbmatch size --jobs 7` of 2026-12-22 (evaluation 124) |
+| 3 | at the search's evaluation 50, the latch's set device 0.60 to 0.30 um, the comparator switch 1.00 to 0.50 um, the strobe stack 0.30 to 0.15 um and the ML drain 0.30 to 0.15 um | 7.89 fJ/bit at tt against 8.31, but the slowest clear moved from 1069 to 1145 ps at ss_hot, outside the 1080 ps guard, because the narrower switch limits the tail current; not kept | `abbmatch --sizes <copy> word --corners tt,ss_hot,ss_cold --cases miss_c00,wildcard --jobs 1` of 2026-12-22, on copies of the sizes and timing |
 
-Section 4 shows why the row is out of reach of sizing alone. Attempt 2 together with the sizer, which could then buy comparator speed with a tail that runs only until the trip, is the next lever, and it was not run.
+Section 4 shows why the row stays out of reach. The three terms that scale with the misses (precharge, comparator and logic) cost 91 fJ a miss in the word bench at the chosen point against a budget of about 44 fJ, and the ss_hot delay guard bounds every cheaper point of the search. Reaching the budget needs a trip near 0.3 V of ML, which the present two-stage comparator cannot give within the guard, a bias block of a third of its current, and the logic of a miss near 8 fJ.
 
 ## 9 Open items
 
@@ -189,8 +205,8 @@ The rows below stay in signoff/pending.
 
 | Row | Reason |
 |---|---|
-| unmet:sizer:energy_split | the hand-model energy split at tt is 2896 fJ against 1536 fJ |
-| unmet:word_bench:energy_estimate | the word bench's estimate at tt is 11.80 fJ/bit against 6 fJ/bit |
+| unmet:sizer:energy_split | the hand-model energy split at tt is 2042 fJ against 1536 fJ |
+| unmet:word_bench:energy_estimate | the word bench's estimate at tt is 8.10 fJ/bit against 6 fJ/bit |
 | unbuilt:sizer:compare_stack | the compare stacks are held at the drawn cell |
 | unbuilt:prediction | the predictions are not yet compared with extraction |
 
