@@ -513,7 +513,9 @@ def test_the_committed_predictions_hold_every_figure():
     assert set(found["hand"]["delay"]) == {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "sf_hot", "fs_hot"}
     assert "tt" in found["hand"]["energy"]
     for corner in found["sizing"]["delay_corners"]:
-        assert {"delay_ps", "trip_ps", "margin_mv"} <= set(found["bench"][corner])
+        assert {"delay_ps", "trip_ps"} <= set(found["bench"][corner])
+    assert {"energy_fj_per_bit", "ml_distance_mv", "margin_holds", "headroom_holds"} <= set(found["bench"])
+    assert set(found["timing"]) == {"mlp_release_ps", "compare_lead_ps"}
 
 
 def test_the_hand_delay_lies_within_a_factor_of_two_of_the_bench():

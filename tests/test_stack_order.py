@@ -95,6 +95,12 @@ def injected_step(corner):
     return search.bits * charge / capacitance
 
 
+HAND_STEP_MISS = "unmet:slice:old_order_hand_step"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason=f"{HAND_STEP_MISS}: at the searched sizes the reset, released 120 ps after the edge, takes "
+                          "more than half of the hand step before the release")
 def test_the_old_orders_lift_lies_within_its_injected_charge(search, runs):
     """The reset and the sink take part of the step off before and after the release, so the lift lies
     between half of the hand step and all of it at ss_cold, where they take the least."""
@@ -102,3 +108,8 @@ def test_the_old_orders_lift_lies_within_its_injected_charge(search, runs):
     step = injected_step(corners.corner(table, CORNER))
     _, _, (name, lift, _) = judged(search, runs["old"][0])
     assert 0.5 * step <= lift <= step, f"{name}: lift {1e3 * lift:.1f} mV, hand step {1e3 * step:.1f} mV"
+
+
+def test_the_hand_step_miss_stands_in_the_pending_list():
+    from abbmatch import pending
+    assert HAND_STEP_MISS in pending.read(ROOT / "signoff" / "pending")

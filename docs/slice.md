@@ -4,20 +4,22 @@
 
 tcam_slice4 holds four early-predict words of 16 cells with their periphery, the 16 column drivers, 12 load rows of comparison devices on every search line, 12 dummy comparator front ends on the shared bias and the bias block. Its search lines therefore carry the gates and wiring of 16 rows, as in the array, and its bias carries 16 comparators. It is drawn by abbmatch/layout/tcam_slice4.py from the same sizes record as its netlist (abbmatch/netlist/templates/tcam_slice4.sp.j2), and signoff signs it off with wire resistance (parasitics = "rc").
 
-The parts are placed as below, from the bottom. The slice measures 149.86 by 160.74 um (24,088 um² in signoff's area figure).
+The parts are placed as below, from the bottom. The slice measures 252.29 by 160.74 um (40,553 um² in signoff's area figure) with the searched sizes of design/sizes.toml.
 
 | Part | Cell | Size (um) | Place |
 |---|---|---|---|
 | column drivers | tcam_column, 16 abutted | 4.69 x 41.345 each | bottom, one under each column |
 | array rows | tcam_cell (words) and tcam_load (load rows) | 4.69 x 5.47 each, rows 5.63 apart | above the drivers, word w in row 4w and load rows in the three rows above it |
 | supply straps | Metal3, 0.8 um wide | full height | in a channel right of the array |
-| word periphery | ep_periphery | 62.79 x 11.455 | right of each word's row and the row above it |
-| dummy front ends | ep_dummy, three a word | 22.61 x 9.815 | above each periphery, beside the load rows |
+| word periphery | ep_periphery | 50.49 x 14.715 | right of each word's row and the rows above it |
+| dummy front ends | ep_dummy, three a word | 39.83 x 13.895 | in the periphery's band, beside it or turned over above it |
 | bias block | search_bias | 67.72 x 28.98 | top of the periphery column |
 
 In each comparison stack of the cell the data device sits next to MLp and the search-line device next to ML. The data gates rise from the storage cells at the compare strip's ends, so the two stacks end in MLp there, under the MLp rail along the cell's top edge, and share their ML terminal in the middle, which a strap takes down to the thin ML rail below the strip. The rows leave 160 nm between a cell's MLp rail and the next row's VSS rail, the least Metal1 space, and every search line and bit line crosses the gap on Metal2. The load cell keeps the cell's footprint, search-line gates, pads and Metal2 lines, ties its data gates and stack ends to VSS and carries the four bit lines through as wires. The cell's pSD over its pull-up strips runs on to its side edges, because the implants of two abutted cells stood 0.26 um apart, under pSD.b.
 
-ML and MLp of each word rise from the array's Metal1 rails through a via stack in the channel and cross to the periphery's tracks on Metal4. The control lines (ENB, RST, RSTN, MRST, WIN, STB) and the bias lines (VBN, VBP, VBT, VREF) run on vertical Metal3 trunks over the periphery column, each placed inside its track in the periphery so that it lands there with one Via2. The dummies' tracks take a short Metal4 jog to their trunk where the trunk does not cross them.
+ML and MLp of each word rise from the array's Metal1 rails through a via stack in the channel and cross to the periphery's tracks on Metal4. The control lines (RST, RSTN, MRST, WIN, STB) and the bias lines (VBN, VBP, VBT, VREF) run on vertical Metal3 trunks over the periphery column, each placed inside its track in the periphery so that it lands there with one Via2. The dummies' tracks take a short Metal4 jog to their trunk where the trunk does not cross them.
+
+Each word's band (four array rows, 22.52 um) holds its periphery and three dummies. The generator tries every split of the three between a row beside the periphery, on its VDD rail, and a row turned over onto that rail above it, drops the splits whose turned-over row would come within the well clearance of the next band, and keeps the narrowest slice, with fewer turned-over dummies on a tie. With the searched sizes the periphery is 14.7 um tall and the dummy 13.9 um, so no turned-over row fits and all three dummies stand beside the periphery. At the earlier tails of 3.60 and 4.15 um one dummy stands beside it and two are turned over, and the slice is 171.69 um wide. The dummies' wells keep their clearance from the sense amplifier's own n-well, and their tap contacts on a shared rail line up with the periphery's.
 
 Where a periphery's supply rail comes next to a row's, their two landings on the strap are joined into one piece of Metal2, because at a 4.15 um comparator tail they stood 0.13 um apart, under M2.b.
 
@@ -27,19 +29,19 @@ Every port of the schematic is labelled on metal in the top cell, and the subcel
 
 ## 2 Sign-off
 
-`signoff run signoff/tcam.toml` of 2026-12-22, on the cell with the data device next to MLp and the sizes of design/sizes.toml, passed drc, lvs and pex for the seven cells below and caught the fault missing_tap_ring in lvs of ep_periphery (faults: 1 of 1). The hold SNM row passed at every corner (389.93 mV at ff_hot, the least). `make antenna` of the same day found no antenna violation in any of them (31 rules each).
+`signoff run signoff/tcam.toml` of 2026-12-22, on the redesigned controller and the searched sizes of design/sizes.toml, passed lock, drc, lvs and pex for the seven cells below and caught the fault missing_tap_ring in lvs of ep_periphery (faults: 1 of 1). The hold SNM row passed at every corner (389.93 mV at ff_hot, the least). The same layouts passed `make antenna` (31 rules each, no violation) in a run of the same day.
 
 | Cell | Devices in the schematic | Area (um²) | Wiring (fF) |
 |---|---|---|---|
 | tcam_cell | 16 | 26.125 | 9.16 |
 | tcam_load | 4 | 26.125 | 4.02 |
 | tcam_column | 56 (60 drawn, the two final drivers in two fingers each) | 196.39 | 91.12 |
-| ep_periphery | 42 | 719.26 | 83.86 |
-| ep_dummy | 13 | 221.92 | 18.80 |
+| ep_periphery | 36 | 742.96 | 84.33 |
+| ep_dummy | 27 | 553.44 | 52.89 |
 | search_bias | 16, and 2 rhigh resistors | 1962.5 | 124.80 |
-| tcam_slice4 | 3,028, and 2 rhigh resistors | 24,088 | 3,962 |
+| tcam_slice4 | 3,172, and 2 rhigh resistors | 40,553 | 4,862 |
 
-The cell's wiring is that of the earlier stack order with ML and MLp exchanged (0.81 fF on ML and 0.93 fF on MLp a cell, against 0.93 and 0.81 fF), because the rails kept their places and only their nets changed. The periphery and the dummy grew with the comparator tail that the sizer chose for the new cell (4.15 against 3.60 um). The slice's extracted netlist (build/signoff/tcam/netlists/tcam_slice4.spice) of the earlier run held 3,092 transistors (the drivers' fingers counted apart), the 2 rhigh resistors, 22,349 wire resistors and 39,058 capacitors.
+The periphery lost the output latch and gained the comparator's enable gate, and its 7.00 um tail keeps it near its earlier area. The dummy gained the second stage and the latch, so that it stops at its trip as a word does, and grew from 13 to 27 devices. The slice's extracted netlist holds 22,887 wire resistors.
 
 ## 3 Searches through the column drivers
 
@@ -47,7 +49,21 @@ benches/slice/search.py runs the slice with its own drivers, either as rendered 
 
 For each matched word the bench also gives how far MLp stands above the level that its reset held before the search, at its highest between the release and the window's close. That lift may be at most half of the idle reference at the corner, which leaves the other half to the comparator's offset, and the bench fails a run that exceeds it.
 
-The schematic runs below were made on 2026-12-22 by `python3 benches/slice/search.py --corners tt,ss_hot,ss_cold,ff_cold,ff_hot,sf_hot,fs_hot --sets a` and `--corners tt,ss_hot,ss_cold --sets b`, on the cell with the data device next to MLp and the sizes of design/sizes.toml. The old order is the cell of commit 963992a with its sizes (precharge 0.75 um, tail 3.60 um), run by the same bench on a checkout of that commit on the same day. The energy estimates come from `abbmatch word --corners all` on each. The lines crossed 2 to 31 ps after the edge, the columns whose SLB rises about 20 ps after those whose SL rises, because the SLB path of the driver passes one more inverter of the key latch. The falling lines stood at 4.1 % of the supply or less when the MLp reset was released (sf_hot), so the old lines had fallen in time. The bound on the lift is half of the idle VREF of the new runs.
+The redesigned controller (controller study, section 8) at the searched sizes (sizing document, section 5) was run by `python3 benches/slice/search.py --corners tt,ss_hot,ss_cold,ff_cold,ff_hot,sf_hot,fs_hot --sets a --jobs 4` and `--corners tt,ss_hot,ss_cold --sets b --jobs 3` of 2026-12-22. Every word of both sets is correct at every corner. The lines crossed 3 to 31 ps after the edge, and the falling lines stood at 0.2 % of the supply or less at the release 120 ps after the edge. The figures are given below. The kicks are the largest rise of VREF and VBT above their idle levels while the window is open.
+
+| Corner | Least match headroom (mV) | Largest MLp lift (mV) | Lift bound (mV) | Miss delay, SL columns 2 and 5 (ps) | Miss delay, SLB columns 0, 10, 13 and 15 (ps) | VREF kick (mV) | VBT kick (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 71 | -6.5 | 30.2 | 621 | 637 to 638 | 5.0 | 61.4 |
+| ss_hot | 87 | -6.0 | 38.8 | 953 | 977 to 978 | 5.1 | 81.4 |
+| ss_cold | 59 | -4.0 | 25.3 | 894 | 918 to 920 | 5.1 | 45.9 |
+| ff_cold | 57 | -7.6 | 24.6 | | 533 | 5.4 | 44.7 |
+| ff_hot | 88 | -8.1 | 37.9 | | 651 | 4.4 | 80.3 |
+| sf_hot | 90 | -6.8 | 39.4 | | 778 | 5.2 | 84.5 |
+| fs_hot | 85 | -6.8 | 37.2 | | 786 | 4.1 | 78.1 |
+
+The slowest miss clears 978 ps after its line at ss_hot, 97 ps earlier than in the word bench with ideal edges, because the real lines cross a few picoseconds after the edge and the words' comparators start from the lead that the search chose. The 16 tails of 7.00 um enabling together lift VBT by 45 to 85 mV, about twice the kick of the earlier 4.15 um tails, and the words still clear inside the search's 1080 ps guard.
+
+The earlier runs below were made on 2026-12-22 by `python3 benches/slice/search.py --corners tt,ss_hot,ss_cold,ff_cold,ff_hot,sf_hot,fs_hot --sets a` and `--corners tt,ss_hot,ss_cold --sets b`, on the cell with the data device next to MLp, the controller before its redesign and the sizes of that time (precharge 0.70 um, tail 4.15 um). The old order is the cell of commit 963992a with its sizes (precharge 0.75 um, tail 3.60 um), run by the same bench on a checkout of that commit on the same day. The energy estimates come from `abbmatch word --corners all` on each. The lines crossed 2 to 31 ps after the edge, the columns whose SLB rises about 20 ps after those whose SL rises, because the SLB path of the driver passes one more inverter of the key latch. The falling lines stood at 4.1 % of the supply or less when the MLp reset was released (sf_hot), so the old lines had fallen in time. The bound on the lift is half of the idle VREF of the new runs.
 
 | Corner | Least match headroom, old / new (mV) | MLp lift, old / new (mV) | Lift bound (mV) | Miss delay, SL columns 2 and 5, old / new (ps) | Miss delay, SLB columns 0, 10, 13 and 15, old / new (ps) | Energy estimate, old / new (fJ/bit) |
 |---|---|---|---|---|---|---|
@@ -154,6 +170,7 @@ The rows below stay in signoff/pending.
 | unmet:column:extracted_delay | the extracted column driver is 200 to 370 ps slower than its schematic and skews SLB against SL by up to 176 ps (section 5) |
 | unmet:slice:extracted_search | the extracted slice of the earlier cell fails its search at ss_hot and ss_cold with capacitance only, and at tt with wire resistance (section 5) |
 | unbuilt:bench:extracted_slice_rc | the slice with wire resistance ran at tt and ss_cold (set a) but not at ss_hot (section 5) |
+| unmet:slice:old_order_hand_step | at the searched sizes the old order's lift at ss_cold (61.0 mV) lies at 0.48 of the hand step of its injected charge (126.1 mV), below the stack-order case's lower bound of half, because the reset now holds MLp until 120 ps after the edge; the case stands as a strict xfail |
 | unbuilt:klayout_pex | the slice is extracted by signoff's Magic only |
 | unbuilt:array_periphery | word-line drivers, strobe delay line and power-gate header are not drawn, so the slice's word lines and control lines are ports |
 | unbuilt:bench:pattern | no bench writes a word through the write drivers yet |
