@@ -163,6 +163,8 @@ At step 5 every result of the five cases is correct at all seven corners (`abbma
 
 Two further changes were considered and not simulated. A single precharge device gated by NAND(RSTN, tb) would need a quarter of the two series devices' gate area, about 3.5 fJ a word and cycle, but the hand model's precharge is fitted to the two series devices, so it would need a refit. Merging MRST into RST would remove a line, but MLp must stay held after the edge while the old lines fall (R25 of "Design review of the architecture").
 
+The stop is guarded by the word bench's check of a miss's tail energy against the tail current over the time from the window's opening to the trip. tests/test_comparator_stop.py applies tests/faults/comparator_runs_whole_window.patch, a deliberate test bug whose enable follows WIN alone, to a copy of the project and requires `abbmatch word` to fail on it. At the searched sizes the copy's miss spends 58.4 fJ in its tail against 25.5 fJ from the hand figure (a ratio of 2.29, against the 35 % bound), and its estimate rises from 8.10 to 9.78 fJ/bit at tt (`abbmatch word --corners tt --cases miss_c00,wildcard --jobs 2` of 2026-12-22 in a patched copy).
+
 The sizes were then searched on this circuit (the sizing document, section 5).
 
 ## 9 Open items
