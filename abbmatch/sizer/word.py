@@ -276,22 +276,32 @@ def hand_checks(results, model, sizes, timing):
     return found
 
 
-def hand_misses(checks):
-    """Every matched energy cycle whose simulated energy lies further than the tolerance from the hand figure."""
+def check_misses(checks, part, source):
+    """Every check whose simulated energy of a part lies further than the tolerance from its hand figure."""
     found = []
+    label = "" if part == "word" else f"{part} "
     for entry, hand in checks:
-        if abs(entry.energy_fj("word") / hand - 1) > HAND_TOLERANCE:
-            found.append(f"{entry.corner} {entry.case.name}: {entry.energy_fj('word'):.1f} fJ simulated against "
-                         f"{hand:.1f} fJ from the hand formula")
+        simulated = entry.energy_fj(part)
+        if abs(simulated / hand - 1) > HAND_TOLERANCE:
+            found.append(f"{entry.corner} {entry.case.name}: {label}{simulated:.1f} fJ simulated against "
+                         f"{hand:.1f} fJ from {source}")
     return found
 
 
-def hand_table(checks):
-    lines = [f"{'corner':<8} {'case':<15} {'simulated fJ':>12} {'hand fJ':>8} {'ratio':>6}"]
+def check_table(checks, part, heading):
+    lines = [f"{'corner':<8} {'case':<15} {heading:>12} {'hand fJ':>8} {'ratio':>6}"]
     for entry, hand in checks:
-        simulated = entry.energy_fj("word")
+        simulated = entry.energy_fj(part)
         lines.append(f"{entry.corner:<8} {entry.case.name:<15} {simulated:>12.1f} {hand:>8.1f} {simulated / hand:>6.2f}")
     return "\n".join(lines)
+
+
+def hand_misses(checks):
+    return check_misses(checks, "word", "the hand formula")
+
+
+def hand_table(checks):
+    return check_table(checks, "word", "simulated fJ")
 
 
 @dataclass
@@ -405,21 +415,11 @@ def tail_checks(results, timing):
 
 
 def tail_misses(checks):
-    found = []
-    for entry, hand in checks:
-        simulated = entry.energy_fj("tail")
-        if abs(simulated / hand - 1) > HAND_TOLERANCE:
-            found.append(f"{entry.corner} {entry.case.name}: tail {simulated:.1f} fJ simulated against {hand:.1f} fJ "
-                         "from the tail current over its on-time")
-    return found
+    return check_misses(checks, "tail", "the tail current over its on-time")
 
 
 def tail_table(checks):
-    lines = [f"{'corner':<8} {'case':<15} {'tail fJ':>8} {'hand fJ':>8} {'ratio':>6}"]
-    for entry, hand in checks:
-        simulated = entry.energy_fj("tail")
-        lines.append(f"{entry.corner:<8} {entry.case.name:<15} {simulated:>8.1f} {hand:>8.1f} {simulated / hand:>6.2f}")
-    return "\n".join(lines)
+    return check_table(checks, "tail", "tail fJ")
 
 
 def estimates(results, model, sizes):
