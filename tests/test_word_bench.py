@@ -499,6 +499,13 @@ def test_the_split_sums_to_the_estimate_and_takes_each_cycle_apart():
     assert [name for name, _ in word.split([miss, match], estimate)] == [name for name, _ in word.BUDGET[:-1]]
 
 
+def test_the_branch_table_gives_each_energy_cycle_in_the_budgets_terms():
+    miss = result(MISS, word_q=1e-13)
+    row = word.branch_table([miss, result(MATCH)]).splitlines()[1].split()
+    assert row[:2] == ["tt", "miss_c00"] and len(word.branch_table([miss, result(MATCH)]).splitlines()) == 2
+    assert [float(value) for value in row[2:7]] == pytest.approx([60.0, 38.4, 21.6, 12.0, 60.0])
+
+
 def test_the_split_takes_the_costliest_cycles_in_both_orders():
     cheap, dear = result(MISS, word_q=1e-13, precharge_q=4e-14), result(MISS, word_q=2e-13, precharge_q=6e-14)
     for order in ([cheap, dear], [dear, cheap]):

@@ -485,16 +485,18 @@ def reference_kick_mv(result):
 
 
 def branch_table(results):
-    """The word's supply energy of each energy cycle by branch; the rest is the logic, latches and leakage."""
-    names = list(bench.BRANCHES)
-    lines = [f"{'corner':<8} {'case':<15} " + " ".join(f"{name + ' fJ':>12}" for name in names) + f" {'rest fJ':>8}"]
+    """Each energy cycle split into the budget's terms: the word's precharge, comparator and logic, and the
+    control lines and bias of its run."""
+    names = ("precharge", "comparator", "logic", "control", "bias")
+    lines = [f"{'corner':<8} {'case':<15} " + " ".join(f"{name + ' fJ':>13}" for name in names)
+             + f" {'comparator: tail / stage / restore fJ':>38}"]
     for entry in results:
         if not entry.case.energy:
             continue
-        parts = [entry.energy_fj(name) for name in names]
-        rest = entry.energy_fj("word") - sum(parts)
-        lines.append(f"{entry.corner:<8} {entry.case.name:<15} " + " ".join(f"{part:>12.1f}" for part in parts)
-                     + f" {rest:>8.1f}")
+        parts = list(cycle_terms(entry)) + [entry.energy_fj("control"), entry.energy_fj("bias")]
+        branches = " / ".join(f"{entry.energy_fj(name):.1f}" for name in COMPARATOR_BRANCHES)
+        lines.append(f"{entry.corner:<8} {entry.case.name:<15} " + " ".join(f"{part:>13.1f}" for part in parts)
+                     + f" {branches:>38}")
     return "\n".join(lines)
 
 
