@@ -69,7 +69,8 @@ def main():
                     main_run = Run(main_run.name, main_run.folder, reference(main_run.deck))
                 cost = timed(main_run)
                 figures = bench.printed(bench.read_log(folder))
-                result = word.Result(name, corner.vdd, case, figures, bench.state_nodes(bench.cells(record)))
+                result = word.Result(name, corner.vdd, case, figures,
+                                     bench.state_nodes(bench.cells(record), bench.dummies(record)))
                 offset_run = bench.offset_run(folder / "offset", corner, case, record, timeline, wiring,
                                               result.idle_state())
                 if settings == "ref1p":

@@ -125,13 +125,15 @@ CI runs `abbmatch model check --corners tt,ss_cold` (make model-check), which re
 
 The 28 cases of that run therefore cost about 9.5 core-minutes. The present bench has 35 cases, with a second one-bit miss through the cell's other stack, and every run also carries one dummy comparator front end multiplied by 15 on the bias. The dummy adds about a quarter to a run's CPU time (22.3 s against 17.8 s a run, averaged over `abbmatch word --cases miss_c00,wildcard` at three and four corners on 2026-12-22), and 15 separate front ends cost half as much again as the multiplied one. The whole command on two ngspice processes is given in section 3.
 
+The redesigned controller at the searched sizes was compared with the reference again by the same script (`python3 benches/budget/word_reference.py --corners tt` and `--corners ss_hot` of 2026-12-22, run side by side on six otherwise free cores). The bench runs took 19.1 to 20.6 s and the reference runs 132.0 to 139.4 s, main and offset run together. The delay, the trip, ML at the strobe and at its peak, the sense level and every charge (word, lines, control, bias, precharge, tail) agree within 0.62 %, and both offset bisections give the same bracket (296.9 to 304.7 mV and 125.0 to 132.8 mV for the miss, 62.5 to 70.3 mV and 70.3 to 78.1 mV for the wildcard match). The one figure outside 2 % is the matched comparator output's highest level, 0.93 against 1.01 mV at tt (8.4 %) and 1.14 against 1.11 mV at ss_hot (3.1 %). These are 0.08 and 0.03 mV apart, under 0.01 % of the supply, against that level's bound of 10 % of the supply.
+
 ### 1.8 Sizer
 
 `abbmatch size` first computes the start sizes and the hand-model splits in Python, with small ngspice operating points of the bias block, and then runs its search (the sizing document, section 5). Each of the search's 150 evaluations is 14 main runs and 14 offset reruns of the word bench (section 1.7): a one-bit miss and a wildcard match at each of the seven corners, each rerun applying only its bound.
 
 The whole search, `abbmatch size --jobs 7` of 2026-12-22 (make size), took 59.7 minutes of wall time on this machine while other work shared it. Its CPU time was not recorded. It is estimated from two measured runs of the same commit: an 8-evaluation search (`abbmatch size --jobs 8 --evaluations 8`) took 20 min 20 s of user time and the replay (`abbmatch size --replay --jobs 8`) 8 min 42 s, so an evaluation costs about 116 s of CPU time and the start about 290 s. The whole search is therefore about 295 core-minutes. It runs in `make size` and in `make size-search-check`, which `make release` runs, and never in CI.
 
-CI's size stage (`make size-check`) replays the search: the start sizes again and the chosen point and runner-up simulated again. On 2026-12-22 `abbmatch size --replay --jobs 8` took 137 s of wall time and 529 s of CPU time on this machine. The ten-point refinement that it replaces took 9 min 10 s of wall time and 28 min 41 s of CPU time, and 813 s on two cores in CI. The stage time on two cores is given in section 3.
+CI's size stage (`make size-check`) replays the search: the start sizes again and the chosen point and runner-up simulated again. On 2026-12-22 `abbmatch size --replay --jobs 8` took 137 s of wall time and 529 s of CPU time on this machine, and `make size-check` on two cores took 295 s in the clean-clone run of section 3. The ten-point refinement that it replaces took 9 min 10 s of wall time and 28 min 41 s of CPU time here, and 543 to 813 s on two cores in CI.
 
 ### 1.9 Slice
 
@@ -211,19 +213,21 @@ The 40 mismatch samples of a single corner cost about 60 core-minutes as 5 ns ar
 
 CI also runs the word bench, the sizer and the antenna deck outside signoff (make word-check, make size-check and make antenna). On 2026-12-21 `abbmatch word --corners all --jobs 2` took 401 s of wall time and 781 s of CPU time on this machine for its 28 cases, on two ngspice processes, and its figures were equal to those of an 8-process run of the same commit.
 
-The whole of .ci/run was run on 2026-12-22 on a clean clone of commit 989d2d4, the cell with the data device next to MLp, with ../shared beside it and an empty HOME, confined to two cores (`taskset -c 0,1`, so that make's job count was 2). It passed in 1270 s, 21 of the 100 minutes, with the stage times below. The tests passed 663 cases with 4 strict xfails, make size-check reproduced design/sizes.toml, and signoff ended SIGNOFF OPEN on its spec rows alone.
+The whole of .ci/run was run on 2026-12-22 on a clean clone of commit efb2620, the redesigned controller at the searched sizes, with ../shared beside it and an empty HOME, confined to two cores (`taskset -c 0,1`, so that make's job count was 2). It passed in 1097 s, 18 of the 100 minutes, with the stage times below. The tests passed 697 cases with 5 strict xfails, make size-check chose again from the committed log, simulated the chosen point and the runner-up again within 1 % and reproduced design/sizes.toml, design/timing.toml and design/predictions.toml, and signoff ended SIGNOFF OPEN on its spec rows alone.
 
 | Stage | Time (s) |
 |---|---|
-| install-python | 15 |
-| build | 2 |
-| test (with the stack-order case of section 1.10) | 275 |
-| antenna | 14 |
+| install-python | 21 |
+| build | 3 |
+| test (with the stack-order case of section 1.10 and the comparator-stop case) | 322 |
+| antenna | 21 |
 | model | 3 |
-| size | 543 |
-| word | 356 |
-| signoff (seven cells and the tap-ring fault) | 62 |
-| total | 1270 |
+| size (the replay of the search) | 295 |
+| word | 359 |
+| signoff (seven cells and the tap-ring fault) | 73 |
+| total | 1097 |
+
+The size stage took 543 s in the run of commit 989d2d4, with the ten-point refinement, and the replay takes 295 s. An earlier run of that commit, with the word before the redesign, passed in 1270 s.
 
 An earlier clean-clone run of commit 4796793 (three cells) took 1688 s on the same two cores, with the sizer at 813 s and the word bench at 616 s. The machine carried less other work during the later run, and the difference was not examined further.
 

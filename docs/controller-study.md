@@ -63,7 +63,7 @@ The bench measures the figures below, and `abbmatch word` fails on each limit.
 | node levels | in a matched search, the highest comparator output and trip and the lowest trip latch node between the edge and the window's close, from their rails | 10 % of VDD |
 | energy | the supply charge of the word, of the bias and, for every line and control source, the charge it delivers, between the quiet instants 2.5 ns after the two search edges, and the word's charge through its precharge device, its tail, its second stage's load and its restoring device | end states of the periphery, ML and MLp within 5 % of VDD |
 
-A rerun that does not reproduce the measured search's own result fails the bench, and a wrong search keeps no offset. A matched word's cycle energy is compared with a hand figure (ML and the precharge's inner node charged from zero, and the measured tail current over the open window), and a one-bit miss's tail energy with the measured tail current over the time from the window's opening to the trip. Each fails beyond 35 %. The tail current is read 100 ps after the edge, once it has settled.
+A rerun that does not reproduce the measured search's own result fails the bench, and a wrong search keeps no offset. A matched word's cycle energy is compared with a hand figure (ML and the precharge's inner node charged from zero, and the measured tail current over the open window), and a one-bit miss's tail energy with the measured tail current over the time from the window's opening to the trip. Each fails beyond 35 %. The tail current is read 100 ps after the edge, once it has settled. The bench prints each energy cycle and the array estimate at the energy row's corners in the budget's terms: the word's precharge (its supply current through the precharge device), its comparator (through the tail switch, the second stage's load and its restoring device), its logic (the rest of its supply), the control lines and the bias.
 
 ## 4 Results
 
