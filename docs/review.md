@@ -22,7 +22,7 @@ Each finding of "Design review of the architecture" (R1 to R28) is listed below 
 | R14 | the first energy budget could not close | open | The word bench counts whole cycles and every line and prints its array estimate split into the budget's terms, checked against a hand figure of the miss's tail. After the controller's redesign and the sizer's search the estimate is 8.10 fJ/bit at tt (`abbmatch word --corners all --jobs 6` of 2026-12-22), against 11.80 fJ/bit before. The misses' precharge, comparator and logic, the matched word, the control lines and the bias each miss their budgets, and the sizing document, sections 4 and 8, records the analysis and three attempts on the redesigned controller (unmet:sizer:energy_split, unmet:word_bench:energy_estimate). |
 | R15 | the strong-precharge fault cannot move the margin at the strobe | open | The word bench's miss margin is the smaller of the ML distance and the controller offset, and the controller offset sets it at every corner. The fault is not built (unbuilt:fault:strong_precharge). |
 | R16 | matched words would cap the margin near 100 mV | covered in the word bench | The margin is taken over one-bit misses only, and a matched word's controller offset is printed as its headroom (51 to 90 mV for the searched sizes) and gates nothing in the bench; the sizer's search requires 40 mV of it at every corner. tests/test_word_bench.py test_headroom_is_printed_for_a_match_and_gates_nothing. The mismatch bench is open (unbuilt:bench:search_mc). |
-| R17 | a shared, undecoupled bias is kicked by the words and starts late | started | The kick was real: in a schematic tcam_slice4 with 12 dummy front ends, 4/4 um capacitors let VREF rise by up to 79 mV and the misses clear at 1334 ps at ss_cold. The capacitors are now 10/10 um, the word bench and the sizer's refinement carry the other 15 words as a dummy front end on the bias, and the laid-out slice carries the 12 dummies. With its own drivers the schematic slice kicks VREF by 5.8 to 8.3 mV (slice document, section 3), but the capacitance-only extraction, whose old search lines fall late, switches all 16 comparators together and dips VREF by 58 to 61 mV (slice document, section 5; unmet:slice:extracted_search). The start from 0 V in the wake bench is open (unbuilt:bench:search). |
+| R17 | a shared, undecoupled bias is kicked by the words and starts late | started | The kick was real: in a schematic tcam_slice4 with 12 dummy front ends, 4/4 um capacitors let VREF rise by up to 79 mV and the misses clear at 1334 ps at ss_cold. The capacitors are now 10/10 um, the word bench and the sizer's search carry the other 15 words as a dummy front end on the bias, and the laid-out slice carries the 12 dummies, which since the controller's redesign stop their tails at their trip as the words do. With its own drivers the schematic slice at the searched sizes kicks VREF by 4.1 to 5.4 mV and VBT by 45 to 85 mV, and every word stays correct (slice document, section 3). The capacitance-only extraction of the earlier design switched all 16 comparators together and dipped VREF by 58 to 61 mV (slice document, section 5; unmet:slice:extracted_search). The start from 0 V in the wake bench is open (unbuilt:bench:search). |
 | R18 | the energy window undercounted | covered in the word bench | Energy is integrated between the quiet instants 2.5 ns after two search edges, with the end states checked, the bias on its own supply and every ideal source counted by the charge it delivers; tests test_energy_is_integrated_between_the_quiet_instants and test_an_energy_cycle_that_does_not_close_misses. The energy bench on the array is open (unbuilt:bench:energy). |
 | R19 | search lines couple into MLp through the stack | covered in the schematic slice | Each comparison stack now has its data device next to MLp and its search-line device next to ML, in the template and the layout (tests/test_layout.py, test_each_stack_has_its_data_device_next_to_mlp_in_the_netlist and ..._in_the_layout), and signoff's lvs of 2026-12-22 matched the two. The schematic slice with the committed drivers keeps every word at all seven corners, with a matched word's MLp 15 to 23 mV below its reset level after the release, where the earlier order lifted it 45 to 99 mV and tripped matched words at ss_cold and fs_hot (slice document, section 3). tests/test_stack_order.py runs the slice at ss_cold on the product and on a copy with the old order planted (tests/faults/search_device_next_to_mlp.patch): the product must hold the lift within half the reference, and the old order must exceed it. The extracted slice is open (unmet:slice:extracted_search). |
 | R20 | the column drivers' supply is one narrow path | open | The supply grid and its own drop check (unbuilt:check:supply_drop, unmet:column:extracted_delay, unmet:slice:extracted_search). |
