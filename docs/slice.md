@@ -126,7 +126,7 @@ tests/test_stack_order.py runs the schematic slice at ss_cold (set a, the commit
 
 ## 5 Extracted slice
 
-The extracted runs were made on 2026-12-22 by `python3 benches/slice/search.py --netlist extracted` on two extractions of the same layout, the cell with the search-line device next to MLp and the sizes of commit 963992a. They were not repeated on the new cell. The stack order does not help against the failure they show, because a changed column's old stack has its data device on and joins ML to MLp until its line falls. The first is signoff's own netlist with wire resistance, from `signoff run signoff/tcam.toml` (build/signoff/tcam/netlists/tcam_slice4.spice). The second was extracted with capacitance only (parasitics "c", a private configuration, `signoff run build/h_slicec/slice_c.toml --only pex`), because the first runs with resistance had not finished after 98 minutes. In the extracted runs SRCH is placed by a run of signoff's extracted tcam_column into its line load, not by the schematic column.
+The extracted runs were made on 2026-12-22 by `python3 benches/slice/search.py --netlist extracted` on two extractions of the same layout, the cell with the search-line device next to MLp and the sizes of commit 963992a. They were repeated with capacitance only and set a on the redesigned controller, at the end of this section. The stack order does not help against the failure they show, because a changed column's old stack has its data device on and joins ML to MLp until its line falls. The first is signoff's own netlist with wire resistance, from `signoff run signoff/tcam.toml` (build/signoff/tcam/netlists/tcam_slice4.spice). The second was extracted with capacitance only (parasitics "c", a private configuration, `signoff run build/h_slicec/slice_c.toml --only pex`), because the first runs with resistance had not finished after 98 minutes. In the extracted runs SRCH is placed by a run of signoff's extracted tcam_column into its line load, not by the schematic column.
 
 The extracted column is much slower than its schematic, and its two lines are no longer alike. The table below gives the single-column runs.
 
@@ -161,6 +161,14 @@ The runs on signoff's extraction with wire resistance (set a at tt, ss_hot and s
 
 With wire resistance the lines reach the top of the array later and slower still, so the matched words trip even at tt. Where the 324 and 420 ps rises come from (the Metal2 line over 16 rows, the bridges between rows or the driver's own wiring) was not isolated. ss_hot was not run with wire resistance (unbuilt:bench:extracted_slice_rc).
 
+The redesigned controller at the searched sizes was extracted with capacitance only in the same way (`signoff run build/h_slicec/slice_c.toml --only pex`, the same private configuration, of 2026-12-22) and run by `python3 benches/slice/search.py --netlist extracted --extracted build/signoff/slice_c/netlists/tcam_slice4.spice --corners tt,ss_hot,ss_cold --sets a --jobs 3 --klu` of the same day, 76 s of wall time for the three runs. It fails in the same way, as the table below gives, because its column drivers are unchanged. The miss at ss_hot whose word never cleared left one delay measurement out of its interval, which the bench tolerates and reports as never clearing.
+
+| Corner | Lines cross (ps) | Falling lines at the release (% of VDD) | All falling lines below 10 % (ps) | Match and wildcard | Misses | Least headroom (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 to +70 | 50.4 | +147 | kept, trip at 49.6 % of VDD | clear 1950 and 1959 ps after their line | 42 |
+| ss_hot | -1 to +112 | 103.8 | +252 | both read as misses | column 15 clears after 1799 ps, column 0 never | |
+| ss_cold | +3 to +122 | 108.2 | +229 | kept, trip latch at 34.4 % of VDD | never clear | -1 |
+
 ## 6 Open items
 
 The rows below stay in signoff/pending.
@@ -168,7 +176,7 @@ The rows below stay in signoff/pending.
 | Row | Reason |
 |---|---|
 | unmet:column:extracted_delay | the extracted column driver is 200 to 370 ps slower than its schematic and skews SLB against SL by up to 176 ps (section 5) |
-| unmet:slice:extracted_search | the extracted slice of the earlier cell fails its search at ss_hot and ss_cold with capacitance only, and at tt with wire resistance (section 5) |
+| unmet:slice:extracted_search | the extracted slice fails its search at tt, ss_hot and ss_cold with capacitance only, on the earlier cell and on the redesigned controller, and the earlier cell at tt with wire resistance (section 5) |
 | unbuilt:bench:extracted_slice_rc | the slice with wire resistance ran at tt and ss_cold (set a) but not at ss_hot (section 5) |
 | unmet:slice:old_order_hand_step | at the searched sizes the old order's lift at ss_cold (61.0 mV) lies at 0.48 of the hand step of its injected charge (126.1 mV), below the stack-order case's lower bound of half, because the reset now holds MLp until 120 ps after the edge; the case stands as a strict xfail |
 | unbuilt:klayout_pex | the slice is extracted by signoff's Magic only |
