@@ -92,9 +92,9 @@ def word_command(arguments):
         estimates = word.estimates(results, fit, record)
         print(word.estimate_table(estimates))
         print()
-        print(word.split_table(results, [entry for entry in estimates if entry.corner in word.energy_row(table)[1]]))
-        print()
         bound, row_corners = word.energy_row(table)
+        print(word.split_table(results, [entry for entry in estimates if entry.corner in row_corners]))
+        print()
         rows = pending.read(arguments.pending)
         judged = [entry for entry in estimates if entry.corner in row_corners]
         for entry in judged:

@@ -435,6 +435,8 @@ def build(layout, tech, sizes, name=CELL):
     # the split between the rows is the one that leaves the slice narrowest. Two rails that overlap must
     # have their contacts coincide, because offset ones would merge into bars.
     splits = [found for found in map(split, range(DUMMIES_PER_WORD, -1, -1)) if found is not None]
+    if not splits:
+        raise SliceError("no split of the dummies between the two rows fits a band")
     over_xs, beside_xs = min(splits, key=extent)
     bands = []
     for w in range(words):

@@ -28,7 +28,6 @@ LEVEL_LIMIT_PCT = 100 * word.LEVEL_LIMIT
 REPLAY_TOLERANCE = 0.01
 WRONG_ENERGY = 100.0
 CASES = ("miss_c00", "wildcard")
-LOG = Path("design/refine-log.csv")
 
 
 @dataclass(frozen=True)

@@ -177,7 +177,7 @@ def key(name):
 def prediction_lines(outcome):
     lines = header("predictions.toml", "Predicted figures of the sized word")
     lines += ["# [hand] holds the hand model's splits and margins at every corner, [bench]",
-              "# the word-bench figures of the chosen refinement point.", ""]
+              "# the word-bench figures of the search's chosen point.", ""]
     lines += ["[sizing]", f"seed = {outcome.seed}", f"evaluations = {len(outcome.evaluations)}",
               f"chosen = {outcome.best.index}",
               f"runner_up = {outcome.runner_up.index if outcome.runner_up else 0}",

@@ -324,6 +324,17 @@ class Estimate:
         return self.total_fj / (self.words * self.bits)
 
 
+def costliest(results, corner):
+    """The miss and the match energy cycles of a corner with the most word energy, which the estimate takes."""
+    chosen = [entry for entry in results if entry.corner == corner and entry.case.energy]
+    miss = [entry for entry in chosen if not entry.measured_match]
+    match = [entry for entry in chosen if entry.measured_match]
+    if not miss or not match:
+        raise SpiceError(f"{corner}: the estimate needs an energy cycle of a miss and of a match")
+    return (max(miss, key=lambda entry: entry.energy_fj("word")),
+            max(match, key=lambda entry: entry.energy_fj("word")))
+
+
 def estimate(results, corner, line_load, words, bits):
     """Energy of one array search with one matching word and one-bit misses in the rest, from the energy cycles.
 
@@ -331,13 +342,8 @@ def estimate(results, corner, line_load, words, bits):
     many lines rise. The bias is counted once, and the control lines as the word's share times the words.
     """
     chosen = [entry for entry in results if entry.corner == corner and entry.case.energy]
-    miss = [entry for entry in chosen if not entry.measured_match]
-    match = [entry for entry in chosen if entry.measured_match]
-    if not miss or not match:
-        raise SpiceError(f"{corner}: the estimate needs an energy cycle of a miss and of a match")
+    worst_miss, worst_match = costliest(results, corner)
     vdd = chosen[0].vdd
-    worst_miss = max(miss, key=lambda entry: entry.energy_fj("word"))
-    worst_match = max(match, key=lambda entry: entry.energy_fj("word"))
     return Estimate(corner, worst_miss.energy_fj("word"), worst_match.energy_fj("word"),
                     max(entry.energy_fj("control") for entry in chosen),
                     max(entry.energy_fj("bias") for entry in chosen),
@@ -367,9 +373,7 @@ def cycle_terms(entry):
 
 def split(results, estimate):
     """The estimate's terms in the budget's rows (fJ), from the same energy cycles as the estimate."""
-    chosen = [entry for entry in results if entry.corner == estimate.corner and entry.case.energy]
-    miss = max((entry for entry in chosen if not entry.measured_match), key=lambda entry: entry.energy_fj("word"))
-    match = max((entry for entry in chosen if entry.measured_match), key=lambda entry: entry.energy_fj("word"))
+    miss, match = costliest(results, estimate.corner)
     misses = estimate.words - 1
     miss_precharge, miss_comparator, miss_logic = cycle_terms(miss)
     match_precharge, match_comparator, match_logic = cycle_terms(match)
