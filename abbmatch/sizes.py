@@ -17,8 +17,8 @@ DEVICES = {
     "bias": ("mirror", "core", "core_wide", "start_sense", "start_load", "start_kick", "sink_diode", "tail_sink", "tail_diode", "decap_n",
              "decap_p"),
     "resistor": ("core", "reference"),
-    "column": ("logic_p", "logic_n", "pass_p", "pass_n", "nor_p", "nor_n", "pre_p", "pre_n", "drive_p", "drive_n",
-               "write_p", "write_n"),
+    "column": ("logic_p", "logic_n", "pass_p", "pass_n", "clock_p", "clock_n", "latch_p", "latch_n", "nor_p", "nor_n",
+               "pre_p", "pre_n", "drive_p", "drive_n", "write_p", "write_n"),
 }
 
 # Tables of rhigh resistors, checked against the resistor's range

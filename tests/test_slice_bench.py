@@ -88,6 +88,18 @@ def test_the_highest_falling_line_is_reported_in_either_order(search, setting, o
     assert f"at most {100 * 0.3 / setting[0].vdd:.1f} % of VDD" in rows[0]
 
 
+def test_a_falling_line_just_past_a_tenth_of_the_supply_fails(search, setting):
+    chosen = search.SETS["a"]
+    vdd = setting[0].vdd
+    found = figures(search, setting, chosen)
+    found["held_7"] = 0.099 * vdd
+    correct, rows = judged(search, setting, found, chosen)
+    assert correct and "(below 10 %)" in rows[0]
+    found["held_7"] = 0.101 * vdd
+    correct, rows = judged(search, setting, found, chosen)
+    assert not correct and "(NOT below 10 %)" in rows[0]
+
+
 @pytest.mark.parametrize("order", [(-5e-12, 25e-12), (25e-12, -5e-12)])
 def test_the_crossing_spread_is_reported_in_either_order(search, setting, order):
     chosen = search.SETS["b"]

@@ -27,13 +27,15 @@ CLOCK   = "SRCH"
 # device t4 in two fingers. Odd bands are drawn mirrored, so neighbouring
 # bands share their rails and the top rail is VSS.
 BANDS = (
-    dict(units=(("VSS", "c4 c3 f3 f4", "one", "c2 c1 f1 f2"),)),
-    dict(units=(("srchb", "e2 w2", "srchb", "e1 w1"),)),
-    dict(units=(("KEY", "k1 k7 k6 k4", "KEY", "k2 k8 k5 k3"),), split=(CLOCK, "srchb")),
+    dict(units=(("srchb", "e2", "srchb", "e1"), ("keyb", "h2 g2", "keyb", "h1 g1"))),
+    dict(units=(("keyd", "k1 k7 k6 k4", "keyd", "k2 k8 k5 k3"),), split=(CLOCK, "srchb")),
+    dict(units=(("keyb", "j1 j7 j6 j4", "keyb", "j2 j8 j5 j3"),), split=(CLOCK, "srchb")),
     dict(units=(("KMASK", "m1 m7 m6 m4", "KMASK", "m2 m8 m5 m3"),), split=(CLOCK, "srchb")),
     dict(units=(("VSS", "a4 a3 b3 b4", "son", "a2 a1 b1 b2"),)),
-    dict(units=(("oneb", "i2 i4", "oneb", "i1 i3"), ("tb", "t2 s2", "tb", "t1 s1"))),
+    dict(units=(("tb", "t2 s2", "tb", "t1 s1"),)),
     dict(units=(("VSS", "t4*2 s4*2", "VDD", "t3*2 s3*2"),), below=(("tb", "SLB"), ("sb", "SL"))),
+    dict(units=(("VSS", "c4 c3 f3 f4", "one", "c2 c1 f1 f2"),)),
+    dict(units=(("wdb", "w2", "wdb", "w1"), ("oneb", "i2 i4", "oneb", "i1 i3"))),
     dict(units=(("BL1", "d2 d4", "BL1", "d1 d3"), ("BL0B", "d8 d6", "BL0B", "d7 d5"))),
 )
 

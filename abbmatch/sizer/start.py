@@ -29,13 +29,20 @@ WIDEST = {"precharge": 4.0, "cmp_tail": 8.0, "mlp_sink": 2.0, "access": 1.0, "se
           "write": 4.0}
 FANOUT = 4
 LINE_SWING = (0.1, 0.9)
+# Wiring (F) of the column driver's inner stages in the pitch-matched layout, the larger of the two
+# lines' nets in signoff's extraction of the balanced tcam_column of 2026-12-23: the enable line to
+# three latches, a latch output to its NOR, a NOR output to its pre-driver and a pre-driver output to
+# the final stage.
+COLUMN_WIRING = {"clock": 16.3e-15, "latch": 10.3e-15, "nor": 4.6e-15, "pre": 4.5e-15}
+LATCHES = 3
 BIT_LINE_DROOP = 0.1
 
 # Devices set by rule: logic at the kit's least width with PMOS twice as wide, keepers long, the
 # controller study's comparator, trip latch and bias, and decoupling capacitors as large as one
 # device of the kit may be, because 16 comparator tails switching on kick VREF and VBT through the
 # pair and tail gates. The compare stacks stay at the drawn cell, because the model's wiring is
-# extracted from it.
+# extracted from it. The column's pass gates are a step above the least width, because the key
+# reaches its latch inverter through them.
 RULES = {
     "cell": {
         "compare_data":   (0.30, 0.13),
@@ -81,10 +88,8 @@ RULES = {
     "column": {
         "logic_p": (0.30, 0.13),
         "logic_n": (0.15, 0.13),
-        "pass_p":  (0.30, 0.13),
-        "pass_n":  (0.15, 0.13),
-        "nor_p":   (0.60, 0.13),
-        "nor_n":   (0.15, 0.13),
+        "pass_p":  (0.45, 0.13),
+        "pass_n":  (0.30, 0.13),
     },
 }
 
@@ -93,6 +98,8 @@ LENGTHS = {
     ("cell", "pull_down"): 0.13, ("cell", "pull_up"): 0.13, ("cell", "access"): 0.13,
     ("word", "precharge"): 0.13, ("word", "sense_p"): 0.13, ("word", "sense_n"): 0.13,
     ("word", "cmp_tail"): 0.50, ("word", "mlp_sink"): 2.00,
+    ("column", "clock_p"): 0.13, ("column", "clock_n"): 0.13, ("column", "latch_p"): 0.13, ("column", "latch_n"): 0.13,
+    ("column", "nor_p"): 0.13, ("column", "nor_n"): 0.13,
     ("column", "pre_p"): 0.13, ("column", "pre_n"): 0.13, ("column", "drive_p"): 0.13, ("column", "drive_n"): 0.13,
     ("column", "write_p"): 0.13, ("column", "write_n"): 0.13,
 }
@@ -329,8 +336,7 @@ class Start:
         self.set("column", "drive_n", w_n, f"search line falls 90 to 10 % within {1e12 * edge:.0f} ps at every corner")
         self.set("column", "drive_p", w_p, f"search line rises 10 to 90 % within {1e12 * edge:.0f} ps at every corner "
                                             f"(slowest {1e12 * slowest_edge:.0f} ps at {name})")
-        self.set("column", "pre_n", max(self.least_w, on_grid(w_n / FANOUT)), f"a fanout of {FANOUT} into the driver")
-        self.set("column", "pre_p", max(self.least_w, on_grid(w_p / FANOUT)), f"a fanout of {FANOUT} into the driver")
+        self.stages(w_n, w_p)
 
         access = self.sizes["cell"]["access"]
         length = LENGTHS[("column", "write_n")]
@@ -346,6 +352,38 @@ class Start:
                          f"a bit line within {100 * BIT_LINE_DROOP:.0f} % of its rail against an access device")
             self.set("column", device, w, f"holds a bit line within {100 * BIT_LINE_DROOP:.0f} % of its rail "
                                           f"against one access device's current at every corner")
+
+    def stages(self, drive_n, drive_p):
+        """The stages ahead of the final driver, each a fanout of FANOUT into the next stage's gates and
+        its own wiring at tt. A NOR matches an inverter of its NMOS width, so its series PMOS are four
+        times as wide, and the pre-driver keeps the final stage's ratio."""
+        tt = self.corner("tt")
+        column = self.sizes["column"]
+
+        def gates(n, p):
+            return tt.nmos.gate_cap(n, 0.13) + tt.pmos.gate_cap(p, 0.13)
+
+        def sized(load, ratio, what):
+            return smallest(lambda w: FANOUT * gates(w, ratio * w) >= load, self.least_w, WIDEST["drive"], what)
+
+        ratio = drive_p / drive_n
+        pre = sized(gates(drive_n, drive_p) + COLUMN_WIRING["pre"], ratio, "a pre-driver for the final stage")
+        self.set("column", "pre_n", pre, f"a fanout of {FANOUT} into the final stage and its wiring")
+        self.set("column", "pre_p", on_grid(ratio * pre), f"a fanout of {FANOUT} into the final stage and its wiring")
+        nor = sized(gates(pre, on_grid(ratio * pre)) + COLUMN_WIRING["nor"], 2, "a NOR for the pre-driver")
+        self.set("column", "nor_n", nor, f"a fanout of {FANOUT} into the pre-driver and its wiring")
+        self.set("column", "nor_p", on_grid(4 * nor), f"two in series, as wide as four of the NMOS")
+        load = gates(nor, on_grid(4 * nor)) + gates(column["logic_n"]["w"], column["logic_p"]["w"]) + COLUMN_WIRING["latch"]
+        latch = sized(load, 2, "a latch inverter for its NOR")
+        self.set("column", "latch_n", latch, f"a fanout of {FANOUT} into the NOR, the feedback inverter and the wiring; "
+                                             f"the key inverters that feed the latches match it")
+        self.set("column", "latch_p", on_grid(2 * latch), f"a fanout of {FANOUT} into the NOR, the feedback inverter "
+                                                          f"and the wiring; the key inverters that feed the latches match it")
+        load = LATCHES * gates(column["pass_n"]["w"], column["pass_p"]["w"]) + COLUMN_WIRING["clock"]
+        clock = sized(load, 2, "an enable inverter for the latches")
+        self.set("column", "clock_n", clock, f"a fanout of {FANOUT} into the {LATCHES} latches' pass gates and the wiring")
+        self.set("column", "clock_p", on_grid(2 * clock), f"a fanout of {FANOUT} into the {LATCHES} latches' pass gates "
+                                                          f"and the wiring")
 
     def run(self):
         self.storage()

@@ -36,6 +36,9 @@ MARGIN = 100e-12
 # A matched word's MLp may stand above its reset level after the release by at most this share
 # of the idle reference, which leaves the other half for the comparator's offset.
 LIFT_SHARE = 0.5
+# Every old search line must have fallen below this share of the supply when the MLp reset is released,
+# because a changed column's old stack joins ML to MLp until its line falls.
+FALLING_SHARE = 0.1
 
 
 # ----------------------------------------------------------------------
@@ -74,21 +77,69 @@ def driver_deck(corner, record, wiring):
              f".temp {corner.temp}",
              ".include cells.spice",
              f"Vdd VDD 0 {vdd}",
-             f"Vsrch SRCH 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 1.5n 0 1.55n {vdd})",
-             f"Vkey KEY 0 PWL(0 0 1n 0 1.05n {vdd})",
-             "Xc VDD 0 SRCH KEY 0 0 0 SL SLB bl1 bl1b bl0 bl0b tcam_column"]
+             "Vss VSS 0 0",
+             f"Vsrch SRCH 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 1.5n 0 1.55n {vdd} 3.5n {vdd} 3.55n 0 4.5n 0 4.55n {vdd})",
+             f"Vkey KEY 0 PWL(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)",
+             "Xc VDD VSS SRCH KEY 0 0 0 SL SLB bl1 bl1b bl0 bl0b tcam_column"]
     for k in range(words):
         for line in ("SL", "SLB"):
             lines.append(f"Xg{line}{k} 0 {line} 0 0 sg13_lv_nmos w={search['w']:.3f}u l={search['l']:.3f}u ng=1 m=1")
     half = vdd / 2
     lines += [f"Cwsl SL 0 {wiring['SL'] * words:.4e}", f"Cwslb SLB 0 {wiring['SLB'] * words:.4e}",
-              ".options reltol=1e-3 method=gear", ".tran 2p 3n", ".control", "set num_threads=1", "run",
-              f"meas tran rise TRIG v(SRCH) VAL={half} RISE=1 TD=1n TARG v(SL) VAL={half} RISE=1 TD=1n",
-              f"meas tran fall TRIG v(SRCH) VAL={half} RISE=1 TD=1n TARG v(SLB) VAL={half} FALL=1 TD=1n",
-              f"meas tran rise_edge TRIG v(SL) VAL={0.1 * vdd} RISE=1 TD=1n TARG v(SL) VAL={0.9 * vdd} RISE=1 TD=1n",
-              f"meas tran fall_edge TRIG v(SLB) VAL={0.9 * vdd} FALL=1 TD=1n TARG v(SLB) VAL={0.1 * vdd} FALL=1 TD=1n",
-              'echo "MODEL RUN FINISHED"', ".endc", ".end"]
+              ".options reltol=1e-3 method=gear", ".tran 2p 6n", ".control", "set num_threads=1", "run"]
+
+    # the key rises at the first measured search and falls at the second
+    for search_index, (start, rising, falling) in enumerate(((1e-9, "SL", "SLB"), (4e-9, "SLB", "SL")), 1):
+        window = f"TD={start:.1e}"
+        lines += [f"meas tran rise_{search_index} TRIG v(SRCH) VAL={half} RISE=1 {window} "
+                  f"TARG v({rising}) VAL={half} RISE=1 {window}",
+                  f"meas tran fall_{search_index} TRIG v(SRCH) VAL={half} RISE=1 {window} "
+                  f"TARG v({falling}) VAL={half} FALL=1 {window}",
+                  f"meas tran rise_edge_{search_index} TRIG v({rising}) VAL={0.1 * vdd} RISE=1 {window} "
+                  f"TARG v({rising}) VAL={0.9 * vdd} RISE=1 {window}",
+                  f"meas tran fall_edge_{search_index} TRIG v({falling}) VAL={0.9 * vdd} FALL=1 {window} "
+                  f"TARG v({falling}) VAL={0.1 * vdd} FALL=1 {window}",
+                  f"meas tran fallen_{search_index} TRIG v({rising}) VAL={half} RISE=1 {window} "
+                  f"TARG v({falling}) VAL={0.1 * vdd} FALL=1 {window}",
+                  f"meas tran vdd_peak_{search_index} MIN i(Vdd) FROM={start + 0.5e-9:.1e} TO={start + 2e-9:.1e}",
+                  f"meas tran vss_peak_{search_index} MAX i(Vss) FROM={start + 0.5e-9:.1e} TO={start + 2e-9:.1e}"]
+    lines += ['echo "MODEL RUN FINISHED"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+COLUMN_FIGURES = tuple(f"{name}_{index}" for index in (1, 2) for name in ("rise", "fall", "rise_edge", "fall_edge",
+                                                                         "fallen", "vdd_peak", "vss_peak"))
+
+
+def column_runs(text, kind, chosen_corners, record, wiring, tag, jobs):
+    """The single-column figures of one netlist kind at each corner, by corner name."""
+    runs = []
+    for corner in chosen_corners:
+        folder = BUILD / f"driver-{kind}{tag}-{corner.name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(text)
+        runs.append(Run(f"{corner.name} {kind} driver", folder, driver_deck(corner, record, wiring)))
+    run_all(runs, jobs=jobs)
+    return {corner.name: bench.require(bench.printed(bench.read_log(run.folder)), COLUMN_FIGURES, run.folder)
+            for corner, run in zip(chosen_corners, runs)}
+
+
+def column_row(corner, kind, found):
+    """One column's delays to each line, the lines' skew, edges and peak supply currents."""
+    rises = [found[f"rise_{index}"] for index in (1, 2)]
+    falls = [found[f"fall_{index}"] for index in (1, 2)]
+    return (f"{corner.name:<9}{kind:<10} SRCH to the rising line {1e12 * rises[0]:.0f} (SL) / {1e12 * rises[1]:.0f} (SLB) ps, "
+            f"to the falling line {1e12 * falls[0]:.0f} (SLB) / {1e12 * falls[1]:.0f} (SL) ps, lead {1e12 * lead(found):.0f} ps, "
+            f"edges {1e12 * max(found['rise_edge_1'], found['rise_edge_2']):.0f} / "
+            f"{1e12 * max(found['fall_edge_1'], found['fall_edge_2']):.0f} ps, falling line below 10 % "
+            f"{1e12 * max(found['fallen_1'], found['fallen_2']):+.0f} ps from the rising one at half, peak current "
+            f"{-1e3 * min(found['vdd_peak_1'], found['vdd_peak_2']):.2f} mA (VDD) / "
+            f"{1e3 * max(found['vss_peak_1'], found['vss_peak_2']):.2f} mA (VSS)")
+
+
+def lead(found):
+    """How far SRCH leads the edge: the mean of its delays to a rising SL and a rising SLB."""
+    return (found["rise_1"] + found["rise_2"]) / 2
 
 
 # ----------------------------------------------------------------------
@@ -226,12 +277,14 @@ def report(corner, record, chosen, found, timeline, delay, where="slice run"):
     crosses = [found[f"cross_{c}"] for c in range(width)]
     held = max(found[f"held_{c}"] for c in range(width))
     fell = max(found[f"fell_{c}"] for c in range(width))
+    fallen = held < FALLING_SHARE * vdd
     rows = [f"{corner.name:<9}lines cross {1e12 * (min(crosses) - edge):+.0f} to {1e12 * (max(crosses) - edge):+.0f} ps "
             f"from the edge (driver delay {1e12 * delay:.0f} ps), slowest rise "
             f"{1e12 * max(found[f'edge_{c}'] for c in range(width)):.0f} ps; MLp released "
             f"{1e12 * (found['released'] - edge):.0f} ps after the edge, falling lines at most "
-            f"{100 * held / vdd:.1f} % of VDD then, all below 10 % at {1e12 * (fell - edge):+.0f} ps"]
-    correct = True
+            f"{100 * held / vdd:.1f} % of VDD then ({'below' if fallen else 'NOT below'} "
+            f"{100 * FALLING_SHARE:.0f} %), all below 10 % at {1e12 * (fell - edge):+.0f} ps"]
+    correct = fallen
     found_lifts = lifts(found, width, chosen)
     for w, (name, _, column) in enumerate(entries(width, chosen)):
         matched = column is None
@@ -295,6 +348,8 @@ def main(arguments=None):
     parser.add_argument("--sizes", default=str(ROOT / "design" / "sizes.toml"))
     parser.add_argument("--extracted", default=str(EXTRACTED), help="the extracted netlist of --netlist extracted")
     parser.add_argument("--tag", default="", help="added to the run folders' names")
+    parser.add_argument("--columns", action="store_true",
+                        help="only the single-column runs, the schematic's beside the extracted column's")
     arguments = parser.parse_args(arguments)
 
     table = corners.read_table(ROOT / "signoff" / "tcam.limits.toml")
@@ -305,7 +360,7 @@ def main(arguments=None):
     rendered = "\n".join(netlist.render_cell(record) if name == "tcam_cell" else
                          netlist.render(f"{name}.sp.j2", record, bits=width, words=netlist.SLICE_WORDS,
                                         loads=netlist.SLICE_LOADS) for name in TEMPLATES)
-    if arguments.netlist == "extracted":
+    if arguments.netlist == "extracted" and not arguments.columns:
         extracted = Path(arguments.extracted)
         if not extracted.is_file():
             raise SystemExit(f"{extracted} is missing; run signoff on signoff/tcam.toml first")
@@ -315,26 +370,20 @@ def main(arguments=None):
     chosen_corners = [corners.corner(table, name) for name in arguments.corners.split(",")]
 
     # the extracted slice is timed by its own extracted drivers, whose wiring slows the key latch
-    driver_text = rendered
-    if arguments.netlist == "extracted":
-        column = Path(arguments.extracted).with_name("tcam_column.spice")
-        if not column.is_file():
+    column = Path(arguments.extracted).with_name("tcam_column.spice")
+    kinds = ("schematic", "extracted") if arguments.columns else (arguments.netlist,)
+    found = {}
+    for kind in kinds:
+        if kind == "extracted" and not column.is_file():
             raise SystemExit(f"{column} is missing; the extracted slice needs its extracted column beside it")
-        driver_text = column.read_text()
-    drivers = []
+        text = column.read_text() if kind == "extracted" else rendered
+        found[kind] = column_runs(text, kind, chosen_corners, record, fit.wiring, arguments.tag, arguments.jobs)
     for corner in chosen_corners:
-        folder = BUILD / f"driver-{arguments.netlist}{arguments.tag}-{corner.name}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(driver_text)
-        drivers.append(Run(f"{corner.name} driver", folder, driver_deck(corner, record, fit.wiring)))
-    run_all(drivers, jobs=arguments.jobs)
-    delays = {}
-    for corner, run in zip(chosen_corners, drivers):
-        found = bench.require(bench.printed(bench.read_log(run.folder)), ("rise", "fall", "rise_edge", "fall_edge"),
-                              run.folder)
-        delays[corner.name] = found["rise"]
-        print(f"{corner.name:<9}driver: SRCH to SL rise {1e12 * found['rise']:.0f} ps, to SLB fall "
-              f"{1e12 * found['fall']:.0f} ps, edges {1e12 * found['rise_edge']:.0f} / {1e12 * found['fall_edge']:.0f} ps")
+        for kind in kinds:
+            print(column_row(corner, kind, found[kind][corner.name]))
+    if arguments.columns:
+        return 0
+    delays = {name: lead(figures) for name, figures in found[arguments.netlist].items()}
 
     runs = []
     for corner in chosen_corners:
