@@ -307,3 +307,32 @@ def test_the_kit_deck_passes_on_the_dummy(tmp_path, table, kit_drc):
     path = ep_periphery.write(table, tmp_path, name=DUMMY)[0]
 
     assert kit_drc(path, DUMMY, tmp_path) == []
+
+
+# ----------------------------------------------------------------------
+# Track packing
+# ----------------------------------------------------------------------
+
+def test_a_shielded_net_takes_the_top_track_above_an_empty_one():
+    spans = {"ML": (0, 100), "trip": (5, 95), "RST": (0, 40)}
+    track_of, count = ep_periphery.pack(spans, 10, ("ML",))
+    assert track_of["ML"] == count - 1
+    assert count - 2 not in track_of.values()
+
+
+@pytest.mark.parametrize("spans", [{"WIN": (0, 50), "cen": (10, 60)}, {"cen": (0, 50), "WIN": (10, 60)}])
+def test_apart_nets_never_run_on_neighbouring_tracks(spans):
+    track_of, _ = ep_periphery.pack(spans, 10, (), (("WIN", "cen"),))
+    assert abs(track_of["WIN"] - track_of["cen"]) > 1
+
+
+def test_apart_nets_that_never_overlap_may_be_neighbours():
+    track_of, count = ep_periphery.pack({"WIN": (0, 20), "cen": (40, 60), "x": (0, 100)}, 10, (), (("WIN", "cen"),))
+    assert count == 2 and track_of["WIN"] == track_of["cen"]
+
+
+def test_match_line_keeps_off_the_tracks_next_to_trip(tech, table):
+    _, _, plan = drawn(tech, table)
+    y = plan.tracks
+    pitch = min(abs(a - b) for a in y.values() for b in y.values() if a != b)
+    assert all(abs(y["ML"] - other) > pitch for net, other in y.items() if net != "ML")

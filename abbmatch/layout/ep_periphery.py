@@ -22,6 +22,14 @@ RAILS = {"nmos": "VSS", "pmos": "VDD"}
 # Devices drawn in an n-well of their own, tied only by their tap ring
 OWN_WELL = ("sa1",)
 
+# Nets on the top track with an empty track below them. ML swings the whole supply in a match, and
+# on the track next to trip it coupled 10.6 fF into the node that cuts the precharge.
+SHIELDED = ("ML",)
+
+# Nets kept off neighbouring tracks where they run side by side. WIN rises as the comparator enable
+# cen must fall, and coupled 3.9 fF into it on the next track.
+APART = (("WIN", "cen"),)
+
 # Template and own-well devices of every cell this generator draws
 CELLS = {
     CELL:       (TEMPLATE, OWN_WELL),
@@ -265,21 +273,48 @@ def x_of(column, spacing):
     return (column + 3) * spacing.pitch
 
 
-def pack(spans, space):
-    """Track of each net, lowest first, so that nets on one track keep the space between them."""
+def pack(spans, space, shielded=(), apart=()):
+    """Track of each net, lowest first, so that nets on one track keep the space between them and the
+    pairs of apart never run side by side on neighbouring tracks; each shielded net takes a track of
+    its own above the others, with an empty track below it."""
     track_of = {}
     ends = []
+    kept = {net: set() for net in spans}
+    for first, second in apart:
+        if first in kept and second in kept:
+            kept[first].add(second)
+            kept[second].add(first)
+
+    def beside(net, index):
+        left, right = spans[net]
+        for other in kept[net]:
+            if other in track_of and abs(track_of[other] - index) == 1:
+                other_left, other_right = spans[other]
+                if other_left < right and left < other_right:
+                    return True
+        return False
+
     for net in sorted(spans, key=lambda key: (spans[key][0], key)):
+        if net in shielded:
+            continue
         left, right = spans[net]
         for index, end in enumerate(ends):
-            if end + space <= left:
+            if end + space <= left and not beside(net, index):
                 ends[index] = right
                 track_of[net] = index
                 break
         else:
-            track_of[net] = len(ends)
+            index = len(ends)
+            while beside(net, index):
+                ends.append(-1)
+                index += 1
+            track_of[net] = index
             ends.append(right)
-    return track_of, len(ends)
+    count = len(ends)
+    for net in sorted(net for net in spans if net in shielded):
+        track_of[net] = count + 1
+        count += 2
+    return track_of, count
 
 
 def build(layout, tech, sizes, name=CELL, template=TEMPLATE, own_well=OWN_WELL):
@@ -332,7 +367,7 @@ def build(layout, tech, sizes, name=CELL, template=TEMPLATE, own_well=OWN_WELL):
             middle -= middle % grid
             left, right = middle - spacing.track_least // 2, middle + spacing.track_least // 2
         spans[net] = (left, right)
-    track_of, track_count = pack(spans, rule("Mn.b"))
+    track_of, track_count = pack(spans, rule("Mn.b"), SHIELDED, APART)
 
     # ------------------------------------------------------------------
     # Rows, bottom to top
