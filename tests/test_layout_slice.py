@@ -8,8 +8,9 @@ import klayout.db as db
 import pytest
 
 from abbmatch import netlist, sizes
-from abbmatch.layout import tcam_slice4
+from abbmatch.layout import supply_grid, tcam_column, tcam_slice4
 from abbmatch.layout.primitives import Drawer, new_layout
+from abbmatch.layout.supply_grid import StackError
 from abbmatch.layout.tcam_slice4 import SliceError, Wiring, check_ports, drop_x, ports, trunk_xs
 from abbmatch.layout.tech import TechError
 
@@ -149,6 +150,92 @@ def test_metal2_keeps_its_space_over_the_slice(tech, table, tail):
     space = tech.nm("Mn.b")
     assert metal2.space_check(space).is_empty()
     assert metal2.notch_check(space).is_empty()
+
+
+# ----------------------------------------------------------------------
+# Supply grid
+# ----------------------------------------------------------------------
+
+def own_cuts(layout, cell, tech, layer, box):
+    """Cuts of the top cell itself that lie inside the box."""
+    shapes = cell.shapes(layout.layer(*tech.layer(f"{layer}.drawing")))
+    return sum(1 for shape in shapes.each_overlapping(box) if box.contains(shape.bbox().center()))
+
+
+def test_every_column_rail_carries_a_stack_to_its_strap(tech, drawn):
+    layout, cell, plan = drawn
+    bank = plan.grid["bank"]
+    straps = dict((box.center().y, (net, box)) for net, box in bank.straps)
+    assert len(bank.straps) == len(plan.grid["rails"])
+    for (net, rail), (strap_net, strap) in zip(plan.grid["rails"], (item for _, item in sorted(straps.items()))):
+        assert strap_net == net and strap.bottom <= rail.bottom and rail.top <= strap.top
+        stacks = [stack for stack in bank.stacks if stack.net == net and rail.bottom <= stack.rail <= rail.top]
+        assert stacks, f"{net} rail at {rail.center().y}"
+        for stack in stacks:
+            assert own_cuts(layout, cell, tech, "Via3", stack.metal3 & strap) == stack.cuts["Via3"] > 0
+
+
+def test_stack_cut_counts_are_the_ones_claimed(tech, drawn):
+    layout, cell, plan = drawn
+    rails = plan.grid["rails"]
+    for stack in plan.grid["bank"].stacks:
+        rail = next(box for net, box in rails if box.bottom <= stack.rail <= box.top)
+        assert own_cuts(layout, cell, tech, "Via1", stack.metal2[0] & rail) == stack.cuts["Via1"]
+        assert own_cuts(layout, cell, tech, "Via2", stack.metal3) == stack.cuts["Via2"]
+
+
+def test_final_driver_rails_take_a_stack_at_every_boundary(tech, table, drawn):
+    _, _, plan = drawn
+    column_plan = tcam_column.build(new_layout(tech), tech, table)[1]
+    widest = []
+    for spec in tcam_column.BANDS:
+        names = [name.partition("*")[0] for unit in spec["units"] for name in (unit[1] + " " + unit[3]).split()]
+        widest.append(max(max(column_plan.fingers[name]) for name in names))
+    band = widest.index(max(widest))
+    pitch = column_plan.width
+    for net, rail in plan.grid["rails"][band:band + 2]:
+        sites = {stack.site for stack in plan.grid["bank"].stacks if rail.bottom <= stack.rail <= rail.top}
+        assert {c * pitch for c in range(1, table["array"]["bits"])} <= sites, f"{net} rail at {rail.center().y}"
+
+
+def test_every_bus_tie_has_several_cuts(drawn):
+    _, _, plan = drawn
+    for net, ties in plan.grid["ties"].items():
+        assert ties
+        for rail, via1, via2 in ties:
+            assert via1 >= 2 and via2 >= 2, f"{net} tie at {rail}"
+
+
+def test_supply_ports_sit_on_their_own_top_metal_over_the_bank(tech, drawn):
+    layout, cell, plan = drawn
+    metal = db.Region(cell.shapes(layout.layer(*tech.layer("TopMetal2.drawing")))).merged()
+    labels = {shape.text.string: shape.text for shape in texts(layout, cell, tech, "TopMetal2").each()}
+    assert set(labels) == {"VDD", "VSS"}
+    column_top = max(box.top for _, box in plan.grid["bank"].straps)
+    pieces = []
+    for net in ("VDD", "VSS"):
+        point = db.Region(db.Box(labels[net].x - 1, labels[net].y - 1, labels[net].x + 1, labels[net].y + 1))
+        piece = metal.interacting(point)
+        assert piece.count() == 1 and labels[net].y < column_top
+        pieces.append(piece)
+    assert (pieces[0] & pieces[1]).is_empty()
+    assert metal.count() == 2
+
+
+def test_a_rail_with_no_free_room_fails_by_name(tech):
+    layout = new_layout(tech)
+    blocked = layout.create_cell("blocked")
+    inside = Drawer(layout, blocked, tech)
+    inside.box("Metal1.drawing", 0, 0, 4690, 300)
+    inside.box("Metal3.drawing", 0, 0, 4690, 2000)
+    top = layout.create_cell("top")
+    for c in range(2):
+        top.insert(db.CellInstArray(blocked.cell_index(), db.Trans(c * 4690, 0)))
+    power = supply_grid.Grid(Drawer(layout, top, tech))
+    sites = [0, 4690, 9380]
+    windows = [(max(x - 2345, 0), min(x + 2345, 9380)) for x in sites]
+    with pytest.raises(StackError, match="VSS rail at 150 nm"):
+        supply_grid.bank(power, [("VSS", db.Box(0, 0, 9380, 300))], sites, windows, 9380, 2000, [])
 
 
 # ----------------------------------------------------------------------

@@ -9,12 +9,12 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import netlist
-from . import command, ep_periphery, search_bias, tcam_cell, tcam_column, tcam_load
+from . import command, ep_periphery, search_bias, supply_grid, tcam_cell, tcam_column, tcam_load
 from .primitives import METAL2_ENDCAP, Drawer
 from .tech import TechError
 
 CELL = "tcam_slice4"
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "TopMetal2")
 
 # Array rows, bottom to top: each word is followed by three load rows. The
 # periphery sits at the foot of its band, and its dummies stand beside it or
@@ -216,6 +216,7 @@ class Plan:
     row_pitch: int
     rows: list
     labels: list
+    grid: dict = None
 
 
 def build(layout, tech, sizes, name=CELL):
@@ -277,11 +278,23 @@ def build(layout, tech, sizes, name=CELL):
     row_y = [array_bottom + row * row_pitch for row in range(ROWS_PER_WORD * words)]
     array_top = row_y[-1] + top
 
-    strap = up(2 * wiring.wide, 2 * grid)
+    # The last column boundary's stacks may reach half a pitch into the
+    # channel. The supply buses follow, VSS first, apart by the TopMetal1
+    # space and by the TopMetal2 space between their main straps.
     clear = up(2 * wiring.wide_space + wiring.pad, 2 * grid)
-    vss_x = up(array_right + clear + strap // 2, 2 * grid)
-    vdd_x = vss_x + strap + clear
-    riser_x = up(vdd_x + strap // 2 + clear + wiring.pad // 2, 2 * grid)
+    bank_reach = pitch // 2
+    bus_width, bus_top_width = supply_grid.bus_widths(tech)
+    column_top_width = (pitch - rule("TM1.b")) // (2 * grid) * (2 * grid)
+    overhang = rule("V1.c1")
+    vss_x = up(max(array_right + bank_reach + wiring.wide_space + bus_width // 2,
+                   array_right - pitch // 2 + column_top_width // 2 + rule("TM1.b") + bus_top_width // 2), 2 * grid)
+    top_via_reach = rule("TV2.a") // 2 + rule("TV2.d")
+    vdd_x = up(vss_x + max(bus_width + wiring.wide_space, bus_top_width + rule("TM1.b"),
+                           2 * top_via_reach + rule("TM2.b")), 2 * grid)
+    bus_x = {"VSS": vss_x, "VDD": vdd_x}
+    from_left = {net: x + bus_width // 2 + overhang for net, x in bus_x.items()}
+    from_right = {net: x - bus_width // 2 - overhang for net, x in bus_x.items()}
+    riser_x = up(vdd_x + bus_width // 2 + clear + wiring.pad // 2, 2 * grid)
     periphery_x = up(riser_x + wiring.pad // 2 + clear - outlines["ep_periphery"].left, 2 * grid)
     well_clear = max(rule("NW.d"), rule("NW.c"), rule("pSD.j"), rule("Act.b"), rule("M1.b"))
 
@@ -303,6 +316,26 @@ def build(layout, tech, sizes, name=CELL):
             for x in line_xs.values():
                 draw.box("Metal2.drawing", c * pitch + x - rule("Mn.a") // 2, bottom,
                          c * pitch + x + rule("Mn.a") // 2, upper)
+
+    # ------------------------------------------------------------------
+    # Supply grid over the column drivers
+    # ------------------------------------------------------------------
+    # Every rail of the drivers runs out to its bus in the channel, and
+    # takes a via stack to its Metal4 and Metal5 strap at each column
+    # boundary where the placed shapes leave room.
+    power = supply_grid.Grid(draw)
+    column_rails = [(net, db.Box(0, box.bottom, from_left[net], box.top))
+                    for net, box in supply_grid.rail_boxes(layout, column, tech, column_plan)]
+    for net, box in column_rails:
+        draw.box("Metal1.drawing", array_right, box.bottom, box.right, box.top)
+    sites = [c * pitch for c in range(bits + 1)]
+    windows = [(max(x - pitch // 2, 0), min(x + pitch // 2, array_right + bank_reach)) for x in sites]
+    columns = [(c * pitch + pitch // 2, column_top_width) for c in range(bits)]
+    bank = supply_grid.bank(power, column_rails, sites, windows, array_right + bank_reach, column_height, columns)
+    for net, strap in bank.straps:
+        wiring.reserve("Metal4", net, strap)
+    for stack in bank.stacks:
+        wiring.reserve("Metal3", stack.net, stack.metal3)
 
     # ------------------------------------------------------------------
     # Trunks
@@ -475,13 +508,13 @@ def build(layout, tech, sizes, name=CELL):
         periphery_vdd = rails["ep_periphery", "VDD"].moved(periphery_x, y)
         right = max([rails["ep_dummy", "VDD"].transformed(trans).right for trans in over + beside]
                     + [periphery_vdd.right])
-        draw.box("Metal1.drawing", vss_x - strap // 2, periphery_vss.bottom, periphery_vss.left, periphery_vss.top)
-        draw.box("Metal1.drawing", vdd_x - strap // 2, periphery_vdd.bottom, right, periphery_vdd.top)
+        draw.box("Metal1.drawing", from_right["VSS"], periphery_vss.bottom, periphery_vss.left, periphery_vss.top)
+        draw.box("Metal1.drawing", from_right["VDD"], periphery_vdd.bottom, right, periphery_vdd.top)
         ties["VSS"].append((periphery_vss.bottom, periphery_vss.top))
         ties["VDD"].append((periphery_vdd.bottom, periphery_vdd.top))
         if over:
             over_vss = [rails["ep_dummy", "VSS"].transformed(trans) for trans in over]
-            draw.box("Metal1.drawing", vss_x - strap // 2, over_vss[0].bottom, max(box.right for box in over_vss),
+            draw.box("Metal1.drawing", from_right["VSS"], over_vss[0].bottom, max(box.right for box in over_vss),
                      over_vss[0].top)
             ties["VSS"].append((over_vss[0].bottom, over_vss[0].top))
 
@@ -515,7 +548,7 @@ def build(layout, tech, sizes, name=CELL):
         land(net, one("search_bias", net).moved(periphery_x, bias_y))
     for net in ("VSS", "VDD"):
         box = one("search_bias", net)
-        draw.box("Metal1.drawing", (vss_x if net == "VSS" else vdd_x) - strap // 2, bias_y + box.bottom,
+        draw.box("Metal1.drawing", from_right[net], bias_y + box.bottom,
                  periphery_x + box.left, bias_y + box.top)
         ties[net].append((bias_y + box.bottom, bias_y + box.top))
 
@@ -556,39 +589,43 @@ def build(layout, tech, sizes, name=CELL):
         label("Metal3", net, x, high)
 
     # ------------------------------------------------------------------
-    # Supply rails and straps
+    # Supply rails, buses and main straps
     # ------------------------------------------------------------------
     vss_rail, vdd_rail = one("tcam_cell", "VSS"), one("tcam_cell", "VDD")
     for kind, y in rows:
-        draw.box("Metal1.drawing", array_right, y + vss_rail.bottom, vss_x + strap // 2, y + vss_rail.top)
+        draw.box("Metal1.drawing", array_right, y + vss_rail.bottom, from_left["VSS"], y + vss_rail.top)
         ties["VSS"].append((y + vss_rail.bottom, y + vss_rail.top))
         if kind == "word":
-            draw.box("Metal1.drawing", array_right, y + vdd_rail.bottom, vdd_x + strap // 2, y + vdd_rail.top)
+            draw.box("Metal1.drawing", array_right, y + vdd_rail.bottom, from_left["VDD"], y + vdd_rail.top)
             ties["VDD"].append((y + vdd_rail.bottom, y + vdd_rail.top))
-    for net in ("VSS", "VDD"):
-        for found in pins["tcam_column"][net]:
-            box = found.box
-            draw.box("Metal1.drawing", array_right, box.bottom, (vss_x if net == "VSS" else vdd_x) + strap // 2,
-                     box.top)
-            ties[net].append((box.bottom, box.top))
+    for net, box in column_rails:
+        ties[net].append((box.bottom, box.top))
     height = bias_y + outlines["search_bias"].top
-    for net, x in (("VSS", vss_x), ("VDD", vdd_x)):
+    buses, covers, counts = {}, {}, {}
+    for net, x in bus_x.items():
+        bus = supply_grid.Bus(power, net, x, bus_width, bus_top_width)
+        for bottom, top_ in ties[net]:
+            supply_grid.tie(bus, bottom, top_, overhang)
         low = min(bottom for bottom, _ in ties[net])
         high = max(top_ for _, top_ in ties[net])
-        wiring.box("Metal3", net, db.Box(x - strap // 2, low, x + strap // 2, high))
-        previous = None
-        for bottom, top_ in sorted(ties[net]):
-            middle = (bottom + top_) // 2
-            middle -= middle % grid
-            # the via sits on the rail itself, because a square landing would reach the next rail
-            wiring.cut(1, x, middle)
-            landing = draw.centred("Metal2.drawing", x, middle, wiring.pad, wiring.pad)
-            wiring.cut(2, x, middle)
-            # two landings of one net closer than the Metal2 space are joined into one
-            if previous is not None and landing.bottom - previous.top < rule("Mn.b"):
-                draw.box("Metal2.drawing", x - wiring.pad // 2, previous.top, x + wiring.pad // 2, landing.bottom)
-            previous = landing
-        label("Metal3", net, x, high - wiring.pad)
+        covers[net], counts[net] = supply_grid.draw_bus(bus, low, high, wiring)
+        buses[net] = bus
+
+    # The bank's upper TopMetal2 strap carries VSS and ends at the VSS main
+    # strap, and the lower one carries VDD on under it to the VDD main strap,
+    # so that neither crosses the other's net.
+    vss_right = vss_x + top_via_reach
+    vdd_left = vdd_x - top_via_reach
+    upper, lower = supply_grid.draw_top(power, bank, (vss_right, vdd_left + rule("TM2.bR_w")))
+    mains = {"VSS": db.Box(vss_right - rule("TM2.bR_w"), upper.bottom, vss_right, covers["VSS"].top),
+             "VDD": db.Box(vdd_left, lower.bottom, vdd_left + rule("TM2.bR_w"), covers["VDD"].top)}
+    for net, box in mains.items():
+        draw.box("TopMetal2.drawing", box.left, box.bottom, box.right, box.top)
+        power.place("TopVia2", covers[net], box)
+
+    # ports where the chip's grid would feed the block, on the top metal at the height of the bank's straps
+    label("TopMetal2", "VSS", vss_x, upper.center().y - upper.center().y % grid)
+    label("TopMetal2", "VDD", vdd_x, lower.center().y - lower.center().y % grid)
 
     # ------------------------------------------------------------------
     # Port labels
@@ -616,7 +653,8 @@ def build(layout, tech, sizes, name=CELL):
                 label("Metal1", f"{net}_{w}_{c}", c * pitch + box.center().x, y + box.center().y)
 
     width = max(top_cell.bbox().right, periphery_x + outlines["search_bias"].right)
-    return top_cell, Plan(width, height, row_pitch, rows, labels)
+    grid_plan = dict(bank=bank, buses=buses, ties=counts, mains=mains, straps=(upper, lower), rails=column_rails)
+    return top_cell, Plan(width, height, row_pitch, rows, labels, grid_plan)
 
 
 # ----------------------------------------------------------------------
