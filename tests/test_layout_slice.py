@@ -222,6 +222,17 @@ def test_supply_ports_sit_on_their_own_top_metal_over_the_bank(tech, drawn):
     assert metal.count() == 2
 
 
+def test_block_rails_take_stacks_to_their_top_metal(drawn):
+    _, _, plan = drawn
+    stacks = plan.grid["rail_stacks"]
+    for net, pieces, window in plan.grid["block_rails"]:
+        last = "TopVia1" if net == "VSS" else "TopVia2"
+        for rail in pieces:
+            found = [stack for stack in stacks if stack.net == net and stack.landings[0].overlaps(rail)]
+            assert found, f"{net} rail {rail}"
+            assert all(stack.cuts[last] > 0 and min(stack.cuts.values()) > 0 for stack in found)
+
+
 def test_a_rail_with_no_free_room_fails_by_name(tech):
     layout = new_layout(tech)
     blocked = layout.create_cell("blocked")

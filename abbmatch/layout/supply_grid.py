@@ -375,6 +375,108 @@ def draw_top(grid, bank, reach):
 
 
 # ----------------------------------------------------------------------
+# Stacks along the block rails
+# ----------------------------------------------------------------------
+
+@dataclass
+class Climb:
+    net: str
+    site: int
+    landings: list
+    cuts: dict = field(default_factory=dict)
+
+
+def climb(grid, net, rail, site, window, top, target):
+    """A stack from a Metal1 rail up to a `target` box on metal `top`, inside the window: a Metal2 stretch
+    along the rail as in rail_stack, then on each metal the free landing over the one below that takes the
+    most cuts. None where a level finds no room. Nothing is drawn."""
+    step = grid.grid
+    via1 = grid.cuts["Via1"]
+    y = rail.center().y
+    y -= y % step
+    half_w = up(via1.size // 2 + via1.above[0], step)
+    half_h = via1.size // 2 + via1.above[1]
+    zones = {"Metal2": grid.zones("Metal2", window)}
+    bar, via1_cuts = None, 0
+    for x in seeds(window.left, window.right, half_w, site, zones["Metal2"], step):
+        found = grow(db.Box(x - half_w, y - half_h, x + half_w, y + half_h), zones["Metal2"], window,
+                     ("left", "right", "bottom", "top"))
+        if found is None or found.area() < grid.area["Metal2"]:
+            continue
+        count = len(grid.array("Via1", rail, found))
+        if count > via1_cuts:
+            bar, via1_cuts = found, count
+    if bar is None:
+        return None
+
+    landings = [bar]
+    cuts = {"Via1": via1_cuts}
+    levels = METALS[METALS.index("Metal2"):METALS.index(top) + 1]
+    for lower_metal, metal in zip(levels, levels[1:]):
+        via = VIAS[METALS.index(lower_metal)]
+        below = landings[-1]
+        if metal == top:
+            count = len(grid.array(via, below, target))
+            if not count:
+                return None
+            cuts[via] = count
+            break
+        cut = grid.cuts[via]
+        half = max(cut.size // 2 + max(cut.above), grid.width[metal] // 2)
+        half = up(half, step)
+        area = grid.area.get(metal, 0)
+        zones[metal] = grid.zones(metal, window)
+        best, most = None, 0
+        centre_y = below.center().y - below.center().y % step
+        for x in seeds(below.left, below.right, half, site, zones[metal], step):
+            found = grow(db.Box(x - half, centre_y - half, x + half, centre_y + half), zones[metal], window,
+                         ("left", "right", "bottom", "top"))
+            if found is None or found.area() < area or found.width() < grid.width[metal]:
+                continue
+            count = len(grid.array(via, below, found))
+            if count > most:
+                best, most = found, count
+        if best is None:
+            return None
+        landings.append(best)
+        cuts[via] = most
+    return Climb(net, site, landings, cuts)
+
+
+def draw_climb(grid, stack, rail, target):
+    draw = grid.draw
+    for metal, box in zip(METALS[1:], stack.landings):
+        draw.box(f"{metal}.drawing", box.left, box.bottom, box.right, box.top)
+    drawn = {"Via1": grid.place("Via1", rail, stack.landings[0])}
+    pairs = list(zip(stack.landings, stack.landings[1:] + [target]))
+    for index, (lower, upper) in enumerate(pairs):
+        drawn[VIAS[index + 1]] = grid.place(VIAS[index + 1], lower, upper)
+    if drawn != stack.cuts:
+        raise GridError(f"the {stack.net} stack at {stack.site} drew {drawn}, not {stack.cuts}")
+    return stack
+
+
+def rail_ties(grid, net, rails, window, pitch, top, target):
+    """Stacks from every rail in `rails` up to the target box, one every pitch along each rail where they
+    fit, each inside its own stretch of the window. Returns the stacks drawn."""
+    stacks = []
+    for rail in rails:
+        count = max(1, rail.width() // pitch)
+        for index in range(count):
+            left = rail.left + index * rail.width() // count
+            right = rail.left + (index + 1) * rail.width() // count
+            left += -left % grid.grid
+            right -= right % grid.grid
+            site = (left + right) // 2
+            site -= site % grid.grid
+            stretch = db.Box(left, window.bottom, right, window.top)
+            found = climb(grid, net, rail, site, stretch, top, target)
+            if found is not None:
+                stacks.append(draw_climb(grid, found, rail, target))
+    return stacks
+
+
+# ----------------------------------------------------------------------
 # Buses in the channel
 # ----------------------------------------------------------------------
 
@@ -416,10 +518,11 @@ def tie(bus, bottom, top, overhang, floor=0):
     bus.ties.append((rail, landing))
 
 
-def draw_bus(bus, low, high, wiring=None):
-    """The bus from low to high and its ties, with cut arrays up to TopMetal1. Landings that come closer than
-    the Metal2 space are joined and take one Via2 array, and rail pieces that overlap take one Via1 array.
-    Returns the TopMetal1 box and (rail box, Via1 cuts, Via2 cuts of its landing) of every rail."""
+def draw_bus(bus, low, high, wiring=None, gaps=()):
+    """The bus from low to high and its ties, with cut arrays up to TopMetal1, whose cover leaves out the
+    height ranges in `gaps`. Landings that come closer than the Metal2 space are joined and take one Via2
+    array, and rail pieces that overlap take one Via1 array. Returns the TopMetal1 pieces and (rail box,
+    Via1 cuts, Via2 cuts of its landing) of every rail."""
     grid = bus.grid
     draw = grid.draw
     space = grid.tech.nm("Mn.b")
@@ -433,11 +536,20 @@ def draw_bus(bus, low, high, wiring=None):
         else:
             draw.box(f"{metal}.drawing", box.left, box.bottom, box.right, box.top)
     draw.box("Metal5.drawing", box.left, box.bottom, box.right, box.top)
-    cover = db.Box(bus.x - bus.top_width // 2, lower, bus.x + bus.top_width // 2, upper)
-    draw.box("TopMetal1.drawing", cover.left, cover.bottom, cover.right, cover.top)
     grid.place("Via3", box, box)
     grid.place("Via4", box, box)
-    grid.place("TopVia1", box, cover)
+    edges = [lower]
+    for gap_low, gap_high in sorted(gaps):
+        edges += [gap_low, gap_high]
+    edges.append(upper)
+    covers = []
+    for bottom, top in zip(edges[::2], edges[1::2]):
+        if top - bottom < grid.width["TopMetal1"]:
+            continue
+        cover = db.Box(bus.x - bus.top_width // 2, bottom, bus.x + bus.top_width // 2, top)
+        draw.box("TopMetal1.drawing", cover.left, cover.bottom, cover.right, cover.top)
+        grid.place("TopVia1", box, cover)
+        covers.append(cover)
 
     # landings in groups, each group's rails merged where they overlap
     groups = []
@@ -459,4 +571,4 @@ def draw_bus(bus, low, high, wiring=None):
                 merged.append(rail)
         for rail in merged:
             counts.append((rail, grid.place("Via1", rail, landing), via2))
-    return cover, counts
+    return covers, counts

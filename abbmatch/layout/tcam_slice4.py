@@ -33,6 +33,11 @@ JOG_STEPS = 12
 # Diffusion of an antenna tie (um2); the kit's antenna deck counts a diode above 0.16 um2
 ANTENNA_TIE_AREA = 0.36
 
+# Supply stacks along the block rails: one in every stretch of this length (nm), with landings reaching
+# this far above and below the rails
+TIE_PITCH  = 5000
+TIE_MARGIN = 2000
+
 
 class SliceError(TechError):
     pass
@@ -383,6 +388,7 @@ def build(layout, tech, sizes, name=CELL):
     # Word peripheries, match lines and dummies
     # ------------------------------------------------------------------
     ties = {"VSS": [], "VDD": []}
+    block_rails = []
     ml_rail, mlp_rail = one("tcam_cell", "ML"), one("tcam_cell", "MLP")
     drops = set(trunk_x.values())
     dummy_box, periphery_box = outlines["ep_dummy"], outlines["ep_periphery"]
@@ -512,17 +518,20 @@ def build(layout, tech, sizes, name=CELL):
         draw.box("Metal1.drawing", from_right["VDD"], periphery_vdd.bottom, right, periphery_vdd.top)
         ties["VSS"].append((periphery_vss.bottom, periphery_vss.top))
         ties["VDD"].append((periphery_vdd.bottom, periphery_vdd.top))
+        block_rails.append(("VDD", [db.Box(periphery_vdd.left, periphery_vdd.bottom, right, periphery_vdd.top)]))
         if over:
             over_vss = [rails["ep_dummy", "VSS"].transformed(trans) for trans in over]
             draw.box("Metal1.drawing", from_right["VSS"], over_vss[0].bottom, max(box.right for box in over_vss),
                      over_vss[0].top)
             ties["VSS"].append((over_vss[0].bottom, over_vss[0].top))
+            block_rails.append(("VSS", over_vss))
 
         # The dummies beside the periphery sit higher than it when they are shorter, because they share its
         # VDD rail. The first one's VSS rail is joined to the periphery's by a Metal1 bridge under its left
         # end, and the others' rails are joined across the gaps between them.
+        beside_vss = [rails["ep_dummy", "VSS"].transformed(trans) for trans in beside]
+        block_rails.append(("VSS", [periphery_vss] + beside_vss))
         if beside:
-            beside_vss = [rails["ep_dummy", "VSS"].transformed(trans) for trans in beside]
             first = beside_vss[0]
             draw.box("Metal1.drawing", periphery_vss.right, periphery_vss.bottom, first.left + first.height(),
                      periphery_vss.top)
@@ -551,6 +560,7 @@ def build(layout, tech, sizes, name=CELL):
         draw.box("Metal1.drawing", from_right[net], bias_y + box.bottom,
                  periphery_x + box.left, bias_y + box.top)
         ties[net].append((bias_y + box.bottom, bias_y + box.top))
+        block_rails.append((net, [box.moved(periphery_x, bias_y)]))
 
     # ------------------------------------------------------------------
     # Antenna ties
@@ -601,6 +611,18 @@ def build(layout, tech, sizes, name=CELL):
     for net, box in column_rails:
         ties[net].append((box.bottom, box.top))
     height = bias_y + outlines["search_bias"].top
+
+    # The periphery, dummy and bias rails take stacks along their length
+    # to a TopMetal1 strap on VSS and a TopMetal2 strap on VDD. The VSS
+    # straps pass the VDD bus through gaps in its TopMetal1.
+    block_straps = []
+    for net, pieces in block_rails:
+        window = db.Box(min(box.left for box in pieces), min(box.bottom for box in pieces) - TIE_MARGIN,
+                        max(box.right for box in pieces), min(max(box.top for box in pieces) + TIE_MARGIN, height))
+        block_straps.append((net, pieces, window))
+    gaps = [(window.bottom - rule("TM1.b"), window.top + rule("TM1.b")) for net, _, window in block_straps
+            if net == "VSS"]
+
     buses, covers, counts = {}, {}, {}
     for net, x in bus_x.items():
         bus = supply_grid.Bus(power, net, x, bus_width, bus_top_width)
@@ -608,7 +630,7 @@ def build(layout, tech, sizes, name=CELL):
             supply_grid.tie(bus, bottom, top_, overhang)
         low = min(bottom for bottom, _ in ties[net])
         high = max(top_ for _, top_ in ties[net])
-        covers[net], counts[net] = supply_grid.draw_bus(bus, low, high, wiring)
+        covers[net], counts[net] = supply_grid.draw_bus(bus, low, high, wiring, gaps if net == "VDD" else ())
         buses[net] = bus
 
     # The bank's upper TopMetal2 strap carries VSS and ends at the VSS main
@@ -617,11 +639,23 @@ def build(layout, tech, sizes, name=CELL):
     vss_right = vss_x + top_via_reach
     vdd_left = vdd_x - top_via_reach
     upper, lower = supply_grid.draw_top(power, bank, (vss_right, vdd_left + rule("TM2.bR_w")))
-    mains = {"VSS": db.Box(vss_right - rule("TM2.bR_w"), upper.bottom, vss_right, covers["VSS"].top),
-             "VDD": db.Box(vdd_left, lower.bottom, vdd_left + rule("TM2.bR_w"), covers["VDD"].top)}
+    mains = {"VSS": db.Box(vss_right - rule("TM2.bR_w"), upper.bottom, vss_right, covers["VSS"][-1].top),
+             "VDD": db.Box(vdd_left, lower.bottom, vdd_left + rule("TM2.bR_w"), covers["VDD"][-1].top)}
     for net, box in mains.items():
         draw.box("TopMetal2.drawing", box.left, box.bottom, box.right, box.top)
-        power.place("TopVia2", covers[net], box)
+        for cover in covers[net]:
+            power.place("TopVia2", cover, box)
+
+    rail_stacks = []
+    for net, pieces, window in block_straps:
+        if net == "VSS":
+            strap = db.Box(vss_x - bus_top_width // 2, window.bottom, window.right, window.top)
+            draw.box("TopMetal1.drawing", strap.left, strap.bottom, strap.right, strap.top)
+            rail_stacks += supply_grid.rail_ties(power, net, pieces, window, TIE_PITCH, "TopMetal1", strap)
+        else:
+            strap = db.Box(vdd_left, window.bottom, window.right, window.top)
+            draw.box("TopMetal2.drawing", strap.left, strap.bottom, strap.right, strap.top)
+            rail_stacks += supply_grid.rail_ties(power, net, pieces, window, TIE_PITCH, "TopMetal2", strap)
 
     # ports where the chip's grid would feed the block, on the top metal at the height of the bank's straps
     label("TopMetal2", "VSS", vss_x, upper.center().y - upper.center().y % grid)
@@ -653,7 +687,8 @@ def build(layout, tech, sizes, name=CELL):
                 label("Metal1", f"{net}_{w}_{c}", c * pitch + box.center().x, y + box.center().y)
 
     width = max(top_cell.bbox().right, periphery_x + outlines["search_bias"].right)
-    grid_plan = dict(bank=bank, buses=buses, ties=counts, mains=mains, straps=(upper, lower), rails=column_rails)
+    grid_plan = dict(bank=bank, buses=buses, ties=counts, mains=mains, straps=(upper, lower), rails=column_rails,
+                     block_rails=block_straps, rail_stacks=rail_stacks)
     return top_cell, Plan(width, height, row_pitch, rows, labels, grid_plan)
 
 
