@@ -4,13 +4,15 @@
 
 tcam_slice4 holds four early-predict words of 16 cells with their periphery, the 16 column drivers, 12 load rows of comparison devices on every search line, 12 dummy comparator front ends on the shared bias and the bias block. Its search lines therefore carry the gates and wiring of 16 rows, as in the array, and its bias carries 16 comparators. It is drawn by abbmatch/layout/tcam_slice4.py from the same sizes record as its netlist (abbmatch/netlist/templates/tcam_slice4.sp.j2), and signoff signs it off with wire resistance (parasitics = "rc").
 
-The parts are placed as below, from the bottom. The slice measures 252.29 by 160.74 um (40,553 um² in signoff's area figure) with the searched sizes of design/sizes.toml.
+The parts are placed as below, from the bottom. The slice measures 256.96 by 160.74 um (41,304 um² in signoff's area figure) with the searched sizes of design/sizes.toml.
 
 | Part | Cell | Size (um) | Place |
 |---|---|---|---|
 | column drivers | tcam_column, 16 abutted | 4.69 x 41.345 each | bottom, one under each column |
 | array rows | tcam_cell (words) and tcam_load (load rows) | 4.69 x 5.47 each, rows 5.63 apart | above the drivers, word w in row 4w and load rows in the three rows above it |
-| supply straps | Metal3, 0.8 um wide | full height | in a channel right of the array |
+| bank straps | Metal4 and Metal5 over each driver rail, two TopMetal2 straps | 77.39 wide | over the column drivers |
+| supply buses | Metal3 to Metal5 and TopMetal1, VSS and VDD | 1.46 wide (TopMetal1 2.1) | in a channel right of the array |
+| main straps | TopMetal2, VSS and VDD | 5.0 wide | over the channel, from the bank to the bias block |
 | word periphery | ep_periphery | 50.49 x 14.715 | right of each word's row and the rows above it |
 | dummy front ends | ep_dummy, three a word | 39.83 x 13.895 | in the periphery's band, beside it or turned over above it |
 | bias block | search_bias | 67.72 x 28.98 | top of the periphery column |
@@ -21,7 +23,31 @@ ML and MLp of each word rise from the array's Metal1 rails through a via stack i
 
 Each word's band (four array rows, 22.52 um) holds its periphery and three dummies. The generator tries every split of the three between a row beside the periphery, on its VDD rail, and a row turned over onto that rail above it, drops the splits whose turned-over row would come within the well clearance of the next band, and keeps the narrowest slice, with fewer turned-over dummies on a tie. With the searched sizes the periphery is 14.7 um tall and the dummy 13.9 um, so no turned-over row fits and all three dummies stand beside the periphery. At the earlier tails of 3.60 and 4.15 um one dummy stands beside it and two are turned over, and the slice is 171.69 um wide. The dummies' wells keep their clearance from the sense amplifier's own n-well, and their tap contacts on a shared rail line up with the periphery's.
 
-Where a periphery's supply rail comes next to a row's, their two landings on the strap are joined into one piece of Metal2, because at a 4.15 um comparator tail they stood 0.13 um apart, under M2.b.
+Where a periphery's supply rail comes next to a row's, their two landings on the bus are joined into one piece of Metal2, because at a 4.15 um comparator tail they stood 0.13 um apart, under M2.b.
+
+The supply grid is drawn by abbmatch/layout/supply_grid.py. The 16 column drivers draw their current together, so each of their nine Metal1 rails is tied upward at every column boundary where the placed shapes leave room. The generator grows the Metal2 and Metal3 landings of each stack into the free room of the placed columns, keeping the wide-metal space of Metal2 and Metal3 from every shape, and keeps the stack with the most cuts. It fails with StackError when a rail takes no stack at all. Each rail has a Metal4 strap and a Metal5 strap over it across the bank (1.97 to 8.26 um tall, halfway to the next rail), and 16 TopMetal1 columns 3.05 um wide, VSS and VDD in turn over the column centres, tie the straps of their net through Via4 and TopVia1 arrays. Two TopMetal2 straps cover the bank, VSS over its upper half (23.175 to 41.35 um) and VDD over its lower half (0 to 18.175 um), 5 um apart as TM2.bR requires, and take the TopMetal1 columns through TopVia2 arrays.
+
+The stacks found with the searched sizes are given below, as Via1, Via2 and Via3 cuts of each stack. The two rails of the final drivers' band take a stack at every boundary.
+
+| Rail (um) | Net | Stacks | Cuts at an inner boundary | Cuts at the bank's right end |
+|---|---|---|---|---|
+| 0.23 | VSS | 1 | | 7, 20, 20 |
+| 3.945 | VDD | 17 | 7, 5, 7 | 7, 30, 36 |
+| 6.53 | VSS | 16 | 4, 3, 3 | 6, 42, 42 |
+| 10.775 | VDD | 1 | | 7, 48, 48 |
+| 14.605 | VSS | 17 | 2, 6, 6 | 6, 30, 45 |
+| 18.32 | VDD | 17 | 7, 11, 11 | 7, 60, 66 |
+| 25.665 | VSS (final drivers) | 17 | 7, 32, 32 | 11, 120, 120 |
+| 35.325 | VDD (final drivers) | 17 | 7, 36, 36 | 7, 108, 108 |
+| 40.825 | VSS | 16 | 1, 5, 24 | 6, 25, 56 |
+
+The bottom rail lies under the column's SRCH line on Metal3, and at 10.775 um the column's Metal3 columns leave no gap for a landing, so these two rails are tied only at the bank's right end, where their rails run on into the channel. Every rail is also joined to its neighbours of the same net by the column's own Metal3 straps.
+
+Two buses stand in the channel, VSS at x = 78.36 um and VDD at 82.26 um. Each is Metal3, Metal4 and Metal5 1.46 um wide with Via3 and Via4 arrays along its length, under TopMetal1 2.1 um wide with two TopVia1 columns. Every driver rail, array row and periphery, dummy and bias rail runs out to the bus of its net on Metal1 and ties to it with 4 Via1 and 8 Via2 cuts (12 Via2 where two rails share a landing). A TopMetal2 main strap 5.0 um wide covers each bus with a TopVia2 column. The VSS main strap rises from the bank's upper strap to the bias block's VSS rail, and the VDD main strap rises from the lower strap, which runs on past the end of the VSS strap, to the slice's top, so that neither strap crosses the other net.
+
+The periphery, dummy and bias rails are thin Metal1 lines up to 171 um long (a periphery's VDD rail, which its dummies share), so they take a stack every 5 um along their length. The stacks reach a TopMetal1 strap on VSS and a TopMetal2 strap on VDD, each covering its rails and 2 um above and below them. The VSS straps run from the VSS bus and cross the VDD bus through gaps in its TopMetal1. Each stack holds 12 to 14 Via1 cuts, 30 to 144 cuts on each level up to Metal5, 6 to 35 TopVia1 cuts and, on VDD, 1 to 4 TopVia2 cuts.
+
+The VDD and VSS port labels sit on TopMetal2 over the bank, VDD at (82.26, 9.085) um on the lower strap and VSS at (78.36, 32.26) um on the upper strap, where the chip's grid would feed the block.
 
 The control lines reach only gates, and their trunks and jogs hold more metal than the kit's antenna ratio of 200 allows. Each gets an n+ diffusion tie of 0.6 by 0.6 um to the substrate below the first periphery, which the antenna deck counts as a protection diode. The tie is reverse biased at every level of its line, and Magic extracts it as no device, so it adds only its junction to the line.
 
