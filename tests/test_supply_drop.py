@@ -1,0 +1,332 @@
+# ----------------------------------------------------------------------
+# test_supply_drop.py  Supply drop at the drivers and peripheries
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from abbmatch import sizes
+from abbmatch.measure import supply_drop
+from abbmatch.measure.supply_drop import DropError, Grid, Peaks
+from abbmatch.model import corners, store
+from abbmatch.sizer import bench
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases" / "supply_drop"
+COMB    = CASES / "comb.spice"
+LADDER  = CASES / "ladder.spice"
+COLUMNS = 16
+WORDS   = 4
+VDD     = 1.2
+LIMIT   = supply_drop.LIMIT_SHARE * VDD
+# comb currents under which its worst drop is 15.55 mV on VDD (w3) and half that on VSS
+QUIET   = Peaks({"VDD": 0.2e-3, "VSS": 0.2e-3}, {"VDD": 0.05e-3, "VSS": 0.05e-3})
+
+
+def comb(tmp_path, *replacements):
+    """The comb netlist with each (old line, new line) replaced, written to tmp_path."""
+    text = COMB.read_text()
+    for old, new in replacements:
+        assert text.count(old + "\n") == 1, old
+        text = text.replace(old + "\n", new + "\n" if new else "")
+    path = tmp_path / "tcam_slice4.spice"
+    path.write_text(text)
+    return path
+
+
+def rows_of(path, peaks=QUIET):
+    return Grid.read(path, COLUMNS, WORDS).rows(peaks)
+
+
+def row(rows, load, net):
+    return next(entry for entry in rows if entry.load == load and entry.net == net)
+
+
+def scaled(peaks, factor, net):
+    """Peaks with the currents of one net multiplied by factor."""
+    return Peaks({**peaks.column, net: peaks.column[net] * factor}, {**peaks.word, net: peaks.word[net] * factor})
+
+
+# ----------------------------------------------------------------------
+# Solver against hand figures
+# ----------------------------------------------------------------------
+
+def test_ladder_drops_match_the_hand_calculation():
+    # 1 mA at n1 splits into 0.7 mA through 10 + 20 ohm and 0.3 mA through 40 + 30 ohm. Of 2 mA at n0,
+    # 0.2 mA takes the 90 ohm path beside the 10 ohm one. The drops of the two currents add.
+    extraction = supply_drop.read_extraction(LADDER)
+    network = supply_drop.Network("VDD", supply_drop.supply_mesh(extraction, "VDD"), extraction.resistors)
+
+    drops = network.voltages({"VDD__label378xn1": 1e-3, "VDD__label378xn0": 2e-3})
+
+    assert drops["VDD__label378xn0"] == pytest.approx(25e-3, rel=0.01)
+    assert drops["VDD__label378xn1"] == pytest.approx(35e-3, rel=0.01)
+    assert drops["VDD__label378xn2"] == pytest.approx(20e-3, rel=0.01)
+    assert drops["VDD"] == 0.0
+
+
+def test_comb_drops_and_shared_resistance_match_the_hand_figures():
+    grid = Grid.read(COMB, COLUMNS, WORDS)
+    rows = grid.rows(QUIET)
+
+    # 0.5 ohm straps carry 30.9 mA in sum to the last trunk node, and 2 ohm carries w3's 0.05 mA
+    assert row(rows, "w3", "VDD").drop == pytest.approx(15.55e-3, rel=0.01)
+    assert row(rows, "c00", "VDD").resistance == pytest.approx(1.5, rel=0.01)
+    assert grid.shared("VDD") == pytest.approx(0.5, rel=0.01)
+    assert grid.shared("VSS") == pytest.approx(0.25, rel=0.01)
+
+
+def test_drivers_and_periphery_are_found_and_other_devices_left_out():
+    grid = Grid.read(COMB, COLUMNS, WORDS)
+
+    for net in supply_drop.NETS:
+        loads = {load.name: load for load in grid.loads[net]}
+        assert list(loads) == [f"c{c:02d}" for c in range(COLUMNS)] + [f"w{w}" for w in range(WORDS)]
+        assert all(len(loads[f"c{c:02d}"].terminals) == 4 for c in range(COLUMNS))
+        assert all(len(loads[f"w{w}"].terminals) == 2 for w in range(WORDS))
+    assert sorted(loads["c03"].weights().values()) == pytest.approx([0.5, 0.5])
+
+
+# ----------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------
+
+def test_narrowed_strap_fails_where_the_comb_passes(tmp_path):
+    narrowed = comb(tmp_path, ("Rw4 VDD__label378xn3 VDD__label378xn4 0.5", "Rw4 VDD__label378xn3 VDD__label378xn4 10"))
+
+    assert supply_drop.passed(rows_of(COMB), VDD)
+    assert not supply_drop.passed(rows_of(narrowed), VDD)
+    assert supply_drop.worst(rows_of(narrowed), "VDD").drop > LIMIT
+
+
+@pytest.mark.parametrize("net", supply_drop.NETS)
+@pytest.mark.parametrize("share, held", [(0.999, True), (1.001, False)], ids=["just_under", "just_past"])
+def test_drop_at_the_limit(net, share, held):
+    worst = supply_drop.worst(rows_of(COMB), net).drop
+    rows = rows_of(COMB, scaled(QUIET, share * LIMIT / worst, net))
+
+    assert supply_drop.worst(rows, net).drop == pytest.approx(share * LIMIT, rel=1e-9)
+    assert supply_drop.passed(rows, VDD) is held
+
+
+@pytest.mark.parametrize("raised, other", [("xt10", "xt11"), ("xt11", "xt10")])
+def test_worst_node_of_a_column_in_both_orders(tmp_path, raised, other):
+    branches = {"xt10": "Rw30", "xt11": "Rw31"}
+    path = comb(tmp_path, *[(f"{branches[tap]} VDD__label378xn5 VDD__label378{tap} 2.0",
+                             f"{branches[tap]} VDD__label378xn5 VDD__label378{tap} {ohms}")
+                            for tap, ohms in ((raised, 100), (other, 80))])
+    rows = rows_of(path)
+
+    assert row(rows, "c05", "VDD").node == f"VDD__label378{raised}"
+    assert supply_drop.worst(rows, "VDD").load == "c05"
+
+
+@pytest.mark.parametrize("first, second, expected", [(300, 200, "c02"), (200, 300, "c09")])
+def test_worst_load_in_both_orders(tmp_path, first, second, expected):
+    path = comb(tmp_path, ("Rw24 VDD__label378xn2 VDD__label378xt4 2.0", f"Rw24 VDD__label378xn2 VDD__label378xt4 {first}"),
+                ("Rw38 VDD__label378xn9 VDD__label378xt18 2.0", f"Rw38 VDD__label378xn9 VDD__label378xt18 {second}"))
+
+    assert supply_drop.worst(rows_of(path), "VDD").load == expected
+
+
+def test_judge_prints_every_load_and_fails_past_the_limit():
+    table = corners.read_table(ROOT / "signoff" / "tcam.limits.toml")
+    chosen = corners.corners(table)
+    grid = Grid.read(COMB, COLUMNS, WORDS)
+    peaks = {corner.name: QUIET for corner in chosen}
+
+    clean, lines = supply_drop.judge(grid, chosen, peaks)
+    assert clean
+    assert lines[0] == "shared resistance between c00 and c15: VDD 0.50 ohm, VSS 0.25 ohm"
+    assert sum(line.startswith("  c07 ") for line in lines) == len(chosen)
+
+    peaks["ss_cold"] = scaled(QUIET, 5.0, "VSS")
+    clean, lines = supply_drop.judge(grid, chosen, peaks)
+    assert not clean
+    assert sum(line.endswith("EXCEEDED") for line in lines) == 1
+
+
+def test_a_corner_without_peaks_fails():
+    table = corners.read_table(ROOT / "signoff" / "tcam.limits.toml")
+    chosen = corners.corners(table)
+    peaks = {corner.name: QUIET for corner in chosen[:-1]}
+
+    with pytest.raises(DropError, match=f"corner {chosen[-1].name} has no simulated peak currents"):
+        supply_drop.judge(Grid.read(COMB, COLUMNS, WORDS), chosen, peaks)
+
+
+# ----------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(DropError, match="is missing; run `signoff run signoff/tcam.toml`"):
+        Grid.read(tmp_path / "tcam_slice4.spice", COLUMNS, WORDS)
+
+
+@pytest.mark.parametrize("line", ["Rw7 VDD__label378xn6 VDD__label378xn7", "Rw7 VDD__label378xn6 VDD__label378xn7 0.5x",
+                                  "Rw7 VDD__label378xn6 VDD__label378xn7 -0.5", "Rw7 VDD__label378xn6 VDD__label378xn7 0.5 0.5"])
+def test_garbled_resistor_line_fails(tmp_path, line):
+    path = comb(tmp_path, ("Rw7 VDD__label378xn6 VDD__label378xn7 0.5", line))
+
+    with pytest.raises(DropError, match=r"tcam_slice4.spice:\d+: "):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+@pytest.mark.parametrize("port", supply_drop.NETS)
+def test_missing_port_fails(tmp_path, port):
+    header = COMB.read_text().splitlines()[1]
+    path = comb(tmp_path, (header, header.replace(f" {port} ", " ")))
+
+    with pytest.raises(DropError, match=f"tcam_slice4 has no port {port}"):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+def test_unconnected_driver_terminal_fails(tmp_path):
+    old = ("X31 VDD__label378xt6 xc3_sb SL3 VDD__label378xt6 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=4.82u "
+           "l=0.13u pre_layout=0")
+    path = comb(tmp_path, (old, old.replace("X31 VDD__label378xt6", "X31 VDD__label378xt99")))
+
+    with pytest.raises(DropError, match="terminal VDD__label378xt99 of X31 is not joined to port VDD"):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+def test_empty_mesh_fails(tmp_path):
+    path = comb(tmp_path, ("Rw0 VDD VDD__label378xn0 0.5", None))
+
+    with pytest.raises(DropError, match="no resistor touches port VDD, so its mesh is empty"):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+def test_resistor_into_another_net_fails(tmp_path):
+    path = comb(tmp_path, ("Rfloat0 net_0_cell 0 1e15", "Rfloat0 net_0_cell VSS__label377xn4 1e15"))
+
+    with pytest.raises(DropError, match="Rfloat0 joins the VSS mesh to node net_0_cell"):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+def test_column_without_a_line_driver_fails(tmp_path):
+    removed = [line for line in COMB.read_text().splitlines() if line.startswith("X") and "xc7_tb" in line
+               and "sg13_lv_nmos" in line]
+    path = comb(tmp_path, *[(line, None) for line in removed])
+
+    with pytest.raises(DropError, match="column 7 has no final sg13_lv_nmos from VSS on both SL and SLB"):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+def test_missing_word_fails(tmp_path):
+    removed = [line for line in COMB.read_text().splitlines() if line.startswith("X") and " xp2_" in line]
+    path = comb(tmp_path, *[(line, None) for line in removed])
+
+    with pytest.raises(DropError, match="word 2 has no periphery device on VDD"):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends tcam_slice4", None, "has no .ends, so the file was cut"),
+    ("Cw0 SL0__label0xt0 SLB0__label1xt0 3.63e-18", "+ SLB0__label1xt0 3.63e-18", "cannot read the line"),
+    ("X164 xp1_pch RST VDD__label378xt33 VDD__label378xt33 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.13u "
+     "pre_layout=0", "X164 xp1_pch RST VDD__label378xt33 VDD__label378xt33 sg13_lv_pmos ad=0.1p l=0.13u",
+     "needs four terminals and a width"),
+    ("X164 xp1_pch RST VDD__label378xt33 VDD__label378xt33 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.13u "
+     "pre_layout=0", "X164 xp1_pch RST VDD__label378xt33 VDD__label378xt33 sg13_lv_pmos w=0.5q l=0.13u",
+     "cannot read the length"),
+], ids=["cut", "continuation", "no_width", "bad_width"])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    with pytest.raises(DropError, match=message):
+        Grid.read(comb(tmp_path, (old, new)), COLUMNS, WORDS)
+
+
+def test_check_without_extraction_fails_before_any_run(tmp_path, capsys):
+    status = supply_drop.main(["--extracted", str(tmp_path / "tcam_slice4.spice"), "--folder", str(tmp_path / "runs")])
+
+    assert status == 1
+    assert "is missing" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_check_without_extracted_column_fails_before_any_run(tmp_path, capsys):
+    status = supply_drop.main(["--extracted", str(COMB), "--column", str(tmp_path / "tcam_column.spice"),
+                               "--folder", str(tmp_path / "runs")])
+
+    assert status == 1
+    assert "tcam_column.spice is missing" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_wrong_kit_fails_before_any_run(tmp_path, capsys):
+    limits = tmp_path / "tcam.limits.toml"
+    limits.write_text((ROOT / "signoff" / "tcam.limits.toml").read_text().replace('kit  = "ihp-sg13g2"', 'kit  = "nokit"'))
+
+    status = supply_drop.main(["--extracted", str(COMB), "--limits", str(limits), "--folder", str(tmp_path / "runs")])
+
+    assert status == 1
+    assert "kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+# ----------------------------------------------------------------------
+# Decks and run figures
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def design():
+    table = corners.read_table(ROOT / "signoff" / "tcam.limits.toml")
+    record = sizes.read(ROOT / "design" / "sizes.toml")
+    timeline = bench.Timeline.from_timing(bench.read_timing(ROOT / "design" / "timing.toml"))
+    wiring = store.read(ROOT / "design" / "model.toml").wiring
+    return corners.corner(table, "tt"), record, timeline, wiring
+
+
+def test_column_deck_has_its_own_supplies_and_one_thread(design):
+    corner, record, _, wiring = design
+    lines = supply_drop.column_deck(corner, record, wiring, supply=736.0).splitlines()
+
+    assert "set num_threads=1" in lines
+    assert "Xc VDDC VSSC SRCH KEY 0 0 0 SL SLB bl1 bl1b bl0 bl0b tcam_column" in lines
+    assert "Rsupply VDDS VDDC 736" in lines and "Rground VSSS VSSC 1e-6" in lines
+    assert sum(line.startswith("XgSL") and not line.startswith("XgSLB") for line in lines) == record["array"]["words"]
+
+
+def test_word_deck_puts_the_word_on_its_own_ground(design, tmp_path):
+    corner, record, timeline, wiring = design
+    case, run = supply_drop.word_run(tmp_path / "word", corner, record, timeline, wiring)
+    lines = run.deck.splitlines()
+
+    assert case.name == "miss_c00"
+    assert "Vssw VSSW 0 0" in lines and "Vss VSS 0 0" in lines
+    assert [line.split()[:3] for line in lines if line.startswith("Xw ")] == [["Xw", "VDD", "VSSW"]]
+    measured = lines.index(next(line for line in lines if line.startswith("meas tran word_vdd_peak_a")))
+    assert lines.index("run") < measured < lines.index(next(line for line in lines if line.startswith("dc vforce")))
+
+
+def test_word_deck_without_its_anchor_fails():
+    with pytest.raises(DropError, match="'Vss VSS 0 0' 0 times"):
+        supply_drop.word_deck("Vdd VDD 0 1.2\nXw VDD VSS WL tcam_word\n.control\nrun\n.endc\n", (0.0, 1e-9))
+
+
+def column_log(folder, **changes):
+    figures = {"vdd_peak_a": 1.0e-3, "vss_peak_a": 1.1e-3, "vdd_drop_v": 1e-9, "vss_drop_v": 1e-9, "sl_end_v": 1.2,
+               "slb_end_v": 1e-6, **changes}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ngspice.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in figures.items()
+                                                if value is not None) + "MODEL RUN FINISHED\n")
+    return folder
+
+
+def test_column_figures_of_a_clean_run(tmp_path):
+    found = supply_drop.column_figures(column_log(tmp_path), VDD)
+
+    assert found["vss_peak_a"] == pytest.approx(1.1e-3)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"sl_end_v": 0.5}, "did not both switch"),
+    ({"slb_end_v": 0.2}, "did not both switch"),
+    ({"vss_peak_a": None}, "printed no vss_peak_a"),
+    ({"vdd_peak_a": -1e-6}, "drew no current"),
+], ids=["sl_stuck", "slb_stuck", "no_peak", "negative_peak"])
+def test_column_figures_that_leave_the_peaks_undecided_fail(tmp_path, changes, message):
+    with pytest.raises((DropError, supply_drop.SpiceError), match=message):
+        supply_drop.column_figures(column_log(tmp_path, **changes), VDD)
