@@ -10,7 +10,7 @@ SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layouts signoff test antenna model-check model-fit model-report size size-check size-search-check word-check release clean
+.PHONY: all netlists layouts signoff test antenna model-check model-fit model-report size size-check size-search-check word-check supply-drop release clean
 
 all: netlists layouts
 
@@ -43,12 +43,20 @@ $(LAYOUTS) &: $(SOURCES) | $(VENV)/.installed
 signoff: all
 	signoff run signoff/tcam.toml
 
+# the tests marked extraction read signoff's extraction, so supply-drop runs them after signoff
 test: $(VENV)/.installed
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -m "not extraction"
 
 # signoff leaves the antenna rules out, so the kit's antenna deck runs on every signed-off layout
 antenna: layouts
 	$(VENV)/bin/python -m abbmatch.antenna --config signoff/tcam.toml
+
+# the check and its comparison with the column's transient both run, and either one failing fails the target
+supply-drop: $(VENV)/.installed
+	@status=0; \
+	$(VENV)/bin/python -m abbmatch.measure.supply_drop || status=1; \
+	$(VENV)/bin/python -m pytest -q -rA -m extraction tests/test_supply_drop.py || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Hand model

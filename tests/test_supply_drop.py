@@ -10,6 +10,7 @@ from abbmatch import sizes
 from abbmatch.measure import supply_drop
 from abbmatch.measure.supply_drop import DropError, Grid, Peaks
 from abbmatch.model import corners, store
+from abbmatch.model.spice import Run, run_all
 from abbmatch.sizer import bench
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -330,3 +331,60 @@ def test_column_figures_of_a_clean_run(tmp_path):
 def test_column_figures_that_leave_the_peaks_undecided_fail(tmp_path, changes, message):
     with pytest.raises((DropError, supply_drop.SpiceError), match=message):
         supply_drop.column_figures(column_log(tmp_path, **changes), VDD)
+
+
+# ----------------------------------------------------------------------
+# Comparison with a transient of the extracted column
+# ----------------------------------------------------------------------
+
+# The 16 columns switch together, so on a shared resistance R each one sees the drop of 16 times its own
+# current. One column on 16 R carries exactly that drop by symmetry, and so stands for 16 copies on R.
+# Besides the extraction's own shared resistance, the column runs on the resistance that the check
+# would put exactly at the limit, where its verdict is decided.
+
+def resisted_run(folder, name, corner, record, wiring, net, ohms):
+    supply = {"supply": ohms} if net == "VDD" else {"ground": ohms}
+    return Run(f"{corner.name} column on {ohms:.1f} ohm of {net}", folder / f"{name}-{net.lower()}",
+               supply_drop.column_deck(corner, record, wiring, **supply))
+
+
+@pytest.fixture(scope="module")
+def compared(design, tmp_path_factory):
+    corner, record, _, wiring = design
+    extracted = ROOT / supply_drop.EXTRACTED
+    column = extracted.with_name("tcam_column.spice")
+    for path in (extracted, column):
+        assert path.is_file(), f"{path} is missing; run signoff on signoff/tcam.toml before this comparison"
+    grid = Grid.read(extracted, record["array"]["bits"], supply_drop.netlist.SLICE_WORDS)
+    folder = tmp_path_factory.mktemp("supply_drop_compare")
+
+    def run(runs):
+        for entry in runs:
+            entry.folder.mkdir(parents=True)
+            (entry.folder / "cells.spice").write_text(column.read_text())
+        run_all(runs, jobs=1, progress=False)
+        return [supply_drop.column_figures(entry.folder, corner.vdd) for entry in runs]
+
+    ideal, = run([Run(f"{corner.name} column", folder / "ideal", supply_drop.column_deck(corner, record, wiring))])
+    planned = {}
+    for net in supply_drop.NETS:
+        peak = ideal[f"{net.lower()}_peak_a"]
+        planned[("shared", net)] = grid.columns * grid.shared(net)
+        planned[("limit", net)] = supply_drop.LIMIT_SHARE * corner.vdd / peak
+    figures = run([resisted_run(folder, case, corner, record, wiring, net, ohms) for (case, net), ohms in planned.items()])
+    found = {}
+    for ((case, net), ohms), simulated in zip(planned.items(), figures):
+        peak = ideal[f"{net.lower()}_peak_a"]
+        found[(case, net)] = (ohms, peak, ohms * peak, simulated[f"{net.lower()}_drop_v"])
+    return found
+
+
+@pytest.mark.extraction
+@pytest.mark.parametrize("net", supply_drop.NETS)
+@pytest.mark.parametrize("case", ["shared", "limit"])
+def test_computed_drop_agrees_with_the_column_transient(compared, case, net):
+    ohms, peak, computed, simulated = compared[(case, net)]
+    print(f"{case} {net}: column peak {1e3 * peak:.3f} mA on {ohms:.1f} ohm (shared {ohms / COLUMNS:.2f} ohm), "
+          f"computed {1e3 * computed:.1f} mV, transient {1e3 * simulated:.1f} mV, ratio {computed / simulated:.2f}")
+
+    assert computed == pytest.approx(simulated, rel=0.30)
