@@ -157,6 +157,20 @@ The schematic runs of the cell with the data device next to MLp (slice document,
 
 tests/test_stack_order.py copies the project twice, plants the old stack order in one copy and runs the slice bench at ss_cold (set a, one column run and one slice run) in both copies at once, on two ngspice processes. On 2026-12-22 the module took 72 s of wall time and 142 s of CPU time on this machine (`python -m pytest tests/test_stack_order.py`). It runs in make test, on the CI's two cores, so it adds about 75 s to the test stage.
 
+### 1.11 Supply-drop check
+
+`make supply-drop` reads signoff's extraction of tcam_slice4 with wire resistance, runs one column and one word at each of the seven corners, solves the VDD and VSS meshes and then runs the tests marked extraction. The column run is a 4 ns transient of the extracted tcam_column into its line load. The word run is the word bench's main run of miss_c00 (section 1.7) without its offset run. Each run is one ngspice process with one thread. The stage times below come from `taskset -c 0,1 make supply-drop` of 2026-12-23 on this machine, on signoff's present extraction (22,889 resistors and 3,238 devices), with the check's default of two processes.
+
+| Stage | Wall s |
+|---|---|
+| reading the extraction and finding the meshes and loads | 0.2 |
+| 7 column runs (2.2 to 3.2 s each) and 7 word runs (6.1 to 6.8 s each) on two processes | 33.1 |
+| solving both meshes at the seven corners | 0.1 |
+| the comparison tests, one column run at tt and then four with a supply resistor, on one process | 11.8 |
+| whole target | 46.6 |
+
+The whole target took 75 s of CPU time, so it adds under a minute to CI after the signoff stage.
+
 
 ## 2 Accuracy against the 1 ps reference
 
