@@ -322,6 +322,20 @@ def test_column_figures_of_a_clean_run(tmp_path):
     assert found["vss_peak_a"] == pytest.approx(1.1e-3)
 
 
+@pytest.mark.parametrize("name, level, switched", [
+    ("sl_end_v", supply_drop.SWITCHED * (1 + 1e-4), True), ("sl_end_v", supply_drop.SWITCHED * (1 - 1e-4), False),
+    ("slb_end_v", (1 - supply_drop.SWITCHED) * (1 - 1e-4), True), ("slb_end_v", (1 - supply_drop.SWITCHED) * (1 + 1e-4), False),
+], ids=["sl_just_above", "sl_just_below", "slb_just_below", "slb_just_above"])
+def test_line_levels_at_the_end_of_the_column_run(tmp_path, name, level, switched):
+    folder = column_log(tmp_path, **{name: level * VDD})
+
+    if switched:
+        assert supply_drop.column_figures(folder, VDD)[name] == pytest.approx(level * VDD)
+    else:
+        with pytest.raises(DropError, match="did not both switch"):
+            supply_drop.column_figures(folder, VDD)
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"sl_end_v": 0.5}, "did not both switch"),
     ({"slb_end_v": 0.2}, "did not both switch"),
