@@ -169,7 +169,7 @@ tests/test_stack_order.py copies the project twice, plants the old stack order i
 | the comparison tests, one column run at tt and then four with a supply resistor, on one process | 11.8 |
 | whole target | 46.6 |
 
-The whole target took 75 s of CPU time, so it adds under a minute to CI after the signoff stage.
+The whole target took 75 s of CPU time. It runs in CI as the stage after signoff, and a whole run of .ci/run with it was not made.
 
 
 ## 2 Accuracy against the 1 ps reference
