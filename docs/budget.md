@@ -169,7 +169,7 @@ tests/test_stack_order.py copies the project twice, plants the old stack order i
 | the comparison tests, one column run at tt and then four with a supply resistor, on one process | 11.8 |
 | whole target | 46.6 |
 
-The whole target took 75 s of CPU time. It runs in CI as the stage after signoff, and a whole run of .ci/run with it was not made.
+The whole target took 75 s of CPU time. It runs in CI as the stage after signoff. A run of .ci/run on a clean clone of commit 15bc9fd of 2026-12-23, confined to two cores and without ../shared beside it, reached the stage after 1028 s and ended there at 1075 s, failing the check as the present layout must.
 
 
 ## 2 Accuracy against the 1 ps reference
