@@ -37,16 +37,20 @@ The devices below are sized by an equation of the hand model. The figures come f
 | MLp sink | 0.15 | 2.00 | at half the reference it carries at least 10 times a matched word's leakage at every corner |
 | comparator tail | 5.40 | 0.50 | the hand-model delay is at most 900 ps, 25 % inside the row, at the two slowest corners (ss_hot and ss_cold) |
 
-The column drivers are sized by the equations below. The search-line driver is a transmission-gate latch on KEY and on KMASK, open while SRCH is high, a NOR for each line and two inverters, so that the lines hold the key between searches and move only at SRCH's rising edge. The write driver inverts WD and WM into the four bit lines of the column, and the word line alone decides which word is written.
+The column drivers are sized by the equations below. The search-line driver holds KEY in one transmission-gate latch and its complement in a second, each fed by an equal inverter, and KMASK in a third, all open while SRCH is high, so that the lines hold the key between searches and move only at SRCH's rising edge. SL is the NOR of the key latch's first inverter and the mask, SLB the NOR of the inverted key latch's first inverter and the mask, and each NOR drives a pre-driver and a final stage. The two lines therefore pass the same gates at the same depth. The inverters that feed the key latches matter to the timing, because they charge the latch's input through its pass gate when SRCH opens. The stages ahead of the final one are sized at a fanout of 4 into the next stage's gates and its wiring in the pitch-matched layout, the larger of the two lines' nets in signoff's extraction of the column (16.3 fF on the enable line, 10.3 fF on a latch output, 4.6 fF on a NOR output and 4.5 fF on a pre-driver output). A NOR matches an inverter of its NMOS width, so its series PMOS are four times as wide. The write driver inverts WD and WM into the four bit lines of the column, and the word line alone decides which word is written.
 
 | Device | W (um) | L (um) | Equation |
 |---|---|---|---|
 | search-line driver NMOS | 4.85 | 0.13 | with a step at its gate, the line falls from 90 to 10 % of the supply within the bench's 50 ps edge at every corner, into the gates and wiring of 16 words and its own drains |
 | search-line driver PMOS | 9.65 | 0.13 | the same for the rise (50 ps at ss_hot, the slowest) |
-| pre-driver | 1.25 / 2.45 | 0.13 | a fanout of 4 into the driver |
+| pre-driver | 1.50 / 3.00 | 0.13 | a fanout of 4 into the final stage and its wiring, at the final stage's ratio |
+| NOR | 0.65 / 2.60 | 0.13 | a fanout of 4 into the pre-driver and its wiring |
+| latch inverter and key inverters | 0.90 / 1.80 | 0.13 | a fanout of 4 into the NOR, the feedback inverter and the wiring |
+| enable inverter | 1.10 / 2.20 | 0.13 | a fanout of 4 into the pass gates of the three latches and the enable line's wiring |
+| latch pass gates | 0.30 / 0.45 | 0.13 | rule, one step above the least width |
 | bit-line driver | 0.95 / 2.15 | 0.13 | holds a bit line within 10 % of its rail against one access device's current at every corner |
 
-The step-input equation is optimistic, because the pre-driver's edge is not a step. A run of one column into its line load (`python3 benches/slice/search.py` of 2026-12-22, the driver runs) gave 10 to 90 % edges of 63 ps rising and 51 ps falling at tt, 97 and 80 ps at ss_hot and 86 and 71 ps at ss_cold, and a delay from SRCH to the line's 50 % point of 321 ps at tt, 502 to 517 ps at ss_hot and 511 to 515 ps at ss_cold. The slice document gives what these edges do to the words.
+The wiring figures came from signoff's extraction of the column drawn at the previous pass of these equations, and a further pass moved no device by more than one grid step. The final stage is kept at the step-input equation, because its edges at the line's load are near the bench's 50 ps at tt and grow to 80 ps at ss_hot only through the slower devices. The slice document (section 5) gives the schematic and the extracted column side by side.
 
 The 25 % guard of the tail covers the hand model's error against the word bench, whose delay it underestimates by 15 to 21 % with the array's other comparators on the bias (section 7). The new order put the end diffusions of the compare strip on MLp and its shared middle on ML, so MLp carries more capacitance than before and ML less (30.1 and 28.2 fF at tt in the model, against 28.2 and 30.1 fF), and the tail came out wider than on the earlier cell (4.10 um). The storage devices come out at the drawn cell's sizes, so the cell's layout and its sign-off are unchanged.
 
