@@ -23,6 +23,7 @@ VDD     = 1.2
 LIMIT   = supply_drop.LIMIT_SHARE * VDD
 # comb currents under which its worst drop is 15.55 mV on VDD (w3) and half that on VSS
 QUIET   = Peaks({"VDD": 0.2e-3, "VSS": 0.2e-3}, {"VDD": 0.05e-3, "VSS": 0.05e-3})
+EXCEEDS = "a word's VSS differs from the bias block's by more than 10 mV"
 
 
 def comb(tmp_path, *replacements):
@@ -36,8 +37,24 @@ def comb(tmp_path, *replacements):
     return path
 
 
+def rehung(tmp_path, *added, **trunks):
+    """The comb with each named VSS branch hung from another trunk node, and the lines added at its end."""
+    lines = {line.split()[0]: line for line in COMB.read_text().splitlines() if line.startswith(("R", "X"))}
+    replaced = [(lines[name], " ".join([name, f"VSS__label377{trunk}", *lines[name].split()[2:]]))
+                for name, trunk in trunks.items()]
+    if added:
+        replaced.append((lines["X206"], "\n".join([lines["X206"], *added])))
+    return comb(tmp_path, *replaced)
+
+
 def rows_of(path, peaks=QUIET):
-    return Grid.read(path, COLUMNS, WORDS).rows(peaks)
+    grid = Grid.read(path, COLUMNS, WORDS)
+    return grid.rows(grid.solve(peaks))
+
+
+def grounds_of(path, peaks=QUIET):
+    grid = Grid.read(path, COLUMNS, WORDS)
+    return grid.grounds(grid.solve(peaks))
 
 
 def row(rows, load, net):
@@ -69,7 +86,7 @@ def test_ladder_drops_match_the_hand_calculation():
 
 def test_comb_drops_and_shared_resistance_match_the_hand_figures():
     grid = Grid.read(COMB, COLUMNS, WORDS)
-    rows = grid.rows(QUIET)
+    rows = grid.rows(grid.solve(QUIET))
 
     # 0.5 ohm straps carry 30.9 mA in sum to the last trunk node, and 2 ohm carries w3's 0.05 mA
     assert row(rows, "w3", "VDD").drop == pytest.approx(15.55e-3, rel=0.01)
@@ -85,7 +102,7 @@ def test_drivers_and_periphery_are_found_and_other_devices_left_out():
         loads = {load.name: load for load in grid.loads[net]}
         assert list(loads) == [f"c{c:02d}" for c in range(COLUMNS)] + [f"w{w}" for w in range(WORDS)]
         assert all(len(loads[f"c{c:02d}"].terminals) == 4 for c in range(COLUMNS))
-        assert all(len(loads[f"w{w}"].terminals) == 2 for w in range(WORDS))
+        assert all(len(loads[f"w{w}"].terminals) == {"VDD": 2, "VSS": 4}[net] for w in range(WORDS))
     assert sorted(loads["c03"].weights().values()) == pytest.approx([0.5, 0.5])
 
 
@@ -137,15 +154,20 @@ def test_judge_prints_every_load_and_fails_past_the_limit():
     grid = Grid.read(COMB, COLUMNS, WORDS)
     peaks = {corner.name: QUIET for corner in chosen}
 
-    clean, lines = supply_drop.judge(grid, chosen, peaks)
-    assert clean
+    failures, lines = supply_drop.judge(grid, chosen, peaks)
+    assert failures == []
     assert lines[0] == "shared resistance between c00 and c15: VDD 0.50 ohm, VSS 0.25 ohm"
+    assert lines[1] == ("bias VSS is the mean of the VSS terminals of Xb's 5 sg13_lv_nmos devices "
+                        "(X179, X182, X184, X186, X189)")
     assert sum(line.startswith("  c07 ") for line in lines) == len(chosen)
+    assert lines.count("  word 1: sink VSS 7.7 mV, mirror VSS 7.7 mV, bias VSS 1.2 mV, difference 6.6 mV "
+                       "against 10 mV: held") == len(chosen)
 
     peaks["ss_cold"] = scaled(QUIET, 5.0, "VSS")
-    clean, lines = supply_drop.judge(grid, chosen, peaks)
-    assert not clean
-    assert sum(line.endswith("EXCEEDED") for line in lines) == 1
+    failures, lines = supply_drop.judge(grid, chosen, peaks)
+    assert failures == ["a drop exceeds 3 % of VDD", EXCEEDS]
+    assert sum(line.startswith("  worst ") and line.endswith("EXCEEDED") for line in lines) == 1
+    assert sum(line.startswith("  word ") and line.endswith("EXCEEDED") for line in lines) == WORDS
 
 
 def test_a_corner_without_peaks_fails():
@@ -155,6 +177,85 @@ def test_a_corner_without_peaks_fails():
 
     with pytest.raises(DropError, match=f"corner {chosen[-1].name} has no simulated peak currents"):
         supply_drop.judge(Grid.read(COMB, COLUMNS, WORDS), chosen, peaks)
+
+
+# ----------------------------------------------------------------------
+# Word and bias grounds
+# ----------------------------------------------------------------------
+
+def test_bias_block_sinks_and_mirrors_are_found(design):
+    grid = Grid.read(COMB, COLUMNS, WORDS)
+
+    assert len(grid.bias.devices) == 16
+    assert [name for _, name in grid.bias.terminals] == ["X179", "X182", "X184", "X186", "X189"]
+    assert [[name for _, name in entry.sinks] for entry in grid.word_grounds] == [[f"X{n}"] for n in range(195, 199)]
+    assert sorted(name for _, name in grid.word_grounds[0].mirrors) == ["X162", "X199", "X200"]
+    supply_drop.check_bias(grid, design[1])
+
+
+def test_comb_grounds_match_the_hand_figures():
+    # Nothing is drawn at the bias block or the sinks, so each terminal sits at the drop of its trunk node.
+    # The bias block has three terminals at xn0 (0.85 mV) and two at xn1 (1.65 mV), and word 0 its sink at
+    # xn16 (7.65 mV) and its mirror 1 ohm further on with 0.05 mA.
+    grounds = grounds_of(COMB)
+
+    assert grounds[0].bias == pytest.approx(1.17e-3, rel=1e-6)
+    assert grounds[0].sink == pytest.approx(7.65e-3, rel=1e-6)
+    assert grounds[0].mirror == pytest.approx(7.70e-3, rel=1e-6)
+    assert grounds[0].difference == pytest.approx(6.53e-3, rel=1e-6)
+    assert grounds[3].difference == pytest.approx(6.605e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, held", [(0.999, True), (1.001, False)], ids=["just_under", "just_past"])
+def test_ground_difference_at_the_limit(share, held):
+    widest = max(ground.difference for ground in grounds_of(COMB))
+    grounds = grounds_of(COMB, scaled(QUIET, share * supply_drop.GROUND_GAP / widest, "VSS"))
+
+    assert max(ground.difference for ground in grounds) == pytest.approx(share * supply_drop.GROUND_GAP, rel=1e-9)
+    assert supply_drop.grounded(grounds) is held
+
+
+def test_judge_fails_on_the_ground_alone():
+    table = corners.read_table(ROOT / "signoff" / "tcam.limits.toml")
+    chosen = corners.corners(table)
+    widest = max(ground.difference for ground in grounds_of(COMB))
+    peaks = {corner.name: QUIET for corner in chosen}
+    peaks["tt"] = scaled(QUIET, 1.001 * supply_drop.GROUND_GAP / widest, "VSS")
+
+    failures, lines = supply_drop.judge(Grid.read(COMB, COLUMNS, WORDS), chosen, peaks)
+
+    assert failures == [EXCEEDS]
+    assert [line[:9] for line in lines if line.endswith("EXCEEDED")] == ["  word 3:"]
+
+
+@pytest.mark.parametrize("trunk, node, difference", [
+    ("xn16", "VSS__label377xt32", 6.53e-3), ("xn19", "VSS__label377xt38", 6.555e-3),
+], ids=["mirror_farther", "sink_farther"])
+def test_farther_of_sink_and_mirror_in_both_orders(tmp_path, trunk, node, difference):
+    ground = grounds_of(rehung(tmp_path, Rw146=trunk))[0]
+
+    assert ground.node == node
+    assert ground.difference == pytest.approx(difference, rel=1e-6)
+
+
+def test_word_below_the_bias_block_counts_by_size(tmp_path):
+    # with the bias block at xn19 (7.725 mV), word 0's sink lies 0.075 mV and its mirror 0.025 mV below it
+    ground = grounds_of(rehung(tmp_path, Rw144="xn19", Rw145="xn19"))[0]
+
+    assert ground.node == "VSS__label377xt38"
+    assert ground.difference == pytest.approx(0.075e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second, node", [
+    ("xn19", "xn16", "VSS__label377xt38"), ("xn16", "xn19", "VSS__label377xt42"),
+], ids=["first_farther", "second_farther"])
+def test_farthest_of_two_sinks_in_both_orders(tmp_path, first, second, node):
+    path = rehung(tmp_path, f"Rw151 VSS__label377{second} VSS__label377xt42 1.0",
+                  "X207 MLP0 VBN VSS__label377xt42 VSS__label377xt42 sg13_lv_nmos w=0.4u l=2u", Rw146=first)
+    ground = grounds_of(path)[0]
+
+    assert ground.node == node
+    assert ground.sink == pytest.approx(7.725e-3, rel=1e-6)
 
 
 # ----------------------------------------------------------------------
@@ -239,11 +340,75 @@ def test_garbled_netlist_fails(tmp_path, old, new, message):
         Grid.read(comb(tmp_path, (old, new)), COLUMNS, WORDS)
 
 
+def device_lines(*names):
+    lines = {line.split()[0]: line for line in COMB.read_text().splitlines() if line.startswith("X")}
+    return [lines[name] for name in names]
+
+
+@pytest.mark.parametrize("removed, message", [
+    ([f"X{number}" for number in range(177, 195)], "no device of the bias block Xb is found"),
+    (["X179", "X182", "X184", "X186", "X189"], "the bias block Xb has no sg13_lv_nmos with a terminal on VSS"),
+    (["X197"], "word 2 has no MLp sink"),
+    (["X166", "X201", "X202"], "word 1 has no comparator mirror"),
+], ids=["no_bias_block", "no_bias_terminal", "no_sink", "no_mirror"])
+def test_missing_bias_block_sink_or_mirror_fails(tmp_path, removed, message):
+    path = comb(tmp_path, *[(line, None) for line in device_lines(*removed)])
+
+    with pytest.raises(DropError, match=message):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("MLP2 VBN", "MLP2 MRST", "word 2 has no MLp sink"),
+    ("MLP3 VBN", "MLP4 VBN", "X198 belongs to word 4, but the slice has 4 words"),
+], ids=["sink_off_vbn", "sink_past_the_slice"])
+def test_misplaced_sink_fails(tmp_path, old, new, message):
+    line, = [line for line in device_lines("X195", "X196", "X197", "X198") if old in line]
+    path = comb(tmp_path, (line, line.replace(old, new)))
+
+    with pytest.raises(DropError, match=message):
+        Grid.read(path, COLUMNS, WORDS)
+
+
+@pytest.mark.parametrize("removed, added, message", [
+    (["X190"], None, "has 7 sg13_lv_nmos and 8 sg13_lv_pmos, but the schematic of search_bias has 7 sg13_lv_nmos "
+                     "and 9 sg13_lv_pmos"),
+    ([], "X207 VSS__label377xt36 VBN VBT VSS__label377xt36 sg13_lv_nmos w=0.6u l=2u",
+     "has 8 sg13_lv_nmos and 9 sg13_lv_pmos, but the schematic"),
+], ids=["short", "extra"])
+def test_bias_block_unlike_its_schematic_fails(tmp_path, design, removed, added, message):
+    if removed:
+        path = comb(tmp_path, *[(line, None) for line in device_lines(*removed)])
+    else:
+        path = rehung(tmp_path, added)
+    grid = Grid.read(path, COLUMNS, WORDS)
+
+    with pytest.raises(DropError, match=message):
+        supply_drop.check_bias(grid, design[1])
+
+
+def test_sizes_record_without_the_bias_fails(design):
+    record = {key: value for key, value in design[1].items() if key != "bias"}
+
+    with pytest.raises(DropError, match="the sizes record cannot render search_bias"):
+        supply_drop.check_bias(Grid.read(COMB, COLUMNS, WORDS), record)
+
+
 def test_check_without_extraction_fails_before_any_run(tmp_path, capsys):
     status = supply_drop.main(["--extracted", str(tmp_path / "tcam_slice4.spice"), "--folder", str(tmp_path / "runs")])
 
     assert status == 1
     assert "is missing" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_check_with_a_bias_block_unlike_its_schematic_fails_before_any_run(tmp_path, capsys):
+    path = comb(tmp_path, *[(line, None) for line in device_lines("X190")])
+
+    status = supply_drop.main(["--extracted", str(path), "--folder", str(tmp_path / "runs")])
+
+    assert status == 1
+    assert "but the schematic of search_bias has" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()
 
 

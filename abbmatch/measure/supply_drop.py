@@ -7,10 +7,11 @@ import math
 import re
 import sys
 import time
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+import jinja2
 import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import splu
@@ -27,12 +28,18 @@ from ..sizer import bench
 # ----------------------------------------------------------------------
 
 LIMIT_SHARE = 0.03        # of the corner's VDD, on either net
+GROUND_GAP  = 10e-3       # V, on VSS between a word's sink or mirror and the bias block
 CELL        = "tcam_slice4"
 NETS        = ("VDD", "VSS")
 DRIVERS     = {"VDD": "sg13_lv_pmos", "VSS": "sg13_lv_nmos"}
 MOS         = frozenset(DRIVERS.values())
 LINE        = re.compile(r"(SLB?)(\d+)")
 PERIPHERY   = re.compile(r"xp(\d+)_")
+SINK        = re.compile(r"MLP(\d+)")
+MIRROR      = re.compile(r"xp(\d+)_c[am]")
+BIAS_CELL   = "search_bias"
+BIAS_INNER  = "xb_"
+BIAS_NETS   = frozenset(("VDD", "VSS", "VBN", "VBP", "VBT", "VREF"))
 NUMBER      = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 LENGTH      = re.compile(rf"({NUMBER.pattern})([fpnum]?)")
 SCALES      = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -269,6 +276,99 @@ def find_loads(extraction, meshes, columns, words):
 
 
 # ----------------------------------------------------------------------
+# Word and bias grounds
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Bias:
+    """The MOS devices of the bias block Xb and the VSS terminals of its nmos devices, as (node, device)."""
+
+    devices: tuple
+    terminals: tuple
+
+
+@dataclass(frozen=True)
+class WordGround:
+    """One word's VSS terminals at its MLp sink and at its comparator's mirror, as (node, device)."""
+
+    word: int
+    sinks: tuple
+    mirrors: tuple
+
+
+def find_bias(extraction, mesh):
+    """The bias block's devices, which check_bias counts against the schematic."""
+    # Magic prefixes only Xb's inner nets with xb_, and most of its devices sit on its ports alone.
+    # No other instance of the slice has a device wired to those ports only, so those are taken too.
+    devices = []
+    for device in extraction.devices:
+        nets = {net_of(node) for node in device.nodes[:3]}
+        if device.model in MOS and (any(net.startswith(BIAS_INNER) for net in nets) or nets <= BIAS_NETS):
+            devices.append(device)
+    if not devices:
+        raise DropError(f"{extraction.path}: no device of the bias block Xb is found, on an {BIAS_INNER} net "
+                        f"or on its ports {', '.join(sorted(BIAS_NETS))} alone")
+    terminals = []
+    for device in devices:
+        terminal = supply_terminal(device, "VSS", mesh, extraction.path) if device.model == DRIVERS["VSS"] else None
+        if terminal is not None:
+            terminals.append((terminal, device.name))
+    if not terminals:
+        raise DropError(f"{extraction.path}: the bias block Xb has no {DRIVERS['VSS']} with a terminal on VSS")
+    return Bias(tuple(devices), tuple(terminals))
+
+
+def find_word_grounds(extraction, mesh, words):
+    """The VSS terminals of every word's MLp sink and comparator mirror."""
+    sinks = defaultdict(list)
+    mirrors = defaultdict(list)
+    for device in extraction.devices:
+        if device.model != DRIVERS["VSS"]:
+            continue
+        terminal = supply_terminal(device, "VSS", mesh, extraction.path)
+        if terminal is None:
+            continue
+        drain = net_of(device.diffusions[1] if terminal == device.diffusions[0] else device.diffusions[0])
+        gate = net_of(device.nodes[1])
+        sink = SINK.fullmatch(drain)
+        mirror = MIRROR.fullmatch(drain) or MIRROR.fullmatch(gate)
+        if sink and gate == "VBN":
+            found, word = sinks, int(sink.group(1))
+        elif mirror:
+            found, word = mirrors, int(mirror.group(1))
+        else:
+            continue
+        if word >= words:
+            raise DropError(f"{extraction.path}: {device.name} belongs to word {word}, but the slice has {words} words")
+        found[word].append((terminal, device.name))
+    for word in range(words):
+        if not sinks[word]:
+            raise DropError(f"{extraction.path}: word {word} has no MLp sink, an {DRIVERS['VSS']} from MLP{word} "
+                            "with its gate on VBN")
+        if not mirrors[word]:
+            raise DropError(f"{extraction.path}: word {word} has no comparator mirror, an {DRIVERS['VSS']} from "
+                            f"VSS with its drain or gate on xp{word}_cm or xp{word}_ca")
+    return [WordGround(word, tuple(sinks[word]), tuple(mirrors[word])) for word in range(words)]
+
+
+def describe(models):
+    return " and ".join(f"{count} {model}" for model, count in sorted(models.items())) or "no MOS device"
+
+
+def check_bias(grid, record):
+    """Fail unless the bias block's devices in the extraction are as many as in the schematic."""
+    try:
+        _, devices = netlist.instances(netlist.render(f"{BIAS_CELL}.sp.j2", record), BIAS_CELL)
+    except (jinja2.TemplateError, netlist.NetlistError) as problem:
+        raise DropError(f"the sizes record cannot render {BIAS_CELL}: {problem}") from problem
+    expected = Counter(device.model for device in devices if device.model in MOS)
+    found = Counter(device.model for device in grid.bias.devices)
+    if found != expected:
+        raise DropError(f"{grid.extraction.path}: the bias block Xb has {describe(found)}, but the schematic "
+                        f"of {BIAS_CELL} has {describe(expected)}")
+
+
+# ----------------------------------------------------------------------
 # Resistor network
 # ----------------------------------------------------------------------
 
@@ -343,6 +443,21 @@ class Row:
     resistance: float
 
 
+@dataclass(frozen=True)
+class Ground:
+    """One word's VSS drops (V) at its sink and mirror against the bias block's, and the farther node."""
+
+    word: int
+    sink: float
+    mirror: float
+    bias: float
+    node: str
+
+    @property
+    def difference(self):
+        return max(abs(self.sink - self.bias), abs(self.mirror - self.bias))
+
+
 class Grid:
     def __init__(self, extraction, columns, words):
         self.extraction = extraction
@@ -350,6 +465,8 @@ class Grid:
         self.words = words
         self.meshes = {net: supply_mesh(extraction, net) for net in NETS}
         self.loads = find_loads(extraction, self.meshes, columns, words)
+        self.bias = find_bias(extraction, self.meshes["VSS"])
+        self.word_grounds = find_word_grounds(extraction, self.meshes["VSS"], words)
         self.networks = {net: Network(net, self.meshes[net], extraction.resistors) for net in NETS}
 
     @classmethod
@@ -362,21 +479,44 @@ class Grid:
         first, last = loads["c00"], loads[f"c{self.columns - 1:02d}"]
         return self.networks[net].transfer(first.weights(), last.weights())
 
-    def rows(self, peaks):
-        """The drop at every load of both nets with every load at its peak at once."""
-        found = []
+    def solve(self, peaks):
+        """The drop (V) at every node of both nets with every load at its peak at once."""
+        # The bias block draws nothing here, because its own current is small and static.
+        solution = {}
         for net in NETS:
             injections = defaultdict(float)
             for load in self.loads[net]:
                 current = (peaks.column if load.name.startswith("c") else peaks.word)[net]
                 for node, weight in load.weights().items():
                     injections[node] += current * weight
+            solution[net] = self.networks[net].voltages(injections)
+        return solution
+
+    def rows(self, solution):
+        """The drop at every load of both nets."""
+        found = []
+        for net in NETS:
             network = self.networks[net]
-            drops = network.voltages(injections)
+            drops = solution[net]
             for load in self.loads[net]:
                 weights = load.weights()
                 node = max(weights, key=lambda name: (drops[name], name))
                 found.append(Row(load.name, net, drops[node], node, network.transfer(weights, weights)))
+        return found
+
+    def grounds(self, solution):
+        """Every word's VSS at its sink and mirror terminals farthest from the bias block's mean VSS."""
+        drops = solution["VSS"]
+        bias = float(np.mean([drops[node] for node, _ in self.bias.terminals]))
+
+        def farthest(terminals):
+            return max((node for node, _ in terminals), key=lambda node: (abs(drops[node] - bias), node))
+
+        found = []
+        for entry in self.word_grounds:
+            sink, mirror = farthest(entry.sinks), farthest(entry.mirrors)
+            node = max((sink, mirror), key=lambda name: abs(drops[name] - bias))
+            found.append(Ground(entry.word, float(drops[sink]), float(drops[mirror]), bias, node))
         return found
 
 
@@ -403,6 +543,18 @@ def table(rows, vdd):
             line += f"{1e3 * row.drop:>10.1f}{100 * row.drop / vdd:>8.2f}{row.resistance:>9.2f}  {row.node:<28}"
         lines.append(line.rstrip())
     return lines
+
+
+def grounded(grounds):
+    """True when every word's sink and mirror stay within the limit of the bias block's VSS."""
+    return all(ground.difference <= GROUND_GAP for ground in grounds)
+
+
+def ground_lines(grounds):
+    return [f"  word {ground.word}: sink VSS {1e3 * ground.sink:.1f} mV, mirror VSS {1e3 * ground.mirror:.1f} mV, "
+            f"bias VSS {1e3 * ground.bias:.1f} mV, difference {1e3 * ground.difference:.1f} mV against "
+            f"{1e3 * GROUND_GAP:.0f} mV: {'held' if ground.difference <= GROUND_GAP else 'EXCEEDED'}"
+            for ground in grounds]
 
 
 def verdict_lines(rows, vdd):
@@ -531,25 +683,31 @@ def simulate(chosen, record, timeline, wiring, column_text, folder=FOLDER, jobs=
 # ----------------------------------------------------------------------
 
 def judge(grid, chosen, peaks):
-    """The report lines and the verdict. A corner without peaks fails."""
+    """The report lines and the failed judgements. A corner without peaks fails."""
     lines = [f"shared resistance between c00 and c{grid.columns - 1:02d}: "
-             + ", ".join(f"{net} {grid.shared(net):.2f} ohm" for net in NETS)]
-    clean = True
+             + ", ".join(f"{net} {grid.shared(net):.2f} ohm" for net in NETS),
+             f"bias VSS is the mean of the VSS terminals of Xb's {len(grid.bias.terminals)} {DRIVERS['VSS']} "
+             f"devices ({', '.join(name for _, name in grid.bias.terminals)})"]
+    failures = {}
     for corner in chosen:
         if corner.name not in peaks:
             raise DropError(f"corner {corner.name} has no simulated peak currents")
         found = peaks[corner.name]
-        rows = grid.rows(found)
-        held = passed(rows, corner.vdd)
-        clean &= held
+        solution = grid.solve(found)
+        rows = grid.rows(solution)
+        grounds = grid.grounds(solution)
+        if not passed(rows, corner.vdd):
+            failures["drop"] = f"a drop exceeds {100 * LIMIT_SHARE:.0f} % of VDD"
+        if not grounded(grounds):
+            failures["ground"] = f"a word's VSS differs from the bias block's by more than {1e3 * GROUND_GAP:.0f} mV"
         lines += ["", f"{corner.name}  VDD {corner.vdd:.2f} V, limit {1e3 * LIMIT_SHARE * corner.vdd:.1f} mV "
                       f"({100 * LIMIT_SHARE:.0f} % of VDD)",
                   "  column peak " + ", ".join(f"{net} {1e3 * found.column[net]:.3f} mA" for net in NETS)
                   + f", from {found.column_source}",
                   "  word peak " + ", ".join(f"{net} {1e3 * found.word[net]:.3f} mA" for net in NETS)
                   + f", from {found.word_source}"]
-        lines += table(rows, corner.vdd) + verdict_lines(rows, corner.vdd)
-    return clean, lines
+        lines += table(rows, corner.vdd) + verdict_lines(rows, corner.vdd) + ground_lines(grounds)
+    return [failures[kind] for kind in ("drop", "ground") if kind in failures], lines
 
 
 def main(arguments=None):
@@ -572,6 +730,7 @@ def main(arguments=None):
         chosen = table_corners.corners(table_file)
         record = sizes.read(arguments.sizes)
         grid = Grid.read(arguments.extracted, record["array"]["bits"], netlist.SLICE_WORDS)
+        check_bias(grid, record)
         column = Path(arguments.column) if arguments.column else Path(arguments.extracted).with_name("tcam_column.spice")
         if not column.is_file():
             raise DropError(f"{column} is missing; the column's currents come from its extraction")
@@ -584,7 +743,7 @@ def main(arguments=None):
         spent["simulate"] = time.monotonic() - started
 
         started = time.monotonic()
-        clean, lines = judge(grid, chosen, peaks)
+        failures, lines = judge(grid, chosen, peaks)
         spent["solve"] = time.monotonic() - started
     except (DropError, SpiceError, FitError, table_corners.TableError, sizes.SizesError) as problem:
         print(f"supply-drop: error: {problem}", file=sys.stderr)
@@ -594,10 +753,13 @@ def main(arguments=None):
           f"VSS mesh nodes, {grid.columns} columns and {grid.words} words")
     print("\n".join(lines))
     print("\nsupply-drop: " + ", ".join(f"{stage} {seconds:.1f} s" for stage, seconds in spent.items()))
-    if not clean:
-        print(f"supply-drop: FAILED, a drop exceeds {100 * LIMIT_SHARE:.0f} % of VDD", file=sys.stderr)
+    if failures:
+        for failure in failures:
+            print(f"supply-drop: FAILED, {failure}", file=sys.stderr)
         return 1
     print(f"supply-drop: every drop within {100 * LIMIT_SHARE:.0f} % of VDD at all {len(chosen)} corners")
+    print(f"supply-drop: every word's sink and mirror within {1e3 * GROUND_GAP:.0f} mV of the bias block's VSS "
+          f"at all {len(chosen)} corners")
     return 0
 
 

@@ -1,4 +1,4 @@
-* tcam_slice4 as a comb of 16 columns and 4 words, in the naming of signoff's extraction
+* tcam_slice4 as a comb of 16 columns, 4 words and the bias block, in the naming of signoff's extraction
 .subckt tcam_slice4 VDD VSS SRCH RST VREF SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15
 Rw0 VDD VDD__label378xn0 0.5
 Rw1 VDD__label378xn0 VDD__label378xn1 0.5
@@ -144,6 +144,13 @@ Rw140 SL14 SL14__label28xt0 5.0
 Rw141 SLB14 SLB14__label29xt0 5.0
 Rw142 SL15 SL15__label30xt0 5.0
 Rw143 SLB15 SLB15__label31xt0 5.0
+Rw144 VSS__label377xn0 VSS__label377xt36 1.0
+Rw145 VSS__label377xn1 VSS__label377xt37 1.0
+Rw146 VSS__label377xn16 VSS__label377xt38 1.0
+Rw147 VSS__label377xn17 VSS__label377xt39 1.0
+Rw148 VSS__label377xn18 VSS__label377xt40 1.0
+Rw149 VSS__label377xn19 VSS__label377xt41 1.0
+Rw150 VDD__label378xn0 VDD__label378xt36 2.0
 X0 SL0__label0xt0 xc0_sb VDD__label378xt0 VDD__label378xt0 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=4.83u l=0.13u pre_layout=0
 X1 VDD__label378xt0 xc0_sb SL0 VDD__label378xt0 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=4.82u l=0.13u pre_layout=0
 X2 SL0__label0xt0 xc0_sb VSS__label377xt0 VSS__label377xt0 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=2.43u l=0.13u pre_layout=0
@@ -321,6 +328,36 @@ X173 VDD__label378xt35 xp3_tb xp3_trip VDD__label378xt35 sg13_lv_pmos ad=0.1p pd
 X174 xp3_ca RST VSS__label377xt35 VSS__label377xt35 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.15u l=0.13u pre_layout=0
 X175 VSS__label377xt35 xp3_cy xp3_tb VSS__label377xt35 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.6u l=0.13u pre_layout=0
 X176 VREF VSS__label377xt32 VSS__label377xt32 rhigh l=12u w=0.5u postsim=1
+X177 VDD__label378xt36 VBP xb_nb VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=2u pre_layout=0
+X178 VDD__label378xt36 VBP VBP VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=2u pre_layout=0
+X179 VSS__label377xt36 xb_nb xb_nb VSS__label377xt36 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=1u pre_layout=0
+X180 xb_ns xb_nb VBP VSS__label377xt36 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=8u l=1u pre_layout=0
+X181 xb_ns VSS__label377xt36 VSS__label377xt36 rhigh l=25u w=0.5u postsim=1
+X182 VSS__label377xt37 VBN xb_su VSS__label377xt37 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.5u pre_layout=0
+X183 VDD__label378xt36 VSS__label377xt37 xb_su VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.15u l=10u pre_layout=0
+X184 VSS__label377xt36 xb_su VBP VSS__label377xt36 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.15u l=2u pre_layout=0
+X185 VDD__label378xt36 VBP VBN VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=2u pre_layout=0
+X186 VSS__label377xt36 VBN VBN VSS__label377xt36 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.15u l=2u pre_layout=0
+X187 VDD__label378xt36 VBP VREF VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=2u pre_layout=0
+X188 VREF VSS__label377xt37 VSS__label377xt37 rhigh l=12u w=0.5u postsim=1
+X189 VSS__label377xt37 VBN VBT VSS__label377xt37 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.6u l=2u pre_layout=0
+X190 VDD__label378xt36 VBT VBT VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.5u l=0.5u pre_layout=0
+X191 VSS__label377xt36 VBN VSS__label377xt36 VSS__label377xt36 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=10u l=10u pre_layout=0
+X192 VDD__label378xt36 VREF VDD__label378xt36 VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=10u l=10u pre_layout=0
+X193 VDD__label378xt36 VBP VDD__label378xt36 VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=10u l=10u pre_layout=0
+X194 VDD__label378xt36 VBT VDD__label378xt36 VDD__label378xt36 sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=10u l=10u pre_layout=0
+X195 MLP0 VBN VSS__label377xt38 VSS__label377xt38 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=2u pre_layout=0
+X196 MLP1 VBN VSS__label377xt39 VSS__label377xt39 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=2u pre_layout=0
+X197 MLP2 VBN VSS__label377xt40 VSS__label377xt40 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=2u pre_layout=0
+X198 MLP3 VBN VSS__label377xt41 VSS__label377xt41 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=2u pre_layout=0
+X199 VSS__label377xt32 xp0_cm xp0_cm VSS__label377xt32 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0
+X200 xp0_ca xp0_cm VSS__label377xt32 VSS__label377xt32 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0
+X201 VSS__label377xt33 xp1_cm xp1_cm VSS__label377xt33 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0
+X202 xp1_ca xp1_cm VSS__label377xt33 VSS__label377xt33 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0
+X203 VSS__label377xt34 xp2_cm xp2_cm VSS__label377xt34 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0
+X204 xp2_ca xp2_cm VSS__label377xt34 VSS__label377xt34 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0
+X205 VSS__label377xt35 xp3_cm xp3_cm VSS__label377xt35 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0
+X206 xp3_ca xp3_cm VSS__label377xt35 VSS__label377xt35 sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.3u pre_layout=0
 Cw0 SL0__label0xt0 SLB0__label1xt0 3.63e-18
 Cw1 VDD__label378xn0 SRCH 1.2e-17
 Rfloat0 net_0_cell 0 1e15
