@@ -153,6 +153,16 @@ The first runs with wire resistance were stopped after 98 minutes without a resu
 
 The schematic runs of the cell with the data device next to MLp (slice document, section 3) were made on 2026-12-22 with three to seven ngspice processes at once on this 8-core machine. Each 7.5 ns run took 56 to 68 s as ngspice counted it (51 to 63 s of analysis), 7.5 to 9.1 s per simulated ns, over the seven corners of set a and the three of set b. The runs of the earlier cell on a checkout of commit 963992a, made the same day in the same way, took 64 to 70 s. The earlier 140 to 186 s of the table above were measured with five to eight processes running, and the difference was not examined further.
 
+The runs below were made on 2026-12-23 on the balanced column drivers and the new supply grid (slice document, sections 3 and 5), with `.options klu` on the extracted netlists and three to seven ngspice processes at once on this 8-core machine. Each is one 7.5 ns transient, and the times are ngspice's own.
+
+| Netlist | Devices and parasitics | Runs | Wall s a run | Wall s per simulated ns |
+|---|---|---|---|---|
+| schematic | 3,220 MOS, 2 rhigh, the model's wiring | 10 (set a at seven corners, set b at three) | 79 to 83 (tt and ss_hot) | 10.5 to 11.1 |
+| extracted, capacitance only, KLU | 3,364 MOS, 2 rhigh, capacitors only | 6 (sets a and b at tt, ss_hot, ss_cold) | 68 to 76 | 9.1 to 10.1 |
+| extracted with wire resistance, KLU | 3,364 MOS, 2 rhigh, 33,092 resistors, 44,111 capacitors | 2 (sets a and b at tt) | 799 and 842 | 107 and 112 |
+
+The run with wire resistance now costs about 11 times the capacitance-only run, against 15 times on the earlier grid, and a quarter of the earlier run's 3,224 s, although the netlist holds half as many resistors again. The single-column runs that place SRCH take 2 to 3 s each.
+
 ### 1.10 Stack-order case
 
 tests/test_stack_order.py copies the project twice, plants the old stack order in one copy and runs the slice bench at ss_cold (set a, one column run and one slice run) in both copies at once, on two ngspice processes. On 2026-12-22 the module took 72 s of wall time and 142 s of CPU time on this machine (`python -m pytest tests/test_stack_order.py`). It runs in make test, on the CI's two cores, so it adds about 75 s to the test stage.
@@ -169,7 +179,7 @@ tests/test_stack_order.py copies the project twice, plants the old stack order i
 | the comparison tests, one column run at tt and then four with a supply resistor, on one process | 11.8 |
 | whole target | 46.6 |
 
-The whole target took 75 s of CPU time. It runs in CI as the stage after signoff. A run of .ci/run on a clean clone of commit 15bc9fd of 2026-12-23, confined to two cores and without ../shared beside it, reached the stage after 1028 s and ended there at 1075 s, failing the check as the present layout must.
+The whole target took 75 s of CPU time. It runs in CI as the stage after signoff. A run of .ci/run on a clean clone of commit 15bc9fd of 2026-12-23, confined to two cores and without ../shared beside it, reached the stage after 1028 s and ended there at 1075 s, failing the check on the earlier grid. On the present grid's extraction (33,092 resistors and 3,366 devices) `make supply-drop` of 2026-12-23 took 48 s of wall time on two processes and passed, and the VSS comparison of each word's sink and mirror with the bias block added about 0.04 s.
 
 
 ## 2 Accuracy against the 1 ps reference
@@ -254,5 +264,5 @@ The fourteen runs of sections 1.3 and 1.4 were done, all on the throwaway schema
 - A 1 ps reference run of the 16 x 16 array.
 - Array runs at any other corner, supply or temperature, and mismatch runs.
 - Runs on a machine with 2 cores. The figures above come from this 8-core machine with other work on it, and the CI run of section 3 was confined to two of its cores.
-- A finished run of the slice extracted with wire resistance, and a 1 ps reference of any extracted slice.
+- A run of the slice extracted with wire resistance at a corner other than tt, and a 1 ps reference of any extracted slice on the present design.
 - Runs of the design netlist, which contains the design's sense and latch stage and, after extraction, parasitics, and can cost more than these.

@@ -203,7 +203,7 @@ The track rules of the second and fifth rows are kept, because they cost no ener
 
 ### 5.3 Search with wire resistance
 
-RC_PLACEHOLDER
+Signoff's own extraction with wire resistance (build/signoff/tcam/netlists/tcam_slice4.spice, 33,092 resistors and 44,111 capacitors) was run at tt by `python3 benches/slice/search.py --netlist extracted --corners tt --sets a,b --klu --jobs 2` of 2026-12-23, 842 and 799 s for the two runs. The lines crossed 28 to 40 ps after the edge, their far ends rose in at most 57 ps, against 324 ps on the earlier grid, and the falling lines stood at 0.1 % of the supply at the release. The words failed as on the capacitance-only extraction. The matched and wildcard words were kept with 66 mV of headroom, but their trip rose to 72 % of the supply, and none of the six misses cleared. VREF moved by +6.1 and -3.1 mV, VBT by +68 mV and VBN by -115 mV. ngspice found a singular matrix at a load cell's storage node in the operating point and recovered by gmin stepping, which the bench accepts. ss_hot and ss_cold were not run with wire resistance, because the capacitance-only runs already fail there for the reasons above.
 
 ### 5.4 Earlier extractions
 
