@@ -61,19 +61,19 @@ Every port of the schematic is labelled on metal in the top cell, and the subcel
 
 ## 2 Sign-off
 
-`signoff run signoff/tcam.toml` of 2026-12-22, on the redesigned controller and the searched sizes of design/sizes.toml, passed lock, drc, lvs and pex for the seven cells below and caught the fault missing_tap_ring in lvs of ep_periphery (faults: 1 of 1). The hold SNM row passed at every corner (389.93 mV at ff_hot, the least). The same layouts passed `make antenna` (31 rules each, no violation) in a run of the same day.
+`signoff run signoff/tcam.toml` of 2026-12-23, on the balanced column drivers, the new supply grid and the searched sizes of design/sizes.toml, passed lock, drc, lvs and pex for the seven cells below and caught the fault missing_tap_ring in lvs of ep_periphery (faults: 1 of 1). The hold SNM row passed at every corner (389.93 mV at ff_hot, the least). `make supply-drop` passed on its extraction (review table, R20 and R26).
 
 | Cell | Devices in the schematic | Area (um²) | Wiring (fF) |
 |---|---|---|---|
 | tcam_cell | 16 | 26.125 | 9.16 |
 | tcam_load | 4 | 26.125 | 4.02 |
-| tcam_column | 56 (60 drawn, the two final drivers in two fingers each) | 196.39 | 91.12 |
-| ep_periphery | 36 | 742.96 | 84.33 |
-| ep_dummy | 27 | 553.44 | 52.89 |
+| tcam_column | 68 (72 drawn, the two final drivers in two fingers each) | 293.53 | 125.11 |
+| ep_periphery | 36 | 763.66 | 78.19 |
+| ep_dummy | 27 | 553.44 | 53.74 |
 | search_bias | 16, and 2 rhigh resistors | 1962.5 | 124.80 |
-| tcam_slice4 | 3,172, and 2 rhigh resistors | 40,553 | 4,862 |
+| tcam_slice4 | 3,364, and 2 rhigh resistors | 46,559 | 7,192 |
 
-The periphery lost the output latch and gained the comparator's enable gate, and its 7.00 um tail keeps it near its earlier area. The dummy gained the second stage and the latch, so that it stops at its trip as a word does, and grew from 13 to 27 devices. The slice's extracted netlist holds 22,887 wire resistors.
+The column driver gained the second key latch and the two key inverters, and grew from 41.3 to 61.7 um in height with its wider stages, which makes the slice 20.4 um taller. The periphery grew by the empty track below ML. The slice's extracted netlist holds 33,092 wire resistors, and its wiring grew from 4,862 to 7,192 fF, mostly through the straps over the column drivers and the periphery.
 
 ## 3 Searches through the column drivers
 
