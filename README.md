@@ -26,7 +26,7 @@ Both make their own Python environment in build/venv on first use, so nothing ne
 | make size-check | the choice from the committed log again and the chosen point and runner-up simulated again (`abbmatch size --replay`), failing unless the records are reproduced and the figures agree with the log within 1 % |
 | make size-search-check | the whole search into build/sizer/search, failing unless it reproduces the committed log and records (part of make release) |
 | make word-check | the schematic word bench at every corner of the specification table (`abbmatch word --corners all`) |
-| make supply-drop | the drop on VDD and VSS at every column driver and word periphery of signoff's extraction of tcam_slice4 with wire resistance, at every corner, failing past 3 % of VDD (`python -m abbmatch.measure.supply_drop`), and the tests marked extraction, which compare it with a transient of the extracted column |
+| make supply-drop | the drop on VDD and VSS at every column driver and word periphery of signoff's extraction of tcam_slice4 with wire resistance, at every corner, failing past 3 % of VDD or where a word's sink or comparator VSS differs from the bias block's by more than 10 mV (`python -m abbmatch.measure.supply_drop`), and the tests marked extraction, which compare it with a transient of the extracted column |
 | make release | the sign-off with the release bars, refused while signoff/pending holds a row |
 
 ## 2 Tools the project needs
@@ -49,7 +49,7 @@ The folders below hold the sources.
 
 | Path | Contents |
 |---|---|
-| abbmatch/layout/ | the technology table read from the kit, the own device and rhigh primitives, and the generators of the cell, the load cell, the column drivers, the word periphery and its dummy front end, the bias block and the slice tcam_slice4 |
+| abbmatch/layout/ | the technology table read from the kit, the own device and rhigh primitives, and the generators of the cell, the load cell, the column drivers, the word periphery and its dummy front end, the bias block, the slice tcam_slice4 and its supply grid |
 | abbmatch/netlist/ | the Jinja2 templates of the cell, the load cell, the column drivers, the word, its periphery, the dummy front end, the bias block and the slice |
 | abbmatch/model/ | the hand model: characterisation, fit, composite quantities and their independent check |
 | abbmatch/sizer/ | the sizer (`abbmatch size`: targets from the table, hand-model splits, start sizes, the Optuna search and its log) and the word bench (`abbmatch word`) |
