@@ -234,3 +234,56 @@ def test_the_settings_of_a_run(search, setting, reference, klu, options, step):
     deck = search.slice_deck(corner, record, timeline, {"ML": 1e-15, "MLP": 1e-15, "SL": 1e-16, "SLB": 1e-16},
                              "extracted", search.SETS["a"], 300e-12, reference, klu)
     assert options in deck and step in deck
+
+
+# ----------------------------------------------------------------------
+# Single-column runs
+# ----------------------------------------------------------------------
+
+def column_figures(search):
+    found = {}
+    for index in (1, 2):
+        found.update({f"rise_{index}": 300e-12, f"fall_{index}": 280e-12, f"rise_edge_{index}": 50e-12,
+                      f"fall_edge_{index}": 45e-12, f"fallen_{index}": -10e-12, f"vdd_peak_{index}": -1.0e-3,
+                      f"vss_peak_{index}": 1.0e-3})
+    assert set(found) == set(search.COLUMN_FIGURES)
+    return found
+
+
+def test_the_lead_is_the_mean_of_the_two_rising_lines(search):
+    found = column_figures(search)
+    found["rise_1"], found["rise_2"] = 300e-12, 340e-12
+    assert search.lead(found) == pytest.approx(320e-12)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_the_column_row_gives_the_later_fall_and_the_larger_peaks_in_either_order(search, setting, order):
+    found = column_figures(search)
+    late, early = order
+    found[f"fallen_{late}"], found[f"fallen_{early}"] = 25e-12, -40e-12
+    found[f"vdd_peak_{late}"], found[f"vdd_peak_{early}"] = -2.5e-3, -1.0e-3
+    found[f"vss_peak_{late}"], found[f"vss_peak_{early}"] = 0.8e-3, 2.25e-3
+    found[f"rise_edge_{late}"], found[f"rise_edge_{early}"] = 70e-12, 50e-12
+    row = search.column_row(setting[0], "extracted", found)
+    assert "below 10 % +25 ps" in row
+    assert "peak current 2.50 mA (VDD) / 2.25 mA (VSS)" in row
+    assert "edges 70 / 45 ps" in row
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled"])
+def test_a_column_run_missing_or_garbling_a_figure_fails(search, setting, tmp_path, monkeypatch, change):
+    corner, record, _ = setting
+    wiring = {"SL": 1e-15, "SLB": 1e-15}
+    printed = {"lines": [f"{name} = {value:e}" for name, value in column_figures(search).items()]}
+
+    def finished(runs, jobs):
+        for run in runs:
+            (run.folder / "ngspice.log").write_text("\n".join(printed["lines"]) + "\n")
+
+    monkeypatch.setattr(search, "BUILD", tmp_path)
+    monkeypatch.setattr(search, "run_all", finished)
+    assert search.column_runs("* cells", "extracted", [corner], record, wiring, "", 1)[corner.name]["fallen_2"] < 0
+    kept = [line for line in printed["lines"] if not line.startswith("fallen_2 ")]
+    printed["lines"] = kept + (["fallen_2 = nan"] if change == "garbled" else [])
+    with pytest.raises(SpiceError):
+        search.column_runs("* cells", "extracted", [corner], record, wiring, "", 1)
