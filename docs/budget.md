@@ -251,6 +251,8 @@ The whole of .ci/run was run on 2026-12-22 on a clean clone of commit efb2620, t
 | signoff (seven cells and the tap-ring fault) | 73 |
 | total | 1097 |
 
+The run was repeated on 2026-12-23 on a clean clone of commit a0101fb, the balanced column drivers and the new supply grid, in the same way. It passed in 1136 s, 19 of the 100 minutes: install-python 19 s, build 5 s, test 340 s (781 passed, 5 strict xfails), antenna 21 s, model 3 s, size 267 s, word 326 s, signoff 107 s and the new supply-drop stage 48 s. The size stage reproduced the committed records, signoff ended SIGNOFF OPEN on its spec rows alone, and the supply-drop check held at all seven corners.
+
 The size stage took 543 s in the run of commit 989d2d4, with the ten-point refinement, and the replay takes 295 s. An earlier run of that commit, with the word before the redesign, passed in 1270 s.
 
 An earlier clean-clone run of commit 4796793 (three cells) took 1688 s on the same two cores, with the sizer at 813 s and the word bench at 616 s. The machine carried less other work during the later run, and the difference was not examined further.
