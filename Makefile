@@ -5,12 +5,16 @@
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 VENV    := build/venv
+KPEX_VENV := build/kpex-venv
+# klayout-pex needs Python 3.12, which this machine has under pyenv; the path is taken directly,
+# because pyenv's shims need the HOME that CI leaves empty
+KPEX_PYTHON ?= $(firstword $(wildcard /usr/bin/python3.12 /usr/local/bin/python3.12 /root/.pyenv/versions/3.12*/bin/python3.12))
 SIZES   := design/sizes.toml
 SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layouts signoff test antenna model-check model-fit model-report size size-check size-search-check word-check supply-drop release clean
+.PHONY: all netlists layouts signoff test pex-compare antenna model-check model-fit model-report size size-check size-search-check word-check supply-drop release clean
 
 all: netlists layouts
 
@@ -18,6 +22,13 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(KPEX_VENV)/.installed:
+	@test -n "$(KPEX_PYTHON)" || { echo "kpex: no Python 3.12 found for klayout-pex; set KPEX_PYTHON"; exit 1; }
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet --upgrade pip
+	$(KPEX_VENV)/bin/pip install --quiet klayout-pex==0.11.1
 	touch $@
 
 # ----------------------------------------------------------------------
@@ -43,9 +54,17 @@ $(LAYOUTS) &: $(SOURCES) | $(VENV)/.installed
 signoff: all
 	signoff run signoff/tcam.toml
 
-# the tests marked extraction read signoff's extraction, so supply-drop runs them after signoff
+# the tests marked extraction read signoff's extraction, so supply-drop runs them after signoff, and
+# those marked kpex need klayout-pex, so pex-compare runs them
 test: $(VENV)/.installed
-	$(VENV)/bin/python -m pytest -q -m "not extraction"
+	$(VENV)/bin/python -m pytest -q -m "not extraction and not kpex"
+
+# klayout-pex on every signed-off cell against Magic's extraction in build/signoff, and its hand check
+pex-compare: $(VENV)/.installed $(KPEX_VENV)/.installed layouts
+	@status=0; \
+	$(VENV)/bin/python -m abbmatch.measure.pex_compare || status=1; \
+	$(VENV)/bin/python -m pytest -q -rA -m kpex tests/test_pex_compare.py || status=1; \
+	exit $$status
 
 # signoff leaves the antenna rules out, so the kit's antenna deck runs on every signed-off layout
 antenna: layouts
