@@ -12,7 +12,7 @@ The tests (which .ci/run calls) run with:
 
     make test
 
-The tests marked extraction read signoff's extraction, so they are left out there and run in make supply-drop after the sign-off.
+The tests marked extraction read signoff's extraction, so they are left out there and run in make supply-drop after the sign-off, and those marked kpex need klayout-pex and run in make pex-compare.
 
 Both make their own Python environment in build/venv on first use, so nothing needs installing beforehand beyond the tools in section 2. The other targets are listed below.
 
@@ -27,6 +27,7 @@ Both make their own Python environment in build/venv on first use, so nothing ne
 | make size-search-check | the whole search into build/sizer/search, failing unless it reproduces the committed log and records (part of make release) |
 | make word-check | the schematic word bench at every corner of the specification table (`abbmatch word --corners all`) |
 | make supply-drop | the drop on VDD and VSS at every column driver and word periphery of signoff's extraction of tcam_slice4 with wire resistance, at every corner, failing past 3 % of VDD or where a word's sink or comparator VSS differs from the bias block's by more than 10 mV (`python -m abbmatch.measure.supply_drop`), and the tests marked extraction, which compare it with a transient of the extracted column |
+| make pex-compare | klayout-pex 0.11.1 (installed in build/kpex-venv on Python 3.12) on every cell of signoff/tcam.toml into build/pex/, each net's capacitance compared with signoff's Magic extraction (`python -m abbmatch.measure.pex_compare`), and the hand check of a Metal2 line |
 | make release | the sign-off with the release bars, refused while signoff/pending holds a row |
 
 ## 2 Tools the project needs

@@ -182,6 +182,22 @@ tests/test_stack_order.py copies the project twice, plants the old stack order i
 The whole target took 75 s of CPU time. It runs in CI as the stage after signoff. A run of .ci/run on a clean clone of commit 15bc9fd of 2026-12-23, confined to two cores and without ../shared beside it, reached the stage after 1028 s and ended there at 1075 s, failing the check on the earlier grid. On the present grid's extraction (33,092 resistors and 3,366 devices) `make supply-drop` of 2026-12-23 took 48 s of wall time on two processes and passed, and the VSS comparison of each word's sink and mirror with the bias block added about 0.04 s.
 
 
+### 1.12 klayout-pex
+
+`make pex-compare` runs klayout-pex 0.11.1 (pinned, in build/kpex-venv on Python 3.12, which .ci/run installs) with its 2.5D engine and coupled capacitance on every cell of signoff/tcam.toml, writes build/pex/CELL.spice and compares each net's capacitance with signoff's Magic extraction (abbmatch/measure/pex_compare.py). klayout-pex keeps the schematic's device names, so its numbered inner nets are named through the device terminals. A net that differs by more than 30 % is reported, and a cell fails if klayout-pex carries less than half of Magic's capacitance on the nets that both name. The run of 2026-12-23 (`make pex-compare`, one thread) gave the figures below.
+
+| Cell | Nets compared | klayout-pex / Magic (fF) | Share | Largest differences | Wall s |
+|---|---|---|---|---|---|
+| tcam_cell | 13 | 11.34 / 13.42 | 84 % | SL and SLB -21.8 % | 5.0 |
+| tcam_load | 2 (8 named in one netlist only) | 2.51 / 3.16 | 79 % | SL and SLB -20.7 % | 4.4 |
+| tcam_column | 32 | 138.64 / 188.90 | 73 % | KMASK -36.0 %, WM -34.2 %, srchb -30.9 % | 14.7 |
+| ep_periphery | 22 | 91.47 / 122.76 | 75 % | MLP -32.5 %, trip -31.1 % | 8.5 |
+| ep_dummy | 18 | 61.86 / 82.94 | 75 % | cen -29.9 %, WIN -29.1 % | 8.1 |
+| search_bias | 4 (8 named in one netlist only) | 66.27 / 113.80 | 58 % | VREF -47.1 %, VBT -43.8 %, VBN -42.6 % | 5.4 |
+| tcam_slice4 | 378 (1,176 named in one netlist only) | 3,916 / 5,416 | 72 % | VBT -35.7 %, WIN -35.1 %, MRST -34.4 % (39 nets past 30 %) | 927 |
+
+klayout-pex gives 16 to 47 % less than Magic on every net, and the whole target took 991 s, most of it in the slice. The comparison itself was checked once against a hand figure in the same target: a Metal2 line 0.2 by 100 um over the substrate gave 7.344 fF in klayout-pex, against 7.337 fF from the kit's area capacitance (18.18 aF/um²) and fringe to the substrate (34.798 aF/um) in Magic's extraction rules. The line alone therefore agrees, and where Magic's larger figures on the cells come from was not examined.
+
 ## 2 Accuracy against the 1 ps reference
 
 Every bench must keep its figures within 2 % of a 1 ps reference run. The figure checked here is tdis_ml0, the time from the 50 % point of the rising search line of column 0 to the 50 % fall of ML on word 0, a one-bit miss. The deviations of the word runs from words01-ref1p are given below.
