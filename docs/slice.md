@@ -217,7 +217,7 @@ The rows below stay in signoff/pending.
 |---|---|
 | unmet:slice:extracted_search | the extracted slice's lines now fall in time, but its words fail at tt, ss_hot and ss_cold, because the word periphery was sized on its schematic: the trip latch is not reset at the slow corners, and the comparator, loaded by the extracted ML and MLp, trips after the strobe at tt (section 5) |
 | unmet:slice:old_order_hand_step | at the searched sizes the old order's lift at ss_cold (61.0 mV) lies at 0.48 of the hand step of its injected charge (126.1 mV), below the stack-order case's lower bound of half, because the reset now holds MLp until 120 ps after the edge; the case stands as a strict xfail |
-| unbuilt:klayout_pex | the slice is extracted by signoff's Magic only |
+| unbuilt:klayout_pex | klayout-pex extracts the slice with capacitance only (budget document, section 1.12), but its compact netlist with wire resistance and signoff's `extracted` on it are not done |
 | unbuilt:array_periphery | word-line drivers, strobe delay line and power-gate header are not drawn, so the slice's word lines and control lines are ports |
 | unbuilt:bench:pattern | no bench writes a word through the write drivers yet |
 
