@@ -196,7 +196,7 @@ The whole target took 75 s of CPU time. It runs in CI as the stage after signoff
 | search_bias | 4 (8 named in one netlist only) | 66.27 / 113.80 | 58 % | VREF -47.1 %, VBT -43.8 %, VBN -42.6 % | 5.4 |
 | tcam_slice4 | 378 (1,176 named in one netlist only) | 3,916 / 5,416 | 72 % | VBT -35.7 %, WIN -35.1 %, MRST -34.4 % (39 nets past 30 %) | 927 |
 
-klayout-pex gives 16 to 47 % less than Magic on every net, and the whole target took 991 s, most of it in the slice. The comparison itself was checked once against a hand figure in the same target: a Metal2 line 0.2 by 100 um over the substrate gave 7.344 fF in klayout-pex, against 7.337 fF from the kit's area capacitance (18.18 aF/um²) and fringe to the substrate (34.798 aF/um) in Magic's extraction rules. The line alone therefore agrees, and where Magic's larger figures on the cells come from was not examined.
+A run of klayout-pex's 2.5D engine on the slice with wire resistance and its ticer reduction (`--mode RC --reduce ticer --threads 2`) was stopped after 88 minutes of 2026-12-23 without a netlist, so the compact netlist of the slice is not built. klayout-pex gives 16 to 47 % less than Magic on every net, and the whole target took 991 s, most of it in the slice. The comparison itself was checked once against a hand figure in the same target: a Metal2 line 0.2 by 100 um over the substrate gave 7.344 fF in klayout-pex, against 7.337 fF from the kit's area capacitance (18.18 aF/um²) and fringe to the substrate (34.798 aF/um) in Magic's extraction rules. The line alone therefore agrees, and where Magic's larger figures on the cells come from was not examined.
 
 ## 2 Accuracy against the 1 ps reference
 
@@ -268,6 +268,8 @@ The whole of .ci/run was run on 2026-12-22 on a clean clone of commit efb2620, t
 | total | 1097 |
 
 The run was repeated on 2026-12-23 on a clean clone of commit a0101fb, the balanced column drivers and the new supply grid, in the same way. It passed in 1136 s, 19 of the 100 minutes: install-python 19 s, build 5 s, test 340 s (781 passed, 5 strict xfails), antenna 21 s, model 3 s, size 267 s, word 326 s, signoff 107 s and the new supply-drop stage 48 s. The size stage reproduced the committed records, signoff ended SIGNOFF OPEN on its spec rows alone, and the supply-drop check held at all seven corners.
+
+With klayout-pex added, the run was repeated on a clean clone of commit d4f0493 in the same way. It passed in 2548 s, 42 of the 100 minutes: install-python 48 s (both environments), build 7 s, test 386 s, antenna 24 s, model 2 s, size 360 s, word 418 s, signoff 112 s, supply-drop 63 s and pex-compare 1128 s, of which the slice's extraction took most. The machine carried a klayout-pex run of the slice with wire resistance on a third core at the time.
 
 The size stage took 543 s in the run of commit 989d2d4, with the ten-point refinement, and the replay takes 295 s. An earlier run of that commit, with the word before the redesign, passed in 1270 s.
 
