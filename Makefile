@@ -6,9 +6,10 @@ PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 VENV    := build/venv
 KPEX_VENV := build/kpex-venv
-# klayout-pex needs Python 3.12, which this machine has under pyenv; the path is taken directly,
-# because pyenv's shims need the HOME that CI leaves empty
-KPEX_PYTHON ?= $(firstword $(wildcard /usr/bin/python3.12 /usr/local/bin/python3.12 /root/.pyenv/versions/3.12*/bin/python3.12))
+# klayout-pex needs Python 3.12: a python3.12 on PATH that is no pyenv shim, or else the one in
+# pyenv's versions beside the pyenv command, because the shims need the HOME that CI leaves empty
+KPEX_PYTHON ?= $(firstword $(shell command -v python3.12 2>/dev/null | grep -v /shims/) \
+                 $(wildcard $(dir $(realpath $(shell command -v pyenv 2>/dev/null)))../versions/3.12*/bin/python3.12))
 SIZES   := design/sizes.toml
 SOURCES := $(shell find abbmatch -name '*.py' -o -name '*.j2') $(SIZES)
 
