@@ -474,7 +474,7 @@ def test_word_deck_without_its_anchor_fails():
 
 def column_log(folder, **changes):
     figures = {"vdd_peak_a": 1.0e-3, "vss_peak_a": 1.1e-3, "vdd_drop_v": 1e-9, "vss_drop_v": 1e-9, "sl_end_v": 1.2,
-               "slb_end_v": 1e-6, **changes}
+               "slb_end_v": 1e-6, "sl_back_v": 1e-6, "slb_back_v": 1.2, **changes}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ngspice.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in figures.items()
                                                 if value is not None) + "MODEL RUN FINISHED\n")
@@ -499,6 +499,28 @@ def test_line_levels_at_the_end_of_the_column_run(tmp_path, name, level, switche
     else:
         with pytest.raises(DropError, match="did not both switch"):
             supply_drop.column_figures(folder, VDD)
+
+
+@pytest.mark.parametrize("name, level, switched", [
+    ("slb_back_v", supply_drop.SWITCHED * (1 + 1e-4), True), ("slb_back_v", supply_drop.SWITCHED * (1 - 1e-4), False),
+    ("sl_back_v", (1 - supply_drop.SWITCHED) * (1 - 1e-4), True), ("sl_back_v", (1 - supply_drop.SWITCHED) * (1 + 1e-4), False),
+], ids=["slb_just_above", "slb_just_below", "sl_just_below", "sl_just_above"])
+def test_line_levels_after_the_key_falls(tmp_path, name, level, switched):
+    folder = column_log(tmp_path, **{name: level * VDD})
+
+    if switched:
+        assert supply_drop.column_figures(folder, VDD)[name] == pytest.approx(level * VDD)
+    else:
+        with pytest.raises(DropError, match="did not both switch back"):
+            supply_drop.column_figures(folder, VDD)
+
+
+def test_column_deck_runs_the_key_both_ways(design):
+    corner, record, _, wiring = design
+    lines = supply_drop.column_deck(corner, record, wiring).splitlines()
+
+    assert any(line.startswith("Vkey KEY 0 PWL(") and line.rstrip(")").endswith(" 0") and "4.05n" in line for line in lines)
+    assert sum(line.startswith("meas tran") and "_back_v" in line for line in lines) == 2
 
 
 @pytest.mark.parametrize("changes, message", [

@@ -48,9 +48,11 @@ EXTRACTED   = Path("build/signoff/tcam/netlists/tcam_slice4.spice")
 FOLDER      = Path("build/supply_drop")
 LIMITS      = Path("signoff/tcam.limits.toml")
 
-# SRCH falls at 0.5 ns, KEY rises at 1 ns and SRCH rises again at 1.5 ns, so SL rises
-# and SLB falls. The peaks are taken over every edge, from 0.25 ns to the end.
-COLUMN_STOP = 4e-9
+# SRCH falls at 0.5 ns, KEY rises at 1 ns and SRCH rises again at 1.5 ns, so SL rises and SLB
+# falls; the same is repeated from 3.5 ns with KEY falling, so that each line rises once. The
+# peaks are taken over every edge, from 0.25 ns to the end.
+COLUMN_STOP = 7e-9
+COLUMN_TURN = 3.5e-9
 COLUMN_FROM = 0.25e-9
 SWITCHED    = 0.9         # share of VDD that a line must reach by the end
 WORD_CASE   = 0           # column of the word bench's one-bit miss
@@ -586,8 +588,8 @@ def column_deck(corner, record, wiring, supply=0.0, ground=0.0):
              "Vss VSSS 0 0",
              f"Rsupply VDDS VDDC {supply:.6g}" if supply else "Rsupply VDDS VDDC 1e-6",
              f"Rground VSSS VSSC {ground:.6g}" if ground else "Rground VSSS VSSC 1e-6",
-             f"Vsrch SRCH 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 1.5n 0 1.55n {vdd})",
-             f"Vkey KEY 0 PWL(0 0 1n 0 1.05n {vdd})",
+             f"Vsrch SRCH 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 1.5n 0 1.55n {vdd} 3.5n {vdd} 3.55n 0 4.5n 0 4.55n {vdd})",
+             f"Vkey KEY 0 PWL(0 0 1n 0 1.05n {vdd} 4n {vdd} 4.05n 0)",
              "Xc VDDC VSSC SRCH KEY 0 0 0 SL SLB bl1 bl1b bl0 bl0b tcam_column"]
     for k in range(words):
         for line in ("SL", "SLB"):
@@ -600,13 +602,16 @@ def column_deck(corner, record, wiring, supply=0.0, ground=0.0):
               f"meas tran vss_peak_a MAX ground_a FROM={COLUMN_FROM:.3e} TO={COLUMN_STOP:.3e}",
               f"meas tran vdd_drop_v MAX supply_drop_v FROM={COLUMN_FROM:.3e} TO={COLUMN_STOP:.3e}",
               f"meas tran vss_drop_v MAX ground_drop_v FROM={COLUMN_FROM:.3e} TO={COLUMN_STOP:.3e}",
-              f"meas tran sl_end_v FIND v(SL) AT={COLUMN_STOP:.3e}",
-              f"meas tran slb_end_v FIND v(SLB) AT={COLUMN_STOP:.3e}",
+              f"meas tran sl_end_v FIND v(SL) AT={COLUMN_TURN:.3e}",
+              f"meas tran slb_end_v FIND v(SLB) AT={COLUMN_TURN:.3e}",
+              f"meas tran sl_back_v FIND v(SL) AT={COLUMN_STOP - 0.1e-9:.3e}",
+              f"meas tran slb_back_v FIND v(SLB) AT={COLUMN_STOP - 0.1e-9:.3e}",
               'echo "MODEL RUN FINISHED"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-COLUMN_FIGURES = ("vdd_peak_a", "vss_peak_a", "vdd_drop_v", "vss_drop_v", "sl_end_v", "slb_end_v")
+COLUMN_FIGURES = ("vdd_peak_a", "vss_peak_a", "vdd_drop_v", "vss_drop_v", "sl_end_v", "slb_end_v", "sl_back_v",
+                  "slb_back_v")
 
 
 def column_figures(folder, vdd):
@@ -615,6 +620,10 @@ def column_figures(folder, vdd):
     if found["sl_end_v"] < SWITCHED * vdd or found["slb_end_v"] > (1 - SWITCHED) * vdd:
         raise DropError(f"{folder}: SL ends at {found['sl_end_v']:.3f} V and SLB at {found['slb_end_v']:.3f} V, "
                         "so the lines did not both switch and the column's peaks are undecided")
+    if found["slb_back_v"] < SWITCHED * vdd or found["sl_back_v"] > (1 - SWITCHED) * vdd:
+        raise DropError(f"{folder}: after the key fell SL ends at {found['sl_back_v']:.3f} V and SLB at "
+                        f"{found['slb_back_v']:.3f} V, so the lines did not both switch back and the column's peaks "
+                        "are undecided")
     for name in ("vdd_peak_a", "vss_peak_a"):
         if found[name] <= 0:
             raise DropError(f"{folder}: {name} = {found[name]:.4e}, so the column drew no current")

@@ -169,7 +169,7 @@ tests/test_stack_order.py copies the project twice, plants the old stack order i
 
 ### 1.11 Supply-drop check
 
-`make supply-drop` reads signoff's extraction of tcam_slice4 with wire resistance, runs one column and one word at each of the seven corners, solves the VDD and VSS meshes and then runs the tests marked extraction. The column run is a 4 ns transient of the extracted tcam_column into its line load. The word run is the word bench's main run of miss_c00 (section 1.7) without its offset run. Each run is one ngspice process with one thread. The stage times below come from `taskset -c 0,1 make supply-drop` of 2026-12-23 on this machine, on signoff's present extraction (22,889 resistors and 3,238 devices), with the check's default of two processes.
+`make supply-drop` reads signoff's extraction of tcam_slice4 with wire resistance, runs one column and one word at each of the seven corners, solves the VDD and VSS meshes and then runs the tests marked extraction. The column run is a transient of the extracted tcam_column into its line load, 4 ns in the runs of the table below and 7 ns since the key is also taken back down, so that each line rises once. The word run is the word bench's main run of miss_c00 (section 1.7) without its offset run. Each run is one ngspice process with one thread. The stage times below come from `taskset -c 0,1 make supply-drop` of 2026-12-23 on this machine, on signoff's present extraction (22,889 resistors and 3,238 devices), with the check's default of two processes.
 
 | Stage | Wall s |
 |---|---|
@@ -179,7 +179,7 @@ tests/test_stack_order.py copies the project twice, plants the old stack order i
 | the comparison tests, one column run at tt and then four with a supply resistor, on one process | 11.8 |
 | whole target | 46.6 |
 
-The whole target took 75 s of CPU time. It runs in CI as the stage after signoff. A run of .ci/run on a clean clone of commit 15bc9fd of 2026-12-23, confined to two cores and without ../shared beside it, reached the stage after 1028 s and ended there at 1075 s, failing the check on the earlier grid. On the present grid's extraction (33,092 resistors and 3,366 devices) `make supply-drop` of 2026-12-23 took 48 s of wall time on two processes and passed, and the VSS comparison of each word's sink and mirror with the bias block added about 0.04 s.
+The whole target took 75 s of CPU time. It runs in CI as the stage after signoff. A run of .ci/run on a clean clone of commit 15bc9fd of 2026-12-23, confined to two cores and without ../shared beside it, reached the stage after 1028 s and ended there at 1075 s, failing the check on the earlier grid. On the present grid's extraction (33,092 resistors and 3,366 devices) `make supply-drop` of 2026-12-23 took 48 s of wall time on two processes and passed, and the VSS comparison of each word's sink and mirror with the bias block added about 0.04 s. With the 7 ns column runs it took 72 s and passed, its worst drop 11.2 mV on VSS at ff_cold.
 
 
 ### 1.12 klayout-pex

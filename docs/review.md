@@ -25,7 +25,7 @@ Each finding of "Design review of the architecture" (R1 to R28) is listed below 
 | R17 | a shared, undecoupled bias is kicked by the words and starts late | started | The kick was real: in a schematic tcam_slice4 with 12 dummy front ends, 4/4 um capacitors let VREF rise by up to 79 mV and the misses clear at 1334 ps at ss_cold. The capacitors are now 10/10 um, the word bench and the sizer's search carry the other 15 words as a dummy front end on the bias, and the laid-out slice carries the 12 dummies, which since the controller's redesign stop their tails at their trip as the words do. With its own drivers the schematic slice at the searched sizes kicks VREF by 4.1 to 5.4 mV and VBT by 45 to 85 mV, and every word stays correct (slice document, section 3). The capacitance-only extraction of the earlier design switched all 16 comparators together and dipped VREF by 58 to 61 mV (slice document, section 5; unmet:slice:extracted_search). The start from 0 V in the wake bench is open (unbuilt:bench:search). |
 | R18 | the energy window undercounted | covered in the word bench | Energy is integrated between the quiet instants 2.5 ns after two search edges, with the end states checked, the bias on its own supply and every ideal source counted by the charge it delivers; tests test_energy_is_integrated_between_the_quiet_instants and test_an_energy_cycle_that_does_not_close_misses. The energy bench on the array is open (unbuilt:bench:energy). |
 | R19 | search lines couple into MLp through the stack | covered in the schematic slice | Each comparison stack now has its data device next to MLp and its search-line device next to ML, in the template and the layout (tests/test_layout.py, test_each_stack_has_its_data_device_next_to_mlp_in_the_netlist and ..._in_the_layout), and signoff's lvs of 2026-12-22 matched the two. The schematic slice with the committed drivers keeps every word at all seven corners, with a matched word's MLp 15 to 23 mV below its reset level after the release, where the earlier order lifted it 45 to 99 mV and tripped matched words at ss_cold and fs_hot (slice document, section 3). tests/test_stack_order.py runs the slice at ss_cold on the product and on a copy with the old order planted (tests/faults/search_device_next_to_mlp.patch): the product must hold the lift within half the reference, and the old order must exceed it. The extracted slice is open (unmet:slice:extracted_search). |
-| R20 | the column drivers' supply is one narrow path | covered in the slice | The slice's supply grid (slice document, section 1) ties every column rail to Metal4 and Metal5 straps over the bank by multi-cut stacks at the column boundaries, with TopMetal1 columns, two TopMetal2 straps, buses in the channel and TopMetal2 main straps, and its ports sit on TopMetal2 over the bank. `make supply-drop`, a CI stage after signoff, solves the VDD and VSS meshes of signoff's extraction of tcam_slice4 with wire resistance, with every column's final drivers and every word's periphery at its simulated peak current. On the committed layout (`make supply-drop` of 2026-12-23) the resistance shared by the drivers of columns 0 and 15 is 0.07 ohm on VDD and 0.10 ohm on VSS, against 46.0 and 23.6 ohm before, and the largest drop is 10.0 mV on VSS at ff_cold (0.76 % of VDD) against 39.6 mV. A transient of the extracted column on 16 times the shared resistance at tt drops 1.3 mV on VDD and 2.1 mV on VSS, where the check gives 1.3 and 2.2 mV, and on the resistance that puts the check at the limit the two agree within 10 % (32.7 against 36.0 mV). tests/test_supply_drop.py covers a narrowed strap, a drop just past the limit, the worst node and load in both orders and the inputs that must fail. |
+| R20 | the column drivers' supply is one narrow path | covered in the slice | The slice's supply grid (slice document, section 1) ties every column rail to Metal4 and Metal5 straps over the bank by multi-cut stacks at the column boundaries, with TopMetal1 columns, two TopMetal2 straps, buses in the channel and TopMetal2 main straps, and its ports sit on TopMetal2 over the bank. `make supply-drop`, a CI stage after signoff, solves the VDD and VSS meshes of signoff's extraction of tcam_slice4 with wire resistance, with every column's final drivers and every word's periphery at its simulated peak current. On the committed layout (`make supply-drop` of 2026-12-23) the resistance shared by the drivers of columns 0 and 15 is 0.07 ohm on VDD and 0.10 ohm on VSS, against 46.0 and 23.6 ohm before, and the largest drop is 11.2 mV on VSS at ff_cold (0.85 % of VDD) against 39.6 mV, with the column run taking the key both ways. A transient of the extracted column on 16 times the shared resistance at tt drops 1.5 mV on VDD and 2.4 mV on VSS, where the check gives the same, and on the resistance that puts the check at the limit the two agree within 10 % (32.8 and 32.9 against 36.0 mV). tests/test_supply_drop.py covers a narrowed strap, a drop just past the limit, the worst node and load in both orders and the inputs that must fail. |
 | R21 | a resistive extraction of the slice costs 15 times the capacitive one | started | On the new supply grid a search of signoff's extraction with wire resistance (33,092 resistors) took 799 and 842 s at tt with KLU, against 3,224 s on the earlier grid, and the capacitance-only extraction 68 to 76 s (`python3 benches/slice/search.py --netlist extracted` of 2026-12-23), so the ratio is now about 11. klayout-pex now extracts every signed-off cell in `make pex-compare`, a CI stage, with 16 to 47 % less capacitance than Magic on each net (budget document, section 1.12). The compact klayout-pex netlist of the slice with wire resistance is open (unbuilt:klayout_pex). |
 | R22 | ten refinement points cannot find the energy row | covered | The sizer's refinement is an Optuna search of 150 evaluations (seed 1, batches of 8) over the precharge, tail and sink widths, the MLp release and the window lead, with the delay guard of 10 % at ss_hot and ss_cold, the 100 mV miss margin and 40 mV match headroom at every corner as constraints. Its log (design/refine-log.csv) is committed, and CI's size stage chooses again from it and simulates the chosen point and the runner-up again within 1 % (`make size-check`); tests in tests/test_sizer.py cover a garbled or missing row, the choice in both orders, a point just past each constraint and a replay 1.1 % off. The row itself stays unmet at 8.10 fJ/bit (unmet:word_bench:energy_estimate). |
 | R23 | the mismatch rows and their fault do not fit CI as planned | open | The mismatch bench within its cost target (unbuilt:bench:search_mc). |
