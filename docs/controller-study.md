@@ -26,6 +26,8 @@ A miss's comparator runs from the window's opening to its own trip, because the 
 
 The bias block (search_bias.sp.j2) is one block for the array. A beta multiplier sets a reference current by the gate-source difference of a unit NMOS and one eight times wider across an rhigh resistor (0.5/25 um), with a start-up branch that is off once VBN is up. PMOS mirrors copy that current into a long NMOS diode (VBN, for the words' MLp sinks), into a short PMOS diode through a fourfold NMOS mirror (VBT, for the comparator tails) and into a second rhigh resistor (0.5/12 um) whose drop is VREF. VREF is therefore a fixed fraction of the multiplier's gate-source difference, which rises with temperature and does not follow the supply. Each output is decoupled by a MOS capacitor drawn by the project, 10/10 um since the sizer's runs with the array's other comparators on the bias (the sizing document, section 6). The 4/4 um capacitors of this study let 16 comparators enabling together lift VREF by 24 to 79 mV and VBT by 72 to 126 mV, which delayed a miss's clear to 1334 ps at ss_cold. VREF sits too low for an NMOS capacitor to invert, so VREF, VBP and VBT have PMOS capacitors to VDD and VBN has an NMOS one to VSS.
 
+The bias is started from 0 V at wake and must reach its levels within the wake cycle. The drawn block does not, because its decoupling capacitors are charged from the core current, so the wake row (wake_time) fails while the bias is gated in sleep. This was found by a start from 0 V simulated outside the project's benches. The power-gate header and the search bench's wake run are not built (unbuilt:array_periphery, unbuilt:bench:search).
+
 The table below gives the bias at each corner from `python3 benches/budget/bias_supply.py` of 2026-12-21 (operating points of the block alone at the corner's supply and at 10 % above it).
 
 | Corner | VBN (V) | VDD - VBP (V) | VDD - VBT (V) | VREF (mV) | Core current (uA) | Block current (uA) | VREF change at +10 % VDD | Core current change at +10 % VDD |
@@ -169,4 +171,4 @@ The sizes were then searched on this circuit (the sizing document, section 5).
 
 ## 9 Open items
 
-The sizer sets the precharge, the MLp sink, the comparator tail, the sense amplifier, the MLp release and the window lead, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery, its dummy and the bias block are laid out and pass drc, lvs and pex in signoff. The energy estimate misses its row (unmet:word_bench:energy_estimate), at 8.10 fJ/bit at tt for the searched sizes on the redesigned controller, and the sizing document, section 8, records three attempts on it.
+The sizer sets the precharge, the MLp sink, the comparator tail, the sense amplifier, the MLp release and the window lead, and keeps this study's sizes for the rest of the controller (the sizing document). The word periphery, its dummy and the bias block are laid out and pass drc, lvs and pex in signoff. The energy estimate misses its row (unmet:word_bench:energy_estimate), at 8.10 fJ/bit at tt for the searched sizes on the redesigned controller, with the schematic word's ML and MLp wiring and ideal line and control sources, and the sizing document, section 8, records three attempts on it. The bias block fails the wake row while it is gated in sleep (tcam:spec:wake_time, section 2).

@@ -143,7 +143,7 @@ CI replays the search in its size stage (`make size-check`, which runs `abbmatch
 
 ## 6 Word bench at the sized word
 
-The word bench carries the array's other 15 words as one dummy front end multiplied by 15 on the bias (ep_dummy: the comparator's enable, first stage, second stage and latch, and an MLp sink whose input is charged from the search start, so that it trips and stops as a missing word does). The dummy has its own supply and its own copies of the control sources, so that neither is counted in the word's energy.
+The word bench gives ML and MLp the schematic word's wiring, 13 and 15 fF from the cell's extraction, where the slice's extraction puts 28 and 40 fF on them (slice document, section 5.2), and drives the search and control lines from ideal sources. Every figure of this section is therefore one of the schematic word. The bench carries the array's other 15 words as one dummy front end multiplied by 15 on the bias (ep_dummy: the comparator's enable, first stage, second stage and latch, and an MLp sink whose input is charged from the search start, so that it trips and stops as a missing word does). The dummy has its own supply and its own copies of the control sources, so that neither is counted in the word's energy.
 
 `abbmatch word --corners all --jobs 6` of 2026-12-22 ran five cases at each corner on the chosen sizes: one-bit misses in column 0 and in column 2 (through either stack), a match straight after its complement key, a wildcard match and a match one cycle after a miss. Every one of the 35 results is correct. The figures of each corner are given below.
 
@@ -171,7 +171,7 @@ The miss margin is the smaller of ML's distance at the strobe from the word's ow
 | margin | | 0.07 |
 | total | 2.074 (8.10 fJ/bit) | 1.536 (6 fJ/bit) |
 
-The precharge and comparator terms are each word's supply current through its precharge device and through its tail switch, second-stage load and restoring device, and the logic term is the rest of the word's supply. The comparator term was checked against a hand figure on every one-bit miss: the settled tail current times the supply times the time from the window's opening to the trip. The tail's simulated energy lies at 1.00 to 1.23 of it over the seven corners (28.1 against 25.5 fJ at tt), and `abbmatch word` fails beyond 35 %. A matched word's whole cycle lies at 0.94 to 1.23 of its hand figure.
+The estimate of 8.10 fJ/bit holds for those loads and sources only. The extracted design, with more than twice the wiring on ML and MLp, misses the row by more than this estimate, and its energy has not been measured by the project. The precharge and comparator terms are each word's supply current through its precharge device and through its tail switch, second-stage load and restoring device, and the logic term is the rest of the word's supply. The comparator term was checked against a hand figure on every one-bit miss: the settled tail current times the supply times the time from the window's opening to the trip. The tail's simulated energy lies at 1.00 to 1.23 of it over the seven corners (28.1 against 25.5 fJ at tt), and `abbmatch word` fails beyond 35 %. A matched word's whole cycle lies at 0.94 to 1.23 of its hand figure.
 
 The earlier sizes of this document (precharge 0.70 um, tail 4.15 um) on the redesigned periphery gave 8.61 fJ/bit at tt and cleared after 999 ps at ss_hot (controller study, section 8, step 5).
 
@@ -193,7 +193,7 @@ Every term lies within 0.74 to 1.19 of the bench, and the total within 0.80 to 0
 
 ## 8 Attempts at the energy row
 
-The energy row was attempted three times on the redesigned controller, as listed below. The best figure of a kept design is 8.10 fJ/bit at tt, the chosen point's estimate in the word bench with the array's other comparators on the bias. The three attempts of the earlier controller (12.33, 11.09 and 11.80 fJ/bit) are kept in the controller study, section 8, and in this document's history.
+The energy row was attempted three times on the redesigned controller, as listed below. The best figure of a kept design is 8.10 fJ/bit at tt, the chosen point's estimate in the word bench with the array's other comparators on the bias, at the schematic word's ML and MLp wiring (13 and 15 fF, against the extraction's 28 and 40 fF) and with ideal line and control sources (section 6). The extracted design misses the row by more than this estimate, and its energy has not been measured by the project. The three attempts of the earlier controller (12.33, 11.09 and 11.80 fJ/bit) are kept in the controller study, section 8, and in this document's history.
 
 | Attempt | Change | Result | Run |
 |---|---|---|---|
@@ -210,7 +210,7 @@ The rows below stay in signoff/pending.
 | Row | Reason |
 |---|---|
 | unmet:sizer:energy_split | the hand-model energy split at tt is 2042 fJ against 1536 fJ |
-| unmet:word_bench:energy_estimate | the word bench's estimate at tt is 8.10 fJ/bit against 6 fJ/bit |
+| unmet:word_bench:energy_estimate | the word bench's estimate at tt, at the schematic word's ML and MLp wiring with ideal line and control sources, is 8.10 fJ/bit against 6 fJ/bit (sections 6 and 8) |
 | unbuilt:sizer:compare_stack | the compare stacks are held at the drawn cell |
 | unbuilt:prediction | the predictions are not yet compared with extraction |
 

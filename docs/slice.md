@@ -184,10 +184,10 @@ The slice was extracted with capacitance only through a private copy of signoff/
 | ss_hot | +23 to +41 | 0.5 | +1 | trip at once, read as misses | read as misses only because every word trips | +9.0, +70.4, -88.4 |
 | ss_cold | +23 to +43 | 0.3 | -30 | trip at once, read as misses | as at ss_hot | +7.4, +51.1, -88.9 |
 
-The lines now meet the column driver's part of the search. They cross within 43 ps of the edge, and every falling line stands below 0.5 % of the supply when MLp is released 120 ps after it, where they stood at up to 108 % before. The words still fail, for two reasons found in the word periphery, which was sized on its schematic in the word bench.
+The lines now meet the column driver's part of the search. They cross within 43 ps of the edge, and every falling line stands below 0.5 % of the supply when MLp is released 120 ps after it, where they stood at up to 108 % before. The search still fails at every corner. No one-bit miss clears within the 1.2 ns row at any corner, and at ss_hot and ss_cold a one-bit miss is read as a match even after a complete reset, because the comparator does not trip within the window. The slice bench's runs above cover tt, ss_hot and ss_cold only. The other four corners, and the slow corners with the trip latch fully reset, were simulated outside the project's benches and are given here in words only. Both causes lie in the word periphery, which was sized on its schematic in the word bench.
 
-- The trip latch is not reset at the slow corners. tb carries 16.6 fF of wiring (15.5 fF in the periphery's own extraction) and trip 27.1 fF, and the 0.30 um reset device does not lift tb past the trip inverter's threshold within the 400 ps reset at ss_hot, so trip stays high, the precharge stays off and every word reads as a miss. A waveform of the earlier extraction at ss_hot showed tb at 0.88 V and trip at 0.97 V when the reset ended.
-- The comparator trips late. The extracted ML and MLp of a word carry 28 and 40 fF of wiring, where the word bench gives them the cell's 13 and 15 fF (0.81 and 0.93 fF a cell). Most of MLp's extra load is its 22 fF to VSS, mostly to the next row's VSS rail, 160 nm away, which the single cell's extraction cannot see, and the comparator enable cen (10.4 fF, pulled down by two 0.15 um NMOS in series) reached ground about 300 ps later than in the schematic. At tt the misses' comparators had not tripped when the strobe came, and the strobed sense read their still precharged ML as a match.
+- The comparator trips late or not at all. The extracted ML and MLp of a word carry 28 and 40 fF of wiring, where the word bench gives them the cell's 13 and 15 fF (0.81 and 0.93 fF a cell). Most of MLp's extra load is its 22 fF to VSS, mostly to the next row's VSS rail, 160 nm away, which the single cell's extraction cannot see, and the comparator enable cen (10.4 fF, pulled down by two 0.15 um NMOS in series) reached ground about 300 ps later than in the schematic. At tt the misses' comparators had not tripped when the strobe came, and the strobed sense read their still precharged ML as a match. At ss_hot and ss_cold the comparator does not trip within the window, so a one-bit miss is read as a match even when its trip latch starts fully reset.
+- The trip latch is not reset at the slow corners. tb carries 16.6 fF of wiring (15.5 fF in the periphery's own extraction) and trip 27.1 fF, and the 0.30 um reset device does not lift tb past the trip inverter's threshold within the 400 ps reset at ss_hot, so trip stays high, the precharge stays off and every word reads as a miss. A waveform of the earlier extraction at ss_hot showed tb at 0.88 V and trip at 0.97 V when the reset ended. In the table above this is why every word trips at ss_hot and ss_cold, and it masks the comparator's failure there.
 
 Before the supply grid was merged, the trials below were run on the capacitance-only extraction of the same drivers (set a at tt, ss_hot and ss_cold, the same command with other tags, 2026-12-23). Each changes the periphery only. The energy is the word bench's estimate at tt (`abbmatch --sizes S word --corners tt,ss_hot --jobs 2`, or `abbmatch size --replay` for the last row).
 
@@ -215,7 +215,10 @@ The rows below stay in signoff/pending.
 
 | Row | Reason |
 |---|---|
-| unmet:slice:extracted_search | the extracted slice's lines now fall in time, but its words fail at tt, ss_hot and ss_cold, because the word periphery was sized on its schematic: the trip latch is not reset at the slow corners, and the comparator, loaded by the extracted ML and MLp, trips after the strobe at tt (section 5) |
+| tcam:spec:search_correct | fails on the extracted slice, where a one-bit miss at ss_hot and ss_cold is read as a match even after a complete reset (section 5.2); the search bench on tcam_array is not built |
+| tcam:spec:search_delay_c00 to c15 | fail on the extracted slice, where no one-bit miss clears within the row at any corner (section 5.2); the search bench on tcam_array is not built |
+| tcam:spec:sense_margin, sense_margin_ss_cold and sense_margin_corners | fail on the extracted word, where a one-bit miss at ss_hot and ss_cold is read as a match with no offset applied (section 5.2); the search_mc bench is not built |
+| unmet:slice:extracted_search | the extracted slice's lines fall in time, but its search fails at every corner, because the word periphery was sized on its schematic: the comparator, loaded by the extracted ML and MLp, trips after the row or not at all within the window, and the trip latch is not reset at the slow corners (section 5) |
 | unmet:slice:old_order_hand_step | at the searched sizes the old order's lift at ss_cold (61.0 mV) lies at 0.48 of the hand step of its injected charge (126.1 mV), below the stack-order case's lower bound of half, because the reset now holds MLp until 120 ps after the edge; the case stands as a strict xfail |
 | unbuilt:klayout_pex | klayout-pex extracts the slice with capacitance only (budget document, section 1.12), but its compact netlist with wire resistance and signoff's `extracted` on it are not done |
 | unbuilt:array_periphery | word-line drivers, strobe delay line and power-gate header are not drawn, so the slice's word lines and control lines are ports |
