@@ -184,7 +184,7 @@ The slice was extracted with capacitance only through a private copy of signoff/
 | ss_hot | +23 to +41 | 0.5 | +1 | trip at once, read as misses | read as misses only because every word trips | +9.0, +70.4, -88.4 |
 | ss_cold | +23 to +43 | 0.3 | -30 | trip at once, read as misses | as at ss_hot | +7.4, +51.1, -88.9 |
 
-The lines now meet the column driver's part of the search. They cross within 43 ps of the edge, and every falling line stands below 0.5 % of the supply when MLp is released 120 ps after it, where they stood at up to 108 % before. The search still fails at every corner. No one-bit miss clears within the 1.2 ns row at any corner, and at ss_hot and ss_cold a one-bit miss is read as a match even after a complete reset, because the comparator does not trip within the window. The slice bench's runs above cover tt, ss_hot and ss_cold only. The other four corners, and the slow corners with the trip latch fully reset, were simulated outside the project's benches and are given here in words only. Both causes lie in the word periphery, which was sized on its schematic in the word bench.
+The lines now meet the column driver's part of the search. They cross within 43 ps of the edge, and every falling line stands below 0.5 % of the supply when MLp is released 120 ps after it, where they stood at up to 108 % before. The search still fails at every corner. No one-bit miss clears within the 1.2 ns row at any corner, and at ss_hot and ss_cold a one-bit miss is read as a match even after a complete reset, because the comparator does not trip within the window. The slice bench's runs above cover tt, ss_hot and ss_cold only. The other four corners, and the slow corners with the trip latch fully reset, were simulated outside the project's benches, and their figures are not carried here. Both causes lie in the word periphery, which was sized on its schematic in the word bench.
 
 - The comparator trips late or not at all. The extracted ML and MLp of a word carry 28 and 40 fF of wiring, where the word bench gives them the cell's 13 and 15 fF (0.81 and 0.93 fF a cell). Most of MLp's extra load is its 22 fF to VSS, mostly to the next row's VSS rail, 160 nm away, which the single cell's extraction cannot see, and the comparator enable cen (10.4 fF, pulled down by two 0.15 um NMOS in series) reached ground about 300 ps later than in the schematic. At tt the misses' comparators had not tripped when the strobe came, and the strobed sense read their still precharged ML as a match. At ss_hot and ss_cold the comparator does not trip within the window, so a one-bit miss is read as a match even when its trip latch starts fully reset.
 - The trip latch is not reset at the slow corners. tb carries 16.6 fF of wiring (15.5 fF in the periphery's own extraction) and trip 27.1 fF, and the 0.30 um reset device does not lift tb past the trip inverter's threshold within the 400 ps reset at ss_hot, so trip stays high, the precharge stays off and every word reads as a miss. A waveform of the earlier extraction at ss_hot showed tb at 0.88 V and trip at 0.97 V when the reset ended. In the table above this is why every word trips at ss_hot and ss_cold, and it masks the comparator's failure there.
