@@ -193,7 +193,7 @@ Every term lies within 0.74 to 1.19 of the bench, and the total within 0.80 to 0
 
 ## 8 Attempts at the energy row
 
-The energy row was attempted three times on the redesigned controller, as listed below. The best figure of a kept design is 8.10 fJ/bit at tt, the chosen point's estimate in the word bench with the array's other comparators on the bias, at the schematic word's ML and MLp wiring (13 and 15 fF, against the extraction's 28 and 40 fF) and with ideal line and control sources (section 6). The extracted design misses the row by more than this estimate, and its energy has not been measured by the project. The three attempts of the earlier controller (12.33, 11.09 and 11.80 fJ/bit) are kept in the controller study, section 8, and in this document's history.
+The energy row was attempted three times on the redesigned controller, as listed below. The best figure of a kept design is 8.10 fJ/bit at tt, the chosen point's estimate in the word bench with the array's other comparators on the bias, at the schematic word's ML and MLp wiring and with ideal line and control sources. The extracted design misses the row by more than this estimate, and its energy has not been measured by the project (section 6). The three attempts of the earlier controller (12.33, 11.09 and 11.80 fJ/bit) are kept in the controller study, section 8, and in this document's history.
 
 | Attempt | Change | Result | Run |
 |---|---|---|---|
